@@ -1,0 +1,76 @@
+Design notes
+============
+
+These are the failures met while the first circuit was built, each with its cause and the fix taken. All runs were schematic runs at the typical corner unless a note says otherwise.
+
+Rectifier and bias
+------------------
+
+Rectifier rest current far too low
+   With VB1 at 1.62 V and VLIFT at 0.5 V, each rectifier device carried 4.5 nA instead of 0.2 uA. M1's source sits near 1.0 V, and body effect adds about 0.15 V to its threshold. VB1 is now made by the replica in ``gb_bias``, which has the same source voltages, so it tracks body effect at every corner.
+
+Replica offset from drain-induced barrier lowering
+   The diode-connected replica M1R ran at 0.8 V drain-source against 2.1 V in the rectifier's M1, so X settled 18 mV above VREFX with no offset current, worth about 0.3 uA once the loop forces X to VREFX. M1R's drain is now lifted by 0.5 V through RSH, which carries 5 uA of its own. The gap fell to 9 mV. A larger lift would leave MPR out of saturation at ss and 3.0 V.
+
+Lift node that cannot sink
+   VLIFT must sink the dumped half-waves, up to 100 uA, at about 0.45 V. A diode-connected device needs an impractical width to sit that low, and a pMOS follower cannot go below its own threshold. VLIFT is now a flipped voltage follower whose reference is 20 uA through 22.5 kOhm, with 2 pF as its dominant pole. The ripple is 16 mV at a 100 uA full-wave dump.
+
+Preset held through WAKE
+   The zero-trim level of each calibration loop comes from the bias, so it is 0 V in OFF and rises during WAKE. A hold capacitor released at the start of WAKE would keep 0 V and start CAL at the end of the trim range. PRESET is therefore asserted in OFF and WAKE, and the capacitor follows the reference until CAL starts. The loops stay open in WAKE as the review asked.
+
+Level shifters
+--------------
+
+Unequal rise and fall delays
+   The first shifter rose in 0.35 ns and fell in 1.23 ns, because the falling path goes through the input inverter and the weak cross-coupled pMOS. The cross-coupled pair was made stronger (W = 2 um, L = 0.5 um) and the out driver was skewed to a low threshold. The delays are now 0.69 ns and 0.71 ns (out) and 0.61 ns and 0.63 ns (outb) into 60 fF.
+
+Mirror
+------
+
+Low loop gain
+   The first mirror opamp was a plain two-stage with a pMOS mirror load, and its loop gain was only about 45 dB. With the inputs 0.04 V below VDDA, the pair had 0.66 V across it, where the 5 V devices have low output resistance. A folded-cascode first stage now puts about 1.4 V across the pair.
+
+Positive feedback
+   The first folded version showed a negative real loop gain at low frequency, because folding inverts the polarity of a plain pair. The pair's gates were swapped so that IN is on the output side.
+
+Amplitude-dependent error of -0.144 %
+   The tail node follows the 0.4 V input common mode. The tail device's drain capacitance and its gate-drain coupling into IB modulated the tail current at the signal rate, and the pair's imbalance of about 115 mV turned that into a DC error. An ideal tail source gave +0.003 %. Bias units at L = 1 um and a small cascoded tail brought it to -0.016 %.
+
+Folding sources below the tail
+   After the pMOS unit changed, the folding sources gave 37 uA against a 40 uA tail, so a cascode could cut off while slewing. They were raised to about 46 uA.
+
+Unbinned pMOS length
+   A pMOS at L = 30 um has no model bin (the longest is 20.2 um), and ngspice stopped with "could not find a valid modelname". L is now 20 um.
+
+Thin tail margin
+   The tail source had only 0.1 V of margin at ss. A longer cascode bias diode fixed it.
+
+MO gate floating in power-down
+   Nothing held the output device's gate once the bias line was clamped. A sense device on IB now drives clamps on the second stage and the output, and draws about 0.5 uA while the opamp runs.
+
+Sequencer
+---------
+
+Outputs reported undriven
+   Yosys flagged every output because the kit cells were unknown to it. The Liberty file is now read with ``read_liberty -lib`` before synthesis.
+
+Tie cell
+   The release synchroniser's constant-1 input made a ``conb`` cell. It is now fed from the powered signal.
+
+Reset test with unknown outputs
+   Holding RST_N low from time 0 raced the always blocks in Icarus. The testbench now powers up with unknown flip-flops and asserts RST_N at 1 ns.
+
+Gate-level checks too early
+   At 1 to 2 ns after an edge, the unit cell delays had not settled. Every check now samples 5 ns after the edge.
+
+Transient settings on the kit cells
+   A 20 ps step ran for over 10 minutes. A 10 ns step made flip-flops miss edges, and trapezoidal integration at a 1 ns step made outputs ring until the counter once loaded 8 instead of 0. Every deck that simulates the cells now uses Gear with a 1 ns maximum step. The whole-macro ``sim`` run went from 12 minutes to under 3 minutes with the same full scale.
+
+Slow gated clock
+   The clock gate as an ``and2_0`` driving 22 flip-flops had a 0.7 ns edge. It is forced to ``and2_4``.
+
+Benches
+-------
+
+Division by zero at power-up
+   The wake bench divided READY by VCCD to get a level independent of the corner, and VCCD is zero at the first time point of a power-up. The divisor now has 1 mV added.

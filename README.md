@@ -1,0 +1,100 @@
+# gopburst
+
+gopburst is the servo-burst amplitude detector hard macro of a hard-disk controller, on SKY130. It turns the differential burst into two opposite currents in a degenerated folded-cascode transconductor, rectifies each in an nMOS-only half-wave cell held in weak inversion, and copies the summed full-wave current through a resistor-ratio mirror onto a MIM integrator. After four (up to eight) burst periods VOUT holds a voltage proportional to the burst amplitude for the servo ADC. Two sampled loops null the transconductor's output offsets while the integrator is reset, and a sequencer in sky130_fd_sc_hd cells runs power-down, wake, calibration, integration and hold from the burst clock.
+
+The analog path uses the 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5) at 3.0 to 3.6 V, res_high_po and cap_mim_m3_1. The logic runs at 1.6 to 1.95 V.
+
+```
+ INP ─┬─[input switch]─┐      ┌─ XA ─[half-wave A]─┐
+      │  CM tap        ├─[gm]─┤                    ├─ IRECT ─[R-ratio mirror]─ D ─[steer]─ VOUT (CINT banks)
+ INN ─┴─[input switch]─┘   ↑  └─ XB ─[half-wave B]─┘                      ↑           ↑
+                       trim A, B ── [cal loop A, B] ── VREFX      [opamp]      RESET, INTEG, BANK
+ IREF ─[bias, power-down]── all blocks        CLK, PD, START ─[sequencer]─[level shifters]── switches
+```
+
+The integrated output is Vout = (2/π)·n·T·Ipk/CINT plus the mirror's standing-current pedestal, where Ipk is the peak rectified current (100 µA at 2 Vpp) and n the number of periods. CINT is switched in banks of 6.1 pF with n, so the full scale is about 1 V for every period count.
+
+## Results
+
+RESULTS_TABLE
+
+## Setup
+
+The benches need ngspice, Yosys, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, and Python 3 with NumPy and pytest. Sign-off uses `signoff`, the project's sign-off tool, which must be on your `PATH`. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is still listed in `signoff/pending`.
+
+Set up the Python packages once:
+
+```
+python3 -m venv build/venv && build/venv/bin/pip install pytest numpy && export PATH=$PWD/build/venv/bin:$PATH
+```
+
+Run the whole macro on transistors through power-up, calibration, four periods of a 2 Vpp burst and hold:
+
+```
+make sim CORNER=tt
+```
+
+Pass the project's own tests (the measurement scripts, the sequencer testbench on RTL and gates, and the sequencer's SPICE netlist):
+
+```
+make test
+```
+
+`.ci/run` does both set-up steps, runs `make test`, prints `signoff/pending` and then runs `signoff run` on every configuration in `signoff/`.
+
+## Make targets
+
+| Target | What it runs |
+|---|---|
+| `make sim CORNER=tt` | whole macro with the sequencer on kit cells, one conversion at 2 Vpp |
+| `make accuracy CORNER=ss` | analog top through its level shifters, eight amplitudes from 0.25 to 2 Vpp, each after calibration |
+| `make offset`, `make wake`, `make powerdown`, `make startup` | the residual offset, wake, power-down and bias start-up benches |
+| `make mirror-loop`, `make cal-loop` | loop gain and phase margin of the mirror and calibration loops |
+| `make rect`, `make ota`, `make mirror`, `make seq-cells` | block benches |
+| `make seq-netlist` | synthesises the sequencer with Yosys and writes its SPICE netlist on kit cells to `build/seq/` |
+| `make test` | the project's own tests |
+| `make signoff` | `signoff run signoff/gopburst.toml` |
+| `make layout`, `make pex`, `make model-check`, `make sweep-periods` | not built yet; each stops with an error and is listed in `signoff/pending` |
+
+Every bench target takes `CORNER=tt`, `ss` or `ff` and runs through `signoff sim`, which supplies the models, temperature and supplies of the corner. Its logs are in `build/signoff/gopburst.sim.BENCH/`.
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog supply |
+| VCCD | supply | 1.6 to 1.95 V | logic supply |
+| VSS | ground | 0 V | common ground |
+| INP, INN | input | analog | burst at 2.1 V common mode, 0.25 to 2 Vpp differential, from 200 Ω per side |
+| IREF | input | analog | 10 µA sourced into the macro from VDDA; high impedance and clamped to VDDA in power-down |
+| CLK | input | VCCD | burst clock, one rising edge per period, 12 MHz |
+| RST_N | input | VCCD | asynchronous reset, active low; the macro is powered down while it is low |
+| PD | input | VCCD | power-down request, active high, acts without a clock |
+| START | input | VCCD | its rising edge starts one conversion |
+| PERIODS[3:0] | input | VCCD | periods to integrate, 4 to 8; other values are clamped |
+| READY | output | VCCD | woken and calibrated, a START will be accepted |
+| VALID | output | VCCD | VOUT holds a finished conversion |
+| VOUT | output | analog | integrator voltage above VSS, unbuffered, for a 1 pF ADC sample capacitor |
+
+In the SPICE netlist the bus bits are plain nodes, `periods0` to `periods3`.
+
+## Operation
+
+The sequencer counts CLK periods. OFF lasts while PD or RST_N is asserted and is entered asynchronously. After the release is synchronised, WAKE (6 periods) lets the bias settle while the hold capacitors are preset to zero trim. CAL (12 periods) closes the calibration loops with the input open and CINT reset, and READY rises at its end. IDLE keeps the loops closed until a START edge, for at least 4 periods. ARM (1 period) connects the input with the current still steered to the dump, INTEGRATE steers it into CINT for PERIODS periods, and HOLD keeps VOUT with VALID high until the next START edge or PD. The integration window opens and closes on CLK rising edges through one flip-flop, so its length is exactly PERIODS·T.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a block: `gb_ota`, `gb_rect_pair`, `gb_mirror_opamp`, `gb_mirror_res`, `gb_mirror`, `gb_integrator`, `gb_cal_loop`, `gb_input_switch`, `gb_bias`, `gb_level_shifter`, and the parents `gb_analog` and `gopburst` |
+| `rtl/` | `gb_sequencer.sv` |
+| `tb/` | the sequencer's self-checking Icarus testbench |
+| `benches/` | ngspice decks, one a bench |
+| `scripts/` | sequencer synthesis and netlist writer, and the measurement scripts that benches run after ngspice |
+| `signoff/` | the sign-off configuration, the locked limits, and `pending` |
+| `tests/` | the project's own tests; `tests/cases/` holds their hand-made inputs |
+| `doc/` | `design_review.rst` and `design_notes.rst` |
+
+## Open items
+
+`signoff/pending` lists every row of the specification that is not met yet, with its figure and reason, and every part that is not built yet: the model and its period sweep, the sequencer's bench around the model and its OpenROAD flow, the four planted faults, and the drawn core (rectifier pair, mirror opamp and resistor ratio).
