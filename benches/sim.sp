@@ -40,5 +40,13 @@ echo "window_ns = $&window_ns"
 echo "hold_drift_mv = $&hold_drift_mv"
 echo "ready_us = $&ready_us"
 echo "valid_after_window_ns = $&valid_after_window_ns"
+
+* record for the datasheet plot
+let integ = v(xdut.integ)
+let ready_out = v(ready)
+let valid_out = v(valid)
+let vout_out = v(vout)
+linearize integ ready_out valid_out vout_out
+wrdata waveform.dat vout_out integ ready_out valid_out
 .endc
 .end

@@ -37,9 +37,10 @@ xmcl10 ib10 pwronb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.2
 * rectifier replica at 50 times the rest current
 * Lift M1R's drain by 0.5 V through RSH so that its drain-source voltage is near
 * the rectifier's own; a diode-connected replica alone leaves 0.3 uA of offset from DIBL.
-xmpr nd pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 15 uA, 10 uA for M1R and 5 uA for RSH
-xrsh nd vb1 vss sky130_fd_pr__res_high_po w=0.5 l=152 $ 100 kOhm, 0.5 V of lift at 5 uA
-xmsh vb1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of MNP, takes the 5 uA of RSH
+* RSH is low so that it charges VB1 and the replica's gates within WAKE.
+xmpr nd pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 30 uA, 10 uA for M1R and 20 uA for RSH
+xrsh nd vb1 vss sky130_fd_pr__res_high_po w=1 l=76 $ 25 kOhm, 0.5 V of lift at 20 uA and a 75 ns charging time constant on VB1
+xmsh vb1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice MNP, takes the 20 uA of RSH
 xm1r nd vb1 vrefx vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=290 as=290 pd=2100 ps=2100 $ 50 fingers of M1, same current density
 xm2r vrefx vrefx vlift vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=290 as=290 pd=2100 ps=2100 $ 50 fingers of M2
 xcb1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF holds VB1 against the kick from X
