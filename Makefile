@@ -5,7 +5,7 @@ CONFIG := signoff/gopburst.toml
 PYTHON ?= python3
 SEQ_NETLIST := build/seq/gb_sequencer.spice
 
-.PHONY: all seq-netlist sim accuracy offset wake powerdown startup mirror-loop cal-loop rect ota mirror seq-cells \
+.PHONY: all seq-netlist sim accuracy offset wake powerdown startup mirror-loop cal-loop rect ota mirror cx seq-cells \
         test signoff layout pex model-check sweep-periods clean
 
 all: seq-netlist
@@ -37,7 +37,7 @@ mirror-loop:
 cal-loop:
 	signoff sim $(CONFIG) cal_loop --corner $(CORNER)
 
-rect ota mirror:
+rect ota mirror cx:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 seq-cells: $(SEQ_NETLIST)

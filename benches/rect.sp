@@ -13,15 +13,16 @@ xmrefo iref pref vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 
 xbias vdda 0 iref pwron pwronb vb1 vlift vrefx ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 gb_bias
 
 * two pairs driven by opposite sine currents, as the transconductor drives them
-* The 20 fF at each X stands for the transconductor's output and the error amplifier's gate.
+* The 43 fF at each X stands for the transconductor's output (35 fF) and the error amplifier
+* with its wiring (8 fF), as the cx bench measures them at tt.
 iasmall 0 xa1 sin(0 {ismall} {fburst})
 ibsmall 0 xb1 sin(0 {-ismall} {fburst})
 ialarge 0 xa2 sin(0 {ilarge} {fburst})
 iblarge 0 xb2 sin(0 {-ilarge} {fburst})
-cxa1 xa1 0 20f
-cxb1 xb1 0 20f
-cxa2 xa2 0 20f
-cxb2 xb2 0 20f
+cxa1 xa1 0 43f
+cxb1 xb1 0 43f
+cxa2 xa2 0 43f
+cxb2 xb2 0 43f
 xsmall xa1 xb1 irect1 vb1 vlift 0 gb_rect_pair
 xlarge xa2 xb2 irect2 vb1 vlift 0 gb_rect_pair
 

@@ -12,11 +12,29 @@ Rectifier rest current far too low
 Replica offset from drain-induced barrier lowering
    The diode-connected replica M1R ran at 0.8 V drain-source against 2.1 V in the rectifier's M1, so X settled 18 mV above VREFX with no offset current, worth about 0.3 uA once the loop forces X to VREFX. M1R's drain is now lifted by 0.5 V through RSH, which carries 5 uA of its own. The gap fell to 9 mV. A larger lift would leave MPR out of saturation at ss and 3.0 V.
 
+Slow VB1 at ss
+   With 100 kOhm in RSH, VB1 and the replica's gates (about 3 pF) charged with a 300 ns time constant, and the bias start-up at ss and 0 C took 1.11 us against the 1.0 us row. RSH is now 25 kOhm carrying 20 uA, which keeps the 0.5 V lift, and the start-up at ss is 0.73 us.
+
 Lift node that cannot sink
    VLIFT must sink the dumped half-waves, up to 100 uA, at about 0.45 V. A diode-connected device needs an impractical width to sit that low, and a pMOS follower cannot go below its own threshold. VLIFT is now a flipped voltage follower whose reference is 20 uA through 22.5 kOhm, with 2 pF as its dominant pole. The ripple is 16 mV at a 100 uA full-wave dump.
 
 Preset held through WAKE
    The zero-trim level of each calibration loop comes from the bias, so it is 0 V in OFF and rises during WAKE. A hold capacitor released at the start of WAKE would keep 0 V and start CAL at the end of the trim range. PRESET is therefore asserted in OFF and WAKE, and the capacitor follows the reference until CAL starts. The loops stay open in WAKE as the review asked.
+
+Transconductor
+--------------
+
+Gm lost to body effect
+   The first transconductor put each input device in an isolated p-well tied to its source, which needs a deep n-well and its junction, outside the four devices that the macro may use. With the bulks tied to VSS the source follower gain of the input pair drops to about 0.84, and the whole macro's full scale fell from 0.946 V (with the nominal Gm) to 0.884 V. The degeneration halves were shortened from 19.05 um to 14.1 um, and the full scale at tt is 0.985 V. An earlier variant with the bulks on VSS gave 0.109 % accuracy at tt, so the added body-effect nonlinearity is small against the 0.4 % limit.
+
+Gain-boosted cascodes dropped
+   Gain-boosted output cascodes were tried to lower the output capacitance. They gave 36 to 49 fF against 33 to 35 fF for plain cascodes and peaked badly between 30 and 60 MHz, so plain cascodes were kept.
+
+Offset spread near the trim range
+   With a 120 uA nMOS reference for the pMOS tops, a 24-sample mismatch run of the transconductor alone gave an output offset sigma of 4.7 uA, about 14 uA at 3 sigma against the 15 uA trim range. A 240 uA reference brought it to 3.55 uA at the cost of 110 uA more supply, and the macro uses that version. Both runs had the input pair in isolated wells; the spread with the bulks on VSS comes from the offset bench after calibration.
+
+Compression above its budget line
+   The degenerated pair alone compresses 0.18 to 0.33 % at 2 Vpp with its outputs held, against the 0.03 % line of the accuracy budget. A sweep of the input device from 50 to 800 um wide and 0.5 to 2 um long did not change it much, because the 300 uA tail and the 10 kOhm degeneration set it. The whole-macro accuracy is 0.12 % at tt, within the 0.4 % row, so the budget line and the linearisation of the input stage are left open.
 
 Level shifters
 --------------
@@ -69,8 +87,17 @@ Transient settings on the kit cells
 Slow gated clock
    The clock gate as an ``and2_0`` driving 22 flip-flops had a 0.7 ns edge. It is forced to ``and2_4``.
 
+Calibration loop too slow
+   The first error amplifier (W/L = 4/1 um) gave a loop crossover of only 2.7 MHz at tt, under the 4 MHz that the review asks for. The input pair is now W/L = 8/0.5 um, the same 4 um2 for matching, in weak inversion. The crossover is 4.7 MHz at tt and ff and 6.9 MHz at ss, with 78, 81 and 66 degrees of margin. A smaller degeneration in the trim pair (45 kOhm) also raised the crossover but left only 54 degrees at ss, so 60 kOhm was kept.
+
 Benches
 -------
+
+Two runs in one deck
+   The power-down deck measured the current with the clock running, then ran again with it stopped, and the second run's plot no longer held the first figure. Each run now writes its figure to a file, and ``scripts/worst_case.py`` picks the worse one. That script has its own tests.
+
+Averaging window after the end of the run
+   The offset deck averaged over a window that ended after the run, and signoff reported the measure as exactly 0. The window now ends at the last time point.
 
 Division by zero at power-up
    The wake bench divided READY by VCCD to get a level independent of the corner, and VCCD is zero at the first time point of a power-up. The divisor now has 1 mV added.

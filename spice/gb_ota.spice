@@ -1,39 +1,16 @@
-* gopburst transconductor gb_ota
-* Fully differential folded-cascode transconductor, open loop, no common-mode loop.
-* gm = 100 uA per volt of peak differential input at each output (res_high_po corner moves it).
-* A positive gp-gn pushes current out of outa and pulls current into outb:
-* side A folds the device driven by gn, side B the one driven by gp.
-*
-* Input pair: nMOS, each in its own isolated p-well (deep n-well at vdda) with the bulk at its
-*   source, so no body effect compresses the transfer; split 300 uA tails with cascodes; a
-*   res_high_po degeneration resistor in two halves between the sources.
-* Fold: cascoded pMOS tops of 500 uA into folda/foldb, output pMOS cascodes xmpca/xmpcb of 200 uA.
-* Sinks: 215 uA into sink{a,b}, a middle cascode up to trim{a,b}, the output nMOS cascodes
-*   xmnca/xmncb above. The calibration loop's 15 uA pushed into trima/trimb leaves through
-*   xmnca/xmncb, so it comes out of outa/outb (trim gain about 1).
-* Bias: ib1, ib2 and ib3 each land on one mirror unit and carry an equal slice of every large
-*   current (tails, sinks, nMOS reference of the tops), so an error of one line moves the output
-*   offset by only 15/1000 of itself. The tails, sinks and nMOS reference run at one density and,
-*   through cascodes of one density on ib4, at one drain voltage; the tops are held at the drain
-*   voltage of their reference by a replica cascode. Their ratio errors cancel in the offset.
-*   ib4 lands on a weak diode: its voltage is the gate of the tail, middle and reference cascodes.
-*   vbno (gate of xmnca/xmncb) follows ib4 one cascode Vgs down, up by a replica of xmnca, plus
-*   20 uA across a res_high_po step, so trim{a,b} track sink{a,b} over the corners.
-* With ib1..ib4 at 0 V every device is off (leakage only).
-* Probe names: xmpca xmpcb xmnca xmncb (output side A is i(xmpca) - i(xmnca)).
+* gopburst transconductor
 .subckt gb_ota vdda vss gp gn outa outb trima trimb ib1 ib2 ib3 ib4
 
-* ---- input pair ----
-xmia1 folda gn srca srca sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=14.5 as=29 pd=100.6 ps=201.2 $ input A: isolated p-well tied to the source
-xmia2 folda gn srca srca sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=14.5 as=29 pd=100.6 ps=201.2
-cpwa srca vdda 220f $ its p-well to the deep n-well: junction of about 800 um2 at 2 V reverse, estimated
-xmib1 foldb gp srcb srcb sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=14.5 as=29 pd=100.6 ps=201.2 $ input B: isolated p-well tied to the source
-xmib2 foldb gp srcb srcb sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=14.5 as=29 pd=100.6 ps=201.2
-cpwb srcb vdda 220f $ its p-well to the deep n-well: junction of about 800 um2 at 2 V reverse, estimated
-xrga srca srcm vss sky130_fd_pr__res_high_po w=1.41 l=19.05 $ degeneration, first half
-xrgb srcm srcb vss sky130_fd_pr__res_high_po w=1.41 l=19.05 $ degeneration, second half
+* Tie the input pair's bulk to VSS: the macro uses no isolated well.
+* Body effect then lowers gm by about 16 %, which the shorter degeneration restores.
+xmia1 folda gn srca vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=14.5 as=29 pd=100.6 ps=201.2 $ input A, 200 um at L = 1 keeps the overdrive low so the degeneration sets gm
+xmia2 folda gn srca vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=14.5 as=29 pd=100.6 ps=201.2
+xmib1 foldb gp srcb vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=14.5 as=29 pd=100.6 ps=201.2 $ input B, matched to A
+xmib2 foldb gp srcb vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=14.5 as=29 pd=100.6 ps=201.2
+xrga srca srcm vss sky130_fd_pr__res_high_po w=1.41 l=14.1 $ degeneration half; 14.1 um restores the gm that body effect on the input pair takes
+xrgb srcm srcb vss sky130_fd_pr__res_high_po w=1.41 l=14.1 $ second half
 
-* ---- bias lines ib1..ib3: one unit each, and an equal slice of every large current ----
+* bias lines ib1..ib3: one unit each, and an equal slice of every large current
 xd1 ib1 ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ ib1 lands here, 10 uA
 xd2 ib2 ib2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ ib2 lands here, 10 uA
 xd3 ib3 ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ ib3 lands here, 10 uA
@@ -151,34 +128,59 @@ xmsb36 sinkb ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 
 xmsbh sinkb ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.5 l=1.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ half unit, trims the systematic offset
 xmnmb_0 trimb ib4 sinkb vss sky130_fd_pr__nfet_g5v0d10v5 w=64.5 l=1 ad=9.352 as=18.7 pd=65.08 ps=130.2 $ middle cascode B
 xmnmb_1 trimb ib4 sinkb vss sky130_fd_pr__nfet_g5v0d10v5 w=64.5 l=1 ad=9.352 as=18.7 pd=65.08 ps=130.2
-* nMOS reference of the tops: 12 units, 120 uA
+* nMOS reference of the tops: 24 units, 240 uA
 xmr10 nref ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmr11 nref ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmr12 nref ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmr13 nref ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmr14 nref ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmr15 nref ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmr16 nref ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmr17 nref ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmr20 nref ib2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmr21 nref ib2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmr22 nref ib2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmr23 nref ib2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmr24 nref ib2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmr25 nref ib2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmr26 nref ib2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmr27 nref ib2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmr30 nref ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmr31 nref ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmr32 nref ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmr33 nref ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmrc gpt ib4 nref vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=1 ad=10.44 as=20.88 pd=72.58 ps=145.2 $ reference cascode
+xmr34 nref ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmr35 nref ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmr36 nref ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmr37 nref ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmrc_0 gpt ib4 nref vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=1 ad=10.44 as=20.88 pd=72.58 ps=145.2 $ reference cascode
+xmrc_1 gpt ib4 nref vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=1 ad=10.44 as=20.88 pd=72.58 ps=145.2
 
-* ---- pMOS reference (6 units) and tops (25 units a side) ----
+* pMOS reference (12 units) and tops (25 units a side)
 xmpr0 pref gpt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpr1 pref gpt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpr2 pref gpt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpr3 pref gpt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpr4 pref gpt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpr5 pref gpt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpr6 pref gpt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpr7 pref gpt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpr8 pref gpt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpr9 pref gpt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpr10 pref gpt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpr11 pref gpt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmprc0 gpt vbp2 pref vdda sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmprc1 gpt vbp2 pref vdda sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmprc2 gpt vbp2 pref vdda sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmprc3 gpt vbp2 pref vdda sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmprc4 gpt vbp2 pref vdda sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmprc5 gpt vbp2 pref vdda sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmprc6 gpt vbp2 pref vdda sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmprc7 gpt vbp2 pref vdda sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmprc8 gpt vbp2 pref vdda sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmprc9 gpt vbp2 pref vdda sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmprc10 gpt vbp2 pref vdda sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmprc11 gpt vbp2 pref vdda sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmpta0 topa gpt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpta1 topa gpt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpta2 topa gpt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -280,13 +282,13 @@ xmptcb22 foldb vbp2 topb vdda sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=
 xmptcb23 foldb vbp2 topb vdda sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmptcb24 foldb vbp2 topb vdda sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-* ---- output branches ----
+* output branches
 xmpca outa vbp folda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pMOS cascode feeding outa
 xmpcb outb vbp foldb vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pMOS cascode feeding outb
 xmnca outa vbno trima vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.6 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ nMOS cascode at outa
 xmncb outb vbno trimb vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.6 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ nMOS cascode at outb
 
-* ---- cascode gates ----
+* cascode gates
 xd4 ib4 ib4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ ib4 lands here, 10 uA; gate of the tail, middle and reference cascodes
 xmfq vdda ib4 qref vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ follower at the middle cascodes' density: qref copies sink{a,b}
 xmsq1 qref ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 30 uA at qref

@@ -16,7 +16,39 @@ The integrated output is Vout = (2/π)·n·T·Ipk/CINT plus the mirror's standin
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice on the kit's models. The rows of the specification come from `signoff run signoff/gopburst.toml` in `.ci/run` on commit 2372d24, at tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C, VCCD 1.6 V) and ff (3.6 V, 85 C, low R and C, VCCD 1.95 V).
+
+| Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Accuracy, 0.25 to 2 Vpp, four periods | 0.4 % max (0.2 % stretch) | 0.120 % | 0.116 % | 0.132 % | accuracy |
+| Full scale, change of VOUT at 2 Vpp | 0.9 to 1.1 V at tt, 0.6 to 1.6 V | 0.948 V | 0.775 V | 1.167 V | sim |
+| Residual offset at rectifier input A, mean and 3 sigma of 30 samples | within 1 uA | -0.50 to 0.35 uA | | | offset |
+| Residual offset at rectifier input B, mean and 3 sigma of 30 samples | within 1 uA | -0.63 to 0.35 uA | | | offset |
+| Wake, PD release to READY and both offsets within 1 uA | 2 us max | 1.70 us | 1.70 us | 1.70 us | wake |
+| Power-down current, VDDA, VCCD and IREF, worse of CLK running and stopped | 5 uA max | 0.010 uA at 85 C | 0.006 uA at 85 C | 0.029 uA at 85 C | powerdown |
+| Active power, both supplies | 10 mW max | 5.61 mW | | | sim |
+| Mirror loop phase margin, worst of 0, 50 and 110 uA | 55 deg min | 61.9 deg | 65.0 deg | 60.1 deg | mirror_loop |
+| Calibration loop phase margin | 45 deg min | 78.1 deg | 51.1 deg | 81.1 deg | cal_loop |
+| Bias start-up from all nodes at zero, every branch and VB1 within 5 % | 1 us max | 0.55 us | 0.73 us | 0.39 us | startup |
+
+The power-down figure is the worst of 0 C and 85 C at each corner. The model agreement, the period sweep, the sequencer's bench around the model and its flow are not built yet, so those rows are open (see `signoff/pending`).
+
+Block figures, from `signoff sim` at tt on the same schematic:
+
+| Figure | Value | Bench |
+|---|---|---|
+| Rectifier dead time after the zero crossing, 0.25 Vpp (12.5 uA peak) | 4.36 ns | rect |
+| Rectifier dead time after the zero crossing, 2 Vpp (100 uA peak) | 1.80 ns | rect |
+| Capacitance at X on the rectifier side, error amplifier included | 55.1 fF (60 fF planned) | cx |
+| Capacitance at X with the transconductor's output | 89.9 fF | cx |
+
+The rectifier bench drives the pair with ideal sine currents and loads each X with the 43 fF that the cx bench gives for the transconductor and the error amplifier. The dead time is the delay of the rectified output, at 5 % of the peak current, behind an ideal rectifier.
+
+![Whole macro, one conversion at 2 Vpp](doc/sim_waveform.png)
+
+![Linearity at tt](doc/accuracy_linearity.png)
+
+The plots are written by `scripts/plot_results.py` from the run folders of the sim and accuracy benches at tt.
 
 ## Setup
 
@@ -50,7 +82,7 @@ make test
 | `make accuracy CORNER=ss` | analog top through its level shifters, eight amplitudes from 0.25 to 2 Vpp, each after calibration |
 | `make offset`, `make wake`, `make powerdown`, `make startup` | the residual offset, wake, power-down and bias start-up benches |
 | `make mirror-loop`, `make cal-loop` | loop gain and phase margin of the mirror and calibration loops |
-| `make rect`, `make ota`, `make mirror`, `make seq-cells` | block benches |
+| `make rect`, `make ota`, `make mirror`, `make cx`, `make seq-cells` | block benches; `cx` measures the capacitance at the rectifier inputs |
 | `make seq-netlist` | synthesises the sequencer with Yosys and writes its SPICE netlist on kit cells to `build/seq/` |
 | `make test` | the project's own tests |
 | `make signoff` | `signoff run signoff/gopburst.toml` |
