@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These are the failures met while the first circuit was built, each with its cause and the fix taken. All runs were schematic runs at the typical corner unless a note says otherwise.
+These are the failures met while the first circuit was built, each with its cause and the fix taken. The figures come from the development runs of each block on the schematic (``signoff sim`` of the block's bench, or plain ngspice decks of the same netlists), at the typical corner unless a note says otherwise, and not from CI unless a note names the CI run.
 
 Rectifier and bias
 ------------------
@@ -88,7 +88,7 @@ Slow gated clock
    The clock gate as an ``and2_0`` driving 22 flip-flops had a 0.7 ns edge. It is forced to ``and2_4``.
 
 Calibration loop too slow
-   The first error amplifier (W/L = 4/1 um) gave a loop crossover of only 2.7 MHz at tt, under the 4 MHz that the review asks for. The input pair is now W/L = 8/0.5 um, the same 4 um2 for matching, in weak inversion. The crossover is 4.7 MHz at tt and ff and 6.9 MHz at ss, with 78, 81 and 66 degrees of margin. A smaller degeneration in the trim pair (45 kOhm) also raised the crossover but left only 54 degrees at ss, so 60 kOhm was kept.
+   The first error amplifier (W/L = 4/1 um) gave a loop crossover of only 2.7 MHz at tt, under the 4 MHz that the review asks for. The input pair is now W/L = 8/0.5 um, the same 4 um2 for matching, in weak inversion. In the CI run of commit b9b3eb8 the crossover is 4.86, 8.07 and 4.35 MHz at tt, ss and ff, with 78.1, 51.7 and 81.3 degrees of margin. A smaller degeneration in the trim pair (45 kOhm) also raised the crossover but, with an earlier transconductor, left only 54 degrees at ss, so 60 kOhm was kept.
 
 Benches
 -------

@@ -16,31 +16,31 @@ The integrated output is Vout = (2/π)·n·T·Ipk/CINT plus the mirror's standin
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice on the kit's models. The rows of the specification come from `signoff run signoff/gopburst.toml` in `.ci/run` on commit 2372d24, at tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C, VCCD 1.6 V) and ff (3.6 V, 85 C, low R and C, VCCD 1.95 V).
+Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice on the kit's models. The rows of the specification come from `signoff run signoff/gopburst.toml` in `.ci/run` on commit b9b3eb8, at tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C, VCCD 1.6 V) and ff (3.6 V, 85 C, low R and C, VCCD 1.95 V).
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Accuracy, 0.25 to 2 Vpp, four periods | 0.4 % max (0.2 % stretch) | 0.120 % | 0.116 % | 0.132 % | accuracy |
-| Full scale, change of VOUT at 2 Vpp | 0.9 to 1.1 V at tt, 0.6 to 1.6 V | 0.948 V | 0.775 V | 1.167 V | sim |
-| Residual offset at rectifier input A, mean and 3 sigma of 30 samples | within 1 uA | -0.50 to 0.35 uA | | | offset |
-| Residual offset at rectifier input B, mean and 3 sigma of 30 samples | within 1 uA | -0.63 to 0.35 uA | | | offset |
+| Accuracy, 0.25 to 2 Vpp, four periods | 0.4 % max (0.2 % stretch) | 0.104 % | 0.108 % | 0.120 % | accuracy |
+| Full scale, change of VOUT at 2 Vpp | 0.9 to 1.1 V at tt, 0.6 to 1.6 V | 0.985 V | 0.804 V | 1.215 V | sim |
+| Residual offset at rectifier input A, mean and 3 sigma of 30 samples | within 1 uA | -0.53 to 0.29 uA | | | offset |
+| Residual offset at rectifier input B, mean and 3 sigma of 30 samples | within 1 uA | -0.48 to 0.32 uA | | | offset |
 | Wake, PD release to READY and both offsets within 1 uA | 2 us max | 1.70 us | 1.70 us | 1.70 us | wake |
-| Power-down current, VDDA, VCCD and IREF, worse of CLK running and stopped | 5 uA max | 0.010 uA at 85 C | 0.006 uA at 85 C | 0.029 uA at 85 C | powerdown |
-| Active power, both supplies | 10 mW max | 5.61 mW | | | sim |
+| Power-down current, VDDA, VCCD and IREF, worse of CLK running and stopped | 5 uA max | 0.010 uA at 85 C | 0.006 uA at 85 C | 0.030 uA at 85 C | powerdown |
+| Active power, both supplies | 10 mW max | 6.01 mW | | | sim |
 | Mirror loop phase margin, worst of 0, 50 and 110 uA | 55 deg min | 61.9 deg | 65.0 deg | 60.1 deg | mirror_loop |
-| Calibration loop phase margin | 45 deg min | 78.1 deg | 51.1 deg | 81.1 deg | cal_loop |
+| Calibration loop phase margin | 45 deg min | 78.1 deg | 51.7 deg | 81.3 deg | cal_loop |
 | Bias start-up from all nodes at zero, every branch and VB1 within 5 % | 1 us max | 0.55 us | 0.73 us | 0.39 us | startup |
 
-The power-down figure is the worst of 0 C and 85 C at each corner. The model agreement, the period sweep, the sequencer's bench around the model and its flow are not built yet, so those rows are open (see `signoff/pending`).
+The power-down figure is the worst of 0 C and 85 C at each corner. The start-up is counted from PWRON rising, with every node at zero when the supplies ramp, and VB1 was the slowest at every corner. The model agreement, the period sweep, the sequencer's bench around the model and its flow are not built yet, so those rows are open (see `signoff/pending`).
 
-Block figures, from `signoff sim` at tt on the same schematic:
+Block figures, from `signoff sim` at tt on the same schematic (the rectifier bench needs no transconductor, and the cx figures were taken with the netlist of commit b9b3eb8):
 
 | Figure | Value | Bench |
 |---|---|---|
 | Rectifier dead time after the zero crossing, 0.25 Vpp (12.5 uA peak) | 4.36 ns | rect |
 | Rectifier dead time after the zero crossing, 2 Vpp (100 uA peak) | 1.80 ns | rect |
 | Capacitance at X on the rectifier side, error amplifier included | 55.1 fF (60 fF planned) | cx |
-| Capacitance at X with the transconductor's output | 89.9 fF | cx |
+| Capacitance at X with the transconductor's output | 90.4 fF | cx |
 
 The rectifier bench drives the pair with ideal sine currents and loads each X with the 43 fF that the cx bench gives for the transconductor and the error amplifier. The dead time is the delay of the rectified output, at 5 % of the peak current, behind an ideal rectifier.
 
@@ -48,7 +48,7 @@ The rectifier bench drives the pair with ideal sine currents and loads each X wi
 
 ![Linearity at tt](doc/accuracy_linearity.png)
 
-The plots are written by `scripts/plot_results.py` from the run folders of the sim and accuracy benches at tt.
+The plots are written by `scripts/plot_results.py` from the run folders of the sim and accuracy benches at tt in the same CI run.
 
 ## Setup
 
