@@ -88,7 +88,7 @@ Slow gated clock
    The clock gate as an ``and2_0`` driving 22 flip-flops had a 0.7 ns edge. It is forced to ``and2_4``.
 
 Calibration loop too slow
-   The first error amplifier (W/L = 4/1 um) gave a loop crossover of only 2.7 MHz at tt, under the 4 MHz that the review asks for. The input pair is now W/L = 8/0.5 um, the same 4 um2 for matching, in weak inversion. In the CI run of commit b9b3eb8 the crossover is 4.86, 8.07 and 4.35 MHz at tt, ss and ff, with 78.1, 51.7 and 81.3 degrees of margin. A smaller degeneration in the trim pair (45 kOhm) also raised the crossover but, with an earlier transconductor, left only 54 degrees at ss, so 60 kOhm was kept.
+   The first error amplifier (W/L = 4/1 um) gave a loop crossover of only 2.7 MHz at tt, under the 4 MHz that the review asks for. The input pair is now W/L = 8/0.5 um, the same 4 um2 for matching, in weak inversion. In the CI run of commit 49ed3c9 the crossover is 4.86, 8.07 and 4.35 MHz at tt, ss and ff, with 78.1, 51.7 and 81.3 degrees of margin. A smaller degeneration in the trim pair (45 kOhm) also raised the crossover but, with an earlier transconductor, left only 54 degrees at ss, so 60 kOhm was kept.
 
 Benches
 -------

@@ -16,7 +16,7 @@ The integrated output is Vout = (2/π)·n·T·Ipk/CINT plus the mirror's standin
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice on the kit's models. The rows of the specification come from `signoff run signoff/gopburst.toml` in `.ci/run` on commit b9b3eb8, at tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C, VCCD 1.6 V) and ff (3.6 V, 85 C, low R and C, VCCD 1.95 V).
+Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice on the kit's models. The rows of the specification come from `signoff run signoff/gopburst.toml` in `.ci/run` on commit 49ed3c9, at tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C, VCCD 1.6 V) and ff (3.6 V, 85 C, low R and C, VCCD 1.95 V).
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 
 The power-down figure is the worst of 0 C and 85 C at each corner. The start-up is counted from PWRON rising, with every node at zero when the supplies ramp, and VB1 was the slowest at every corner. The model agreement, the period sweep, the sequencer's bench around the model and its flow are not built yet, so those rows are open (see `signoff/pending`).
 
-Block figures, from `signoff sim` at tt on the same schematic (the rectifier bench needs no transconductor, and the cx figures were taken with the netlist of commit b9b3eb8):
+Block figures, from `signoff sim` at tt on the same schematic (the rectifier bench needs no transconductor, and the cx figures were taken with the netlist of commit 49ed3c9):
 
 | Figure | Value | Bench |
 |---|---|---|
