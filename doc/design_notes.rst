@@ -10,7 +10,7 @@ Rectifier rest current far too low
    With VB1 at 1.62 V and VLIFT at 0.5 V, each rectifier device carried 4.5 nA instead of 0.2 uA. M1's source sits near 1.0 V, and body effect adds about 0.15 V to its threshold. VB1 is now made by the replica in ``gb_bias``, which has the same source voltages, so it tracks body effect at every corner.
 
 Replica offset from drain-induced barrier lowering
-   The diode-connected replica M1R ran at 0.8 V drain-source against 2.1 V in the rectifier's M1, so X settled 18 mV above VREFX with no offset current, worth about 0.3 uA once the loop forces X to VREFX. M1R's drain is now lifted by 0.5 V through RSH, which carries 5 uA of its own. The gap fell to 9 mV. A larger lift would leave MPR out of saturation at ss and 3.0 V.
+   The diode-connected replica M1R ran at 0.8 V drain-source against 2.1 V in the rectifier's M1, so X settled 18 mV above VREFX with no offset current, worth about 0.3 uA once the loop forces X to VREFX. M1R's drain is now lifted by 0.5 V through RSH, which carried 5 uA of its own at first (20 uA now, see the next note). The gap fell to 9 mV. A larger lift would leave MPR out of saturation at ss and 3.0 V.
 
 Slow VB1 at ss
    With 100 kOhm in RSH, VB1 and the replica's gates (about 3 pF) charged with a 300 ns time constant, and the bias start-up at ss and 0 C took 1.11 us against the 1.0 us row. RSH is now 25 kOhm carrying 20 uA, which keeps the 0.5 V lift, and the start-up at ss is 0.73 us.
@@ -25,7 +25,7 @@ Transconductor
 --------------
 
 Gm lost to body effect
-   The first transconductor put each input device in an isolated p-well tied to its source, which needs a deep n-well and its junction, outside the four devices that the macro may use. With the bulks tied to VSS the source follower gain of the input pair drops to about 0.84, and the whole macro's full scale fell from 0.946 V (with the nominal Gm) to 0.884 V. The degeneration halves were shortened from 19.05 um to 14.1 um, and the full scale at tt is 0.985 V. An earlier variant with the bulks on VSS gave 0.109 % accuracy at tt, so the added body-effect nonlinearity is small against the 0.4 % limit.
+   The first transconductor put each input device in an isolated p-well tied to its source, which needs a deep n-well and its junction, outside the four devices that the macro may use. With the bulks tied to VSS the source follower gain of the input pair drops to about 0.84, and the whole macro's full scale fell from 0.946 V (with an ideal Gm of 100 uA/V) to 0.884 V (with an earlier netlist whose halves were 19.6 um). In the netlist now used the degeneration halves were shortened from 19.05 um to 14.1 um, and the full scale at tt is 0.985 V in the CI run of commit 49ed3c9. An earlier variant with the bulks on VSS gave 0.109 % accuracy at tt, so the added body-effect nonlinearity is small against the 0.4 % limit.
 
 Gain-boosted cascodes dropped
    Gain-boosted output cascodes were tried to lower the output capacitance. They gave 36 to 49 fF against 33 to 35 fF for plain cascodes and peaked badly between 30 and 60 MHz, so plain cascodes were kept.
@@ -34,7 +34,7 @@ Offset spread near the trim range
    With a 120 uA nMOS reference for the pMOS tops, a 24-sample mismatch run of the transconductor alone gave an output offset sigma of 4.7 uA, about 14 uA at 3 sigma against the 15 uA trim range. A 240 uA reference brought it to 3.55 uA at the cost of 110 uA more supply, and the macro uses that version. Both runs had the input pair in isolated wells; the spread with the bulks on VSS comes from the offset bench after calibration.
 
 Compression above its budget line
-   The degenerated pair alone compresses 0.18 to 0.33 % at 2 Vpp with its outputs held, against the 0.03 % line of the accuracy budget. A sweep of the input device from 50 to 800 um wide and 0.5 to 2 um long did not change it much, because the 300 uA tail and the 10 kOhm degeneration set it. The whole-macro accuracy is 0.12 % at tt, within the 0.4 % row, so the budget line and the linearisation of the input stage are left open.
+   The degenerated pair alone compresses 0.18 % at 2 Vpp at tt with its outputs held (ota bench, with the bulks on VSS; third harmonic at -58.7 dB), against the 0.03 % line of the accuracy budget. With the input pair in isolated wells it was 0.18 to 0.33 % over the corners. A sweep of the input device from 50 to 800 um wide and 0.5 to 2 um long did not change it much, because the 300 uA tail and the 10 kOhm degeneration set it. The whole-macro accuracy in the CI run of commit 49ed3c9 is 0.104 % at tt and at most 0.120 % at ff, within the 0.4 % row, so the budget line and the linearisation of the input stage are left open.
 
 Level shifters
 --------------
@@ -95,6 +95,12 @@ Benches
 
 Two runs in one deck
    The power-down deck measured the current with the clock running, then ran again with it stopped, and the second run's plot no longer held the first figure. Each run now writes its figure to a file, and ``scripts/worst_case.py`` picks the worse one. That script has its own tests.
+
+Bias lines shared by two copies
+   The cx bench first put a second rectifier pair with its own error amplifiers on the same bias lines as the first. Each line then fed two tails, the trim currents halved, and the first copy carried an offset current that raised its conductance at X from 16 uS to 176 uS. The second copy now has lines of its own from ideal 10 uA sources.
+
+Netlist overwritten before a commit
+   The transconductor netlist in ``spice/`` was written again by its block's own design runs after it had been edited for the bulks on VSS, and one commit took in a version with isolated wells while its message said otherwise. The netlist now used was converted once more, checked at tt (full scale, offset, node capacitance), and run through CI before its figures went into the documents.
 
 Averaging window after the end of the run
    The offset deck averaged over a window that ended after the run, and signoff reported the measure as exactly 0. The window now ends at the last time point.

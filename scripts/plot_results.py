@@ -5,8 +5,6 @@ import argparse
 import os
 import sys
 
-import numpy as np
-
 import gbmeasure
 
 
