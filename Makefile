@@ -2,13 +2,18 @@
 
 CORNER ?= tt
 CONFIG := signoff/gopburst.toml
+RECORDS := benches/records.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SEQ_NETLIST := build/seq/gb_sequencer.spice
+CORE_CELLS := gb_rect_pair gb_mirror_opamp gb_mirror_res
+CORE_GDS := $(CORE_CELLS:%=build/layout/%.gds)
 
 .PHONY: all seq-netlist sim accuracy offset wake powerdown startup mirror-loop cal-loop rect ota mirror cx seq-cells \
-        test signoff layout pex model-check sweep-periods clean
+        b2b rect-accuracy adc-precharge vccd-ramp trim-ends crossings accuracy-mismatch \
+        test signoff layout pex core-plot model-check sweep-periods clean
 
-all: seq-netlist
+all: seq-netlist layout
 
 # sequencer on kit cells
 $(SEQ_NETLIST): rtl/gb_sequencer.sv scripts/synth_sequencer.tcl scripts/netlist_to_spice.py
@@ -19,40 +24,78 @@ $(SEQ_NETLIST): rtl/gb_sequencer.sv scripts/synth_sequencer.tcl scripts/netlist_
 seq-netlist: $(SEQ_NETLIST)
 
 # benches, one corner at a time
-sim: $(SEQ_NETLIST)
+sim: $(SEQ_NETLIST) $(CORE_GDS)
 	signoff sim $(CONFIG) sim --corner $(CORNER)
 
-accuracy:
+accuracy: $(CORE_GDS)
 	signoff sim $(CONFIG) accuracy --corner $(CORNER)
 
-offset:
+offset: $(CORE_GDS)
 	signoff sim $(CONFIG) offset --corner $(CORNER)
 
-wake powerdown startup: $(SEQ_NETLIST)
+wake powerdown startup: $(SEQ_NETLIST) $(CORE_GDS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-mirror-loop:
+mirror-loop: $(CORE_GDS)
 	signoff sim $(CONFIG) mirror_loop --corner $(CORNER)
 
-cal-loop:
+cal-loop: $(CORE_GDS)
 	signoff sim $(CONFIG) cal_loop --corner $(CORNER)
 
-rect ota mirror cx:
+rect ota mirror cx: $(CORE_GDS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 seq-cells: $(SEQ_NETLIST)
 	signoff sim $(CONFIG) seq_cells --corner $(CORNER)
+
+b2b: $(SEQ_NETLIST) $(CORE_GDS)
+	signoff sim $(CONFIG) b2b --corner $(CORNER)
+
+rect-accuracy: $(CORE_GDS)
+	signoff sim signoff/gopburst_rect.toml rect_accuracy --corner $(CORNER)
+
+# runs recorded outside CI
+adc-precharge: $(SEQ_NETLIST) $(CORE_GDS)
+	signoff sim $(CONFIG) b2b --corner tt --at adc_at_valid=1 --out build/records/adc_precharge
+
+vccd-ramp: $(SEQ_NETLIST) $(CORE_GDS)
+	signoff sim $(CONFIG) vccd_ramp --corner tt --out build/records/vccd_ramp_tt
+	signoff sim $(CONFIG) vccd_ramp --corner ff --at temp=85 --out build/records/vccd_ramp_ff
+
+trim-ends:
+	signoff sim $(RECORDS) ota --corner ff,ss_low_rc --at itrim=0,30u --out build/records/trim_ends
+
+crossings: $(SEQ_NETLIST)
+	$(PYTHON) scripts/crossings.py
+
+accuracy-mismatch: $(CORE_GDS)
+	signoff sim $(RECORDS) accuracy --corner tt -j 3 --out build/records/accuracy_mismatch
 
 # own tests: measurements, netlist writer, sequencer testbench
 test: $(SEQ_NETLIST)
 	$(PYTHON) -m pytest -q tests
 
 # whole sign-off
-signoff: $(SEQ_NETLIST)
+signoff: $(SEQ_NETLIST) $(CORE_GDS)
 	signoff run $(CONFIG)
+	signoff run signoff/gopburst_rect.toml
+	signoff run signoff/gopburst_mirror.toml
+
+# drawn core
+$(CORE_GDS) &: layout/gb_core.py
+	$(PYTHON_EXE) layout/gb_core.py build/layout
+
+layout: $(CORE_GDS)
+
+pex: $(CORE_GDS)
+	signoff run signoff/gopburst_rect.toml --only drc,lvs,pex
+	signoff run signoff/gopburst_mirror.toml --only drc,lvs,pex
+
+core-plot: $(CORE_GDS)
+	$(PYTHON_EXE) layout/plot_core.py build/layout doc/drawn_core.png
 
 # not built yet; each is listed in signoff/pending
-layout pex model-check sweep-periods:
+model-check sweep-periods:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

@@ -15,8 +15,8 @@ lbrk xa xbrk 1e9
 cinj xbrk ninj 1
 vinj ninj 0 dc 0 ac 1
 cgate xa 0 8f
-xcala vdda 0 xbrk vrefx trima sample sampleb preset presetb ib7 ib8 gb_cal_loop
-xcalb vdda 0 xb vrefx trimb sample sampleb preset presetb ib9 ib10 gb_cal_loop
+xcala vdda 0 xbrk vrefx trima sample sampleb preset presetb ib7 ib8 pwron gb_cal_loop
+xcalb vdda 0 xb vrefx trimb sample sampleb preset presetb ib9 ib10 pwron gb_cal_loop
 
 .ac dec 50 1k 10G
 

@@ -9,15 +9,15 @@ vsa sample 0 0
 vsab sampleb 0 {vdd}
 vpr preset 0 {vdd}
 vprb presetb 0 0
-xcala vdda 0 xa vrefx trima sample sampleb preset presetb ib7 ib8 gb_cal_loop
-xcalb vdda 0 xb vrefx trimb sample sampleb preset presetb ib9 ib10 gb_cal_loop
+xcala vdda 0 xa vrefx trima sample sampleb preset presetb ib7 ib8 pwron gb_cal_loop
+xcalb vdda 0 xb vrefx trimb sample sampleb preset presetb ib9 ib10 pwron gb_cal_loop
 
 * the same rectifier side with the error amplifiers but without the transconductor
 vir2 irect2 0 {vdd-0.04}
 vtr2 trim2 0 0.5
 xrect2 xa2 xb2 irect2 vb1 vlift 0 gb_rect_pair
-xcala2 vdda 0 xa2 vrefx trim2 sample sampleb preset presetb iba ibb gb_cal_loop
-xcalb2 vdda 0 xb2 vrefx trim2 sample sampleb preset presetb ibc ibd gb_cal_loop
+xcala2 vdda 0 xa2 vrefx trim2 sample sampleb preset presetb iba ibb pwron gb_cal_loop
+xcalb2 vdda 0 xb2 vrefx trim2 sample sampleb preset presetb ibc ibd pwron gb_cal_loop
 iba vdda iba 10u
 ibb vdda ibb 10u
 ibc vdda ibc 10u

@@ -1,14 +1,6 @@
-* gopburst macro fixture
+* gopburst macro fixture, one conversion of four periods
 
-* Use Gear with a step of 1 ns at most: trapezoidal steps make the cells' outputs ring.
-.option method=gear
-
-.include spice/gb_mirror.spice
-.include spice/gb_analog.spice
-.include spice/gopburst.spice
-.include build/seq/gb_sequencer.spice
-
-.include benches/fixture_supplies.sp
+.include benches/fixture_dut.sp
 
 * burst through 200 Ohm per side, zero crossing on the clock's rising edge
 vsp sp 0 sin({vcm} {apk} {fburst} 0 0 0)
@@ -16,18 +8,12 @@ vsn sn 0 sin({vcm} {-apk} {fburst} 0 0 0)
 rsp sp inp 200
 rsn sn inn 200
 
-* clock with 100 ps edges, stopped low after tclkstop
-vclkraw clkraw 0 pulse(0 {vccd} 0 100p 100p {0.5/fburst-100p} {1/fburst})
-bclk clk 0 v = v(clkraw) * (time < {tclkstop} ? 1 : 0)
-
-* controls
-vrst rst_n 0 pwl(0 0 {trstn} 0 {trstn+0.1n} {vccd})
-vpd pd 0 pwl(0 {vccd} {trelease} {vccd} {trelease+0.1n} 0)
+* start and period count
 vstart start 0 pwl(0 0 {tstart} 0 {tstart+0.1n} {vccd})
 vp0 periods0 0 0
 vp1 periods1 0 0
 vp2 periods2 0 {vccd}
 vp3 periods3 0 0
 
-xdut vdda vccd 0 inp inn iref clk rst_n pd start periods0 periods1 periods2 periods3 ready valid vout gopburst
+* ADC sample capacitor, connected throughout
 cadc vout 0 1p

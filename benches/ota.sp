@@ -35,7 +35,7 @@ itra vsrc trima pwl(0 {itrim*(1-tstep)} 10n {itrim*(1-tstep)} 11n {itrim})
 itrb vsrc trimb pwl(0 {itrim*(1-tstep)} 10n {itrim*(1-tstep)} 11n {itrim})
 
 * ---- device under test with the rectifier load ----
-xota vdda 0 gp gn outa outb trima trimb ib1 ib2 ib3 ib4 gb_ota
+xota vdda 0 gp gn outa outb trima trimb ib1 ib2 ib3 ib4 vdda gb_ota
 vma outa xa 0
 vmb outb xb 0
 xrect xa xb irect vb1 vlift 0 gb_rect_pair
@@ -52,7 +52,7 @@ il3 vsrc lb3 {ibon}
 il4 vsrc lb4 {ibon}
 ilta vsrc lta {itrim}
 iltb vsrc ltb {itrim}
-xlow vdd2 0 lgp lgn louta loutb lta ltb lb1 lb2 lb3 lb4 gb_ota
+xlow vdd2 0 lgp lgn louta loutb lta ltb lb1 lb2 lb3 lb4 vdd2 gb_ota
 vya louta 0 dc 1.15 ac {acya}
 vyb loutb 0 dc 1.15 ac {acyb}
 

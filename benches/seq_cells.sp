@@ -19,7 +19,7 @@ rclk clk_source clk 50
 * controls
 vrst rst_source 0 pwl(0 0 50n 0 {50n+tedge} {vccd})
 vpd pd_source 0 pwl(0 {vccd} {trelease} {vccd} {trelease+tedge} 0)
-* START comes in the first IDLE period and must wait out the IDLE count
+* START comes in IDLE and is taken two edges after its first sample
 vstart start_source 0 pwl(0 0 {tstart} 0 {tstart+tedge} {vccd})
 rrst rst_source rst_n 50
 rpd pd_source pd 50
@@ -57,7 +57,7 @@ echo "seq_cells: transient, 3.2 us"
 * flip-flops missed clock edges, and trapezoidal steps rang on their outputs
 * and once loaded a wrong count.
 option method=gear
-tran 1n 3.2u 0 1n
+tran 1n 3.4u 0 1n
 
 * Preset every measure so that a missed event shows
 let integ_rise = -1
@@ -76,10 +76,10 @@ meas tran integ_fall when v(integ)=v(half) fall=1
 meas tran pwron_rise when v(pwron)=v(half) rise=1
 meas tran ready_rise when v(ready)=v(half) rise=1
 meas tran valid_rise when v(valid)=v(half) rise=1
-meas tran valid_low min v(valid) from=2.75u to=3.2u
-meas tran ready_low min v(ready) from=2.75u to=3.2u
+meas tran valid_low min v(valid) from=2.85u to=3.4u
+meas tran ready_low min v(ready) from=2.85u to=3.4u
 meas tran vccd_off avg i(vvccd) from=100n to=260n
-meas tran vccd_hold avg i(vvccd) from=2.75u to=3.2u
+meas tran vccd_hold avg i(vvccd) from=2.85u to=3.4u
 
 let found = 1
 if integ_rise < 0 or integ_fall < 0

@@ -36,6 +36,12 @@ Offset spread near the trim range
 Compression above its budget line
    The degenerated pair alone compresses 0.18 % at 2 Vpp at tt with its outputs held (ota bench, with the bulks on VSS; third harmonic at -58.7 dB), against the 0.03 % line of the accuracy budget. With the input pair in isolated wells it was 0.18 to 0.33 % over the corners. A sweep of the input device from 50 to 800 um wide and 0.5 to 2 um long did not change it much, because the 300 uA tail and the 10 kOhm degeneration set it. The whole-macro accuracy in the CI run of commit 49ed3c9 is 0.104 % at tt and at most 0.120 % at ff, within the 0.4 % row, so the budget line and the linearisation of the input stage are left open.
 
+Integrator
+----------
+
+Reset too slow for one IDLE period
+   Back-to-back conversions leave one period of IDLE to clear CINT. With every bank and the ADC connected (49.8 pF) and a 10 um reset switch, 1.2 V took 89 ns to fall under 0.5 mV at tt (a plain ngspice deck of ``gb_integrator`` alone), longer than the period. The reset switch is now 40 um wide and the same deck gives 26 ns. The larger switch injects more charge as it opens, so VOUT starts each window about 1.8 mV below VSS (b2b at tt). That pedestal is the same for every conversion and every amplitude, so it drops out of the line fit.
+
 Level shifters
 --------------
 
@@ -66,6 +72,15 @@ Thin tail margin
 MO gate floating in power-down
    Nothing held the output device's gate once the bias line was clamped. A sense device on IB now drives clamps on the second stage and the output, and draws about 0.5 uA while the opamp runs.
 
+Drawn core
+----------
+
+Wire ends past a pad
+   The first DRC of the mirror opamp failed on met2 spacing beside the output clamp's track, because ``wire()`` extends each end by half the wire width and a wire started at a pad's edge reached 160 nm beyond it. Every route now starts at the centre of a contact column.
+
+Latch-up tap distance in the folding sources
+   Magic flagged LU.3 (p-diffusion more than 15 um from an n-tap) in the 12.5 um tall folding-source fingers while the n-well had taps only at its top and bottom. A third n-tap row between the cascodes and the folding sources fixed it.
+
 Sequencer
 ---------
 
@@ -87,6 +102,15 @@ Transient settings on the kit cells
 Slow gated clock
    The clock gate as an ``and2_0`` driving 22 flip-flops had a 0.7 ns edge. It is forced to ``and2_4``.
 
+START latency that depended on the phase
+   The first sequencer started a 4-period IDLE count on a START taken in HOLD, but from a settled IDLE that count had already run out, so the window opened 4 edges after the first sample of START from IDLE and 7 from HOLD (RTL testbench). The count is gone. A START taken in IDLE or HOLD now gives exactly one IDLE period and one ARM period, so the window opens 4 edges after the first sample from both.
+
+Banks cut during the reset and in OFF
+   BANK was loaded from PERIODS on the edge that took START in IDLE and reset to 0000, so banks were deselected while CINT was being reset and were left unconnected in OFF, where they could keep old charge. BANK is now a register of its own, set to 1111 asynchronously in OFF, loaded from the held count only on the edge into ARM, and set back to 1111 on the edge out of HOLD. A change of the held count therefore never glitches a bank switch.
+
+Hold window of the cell bench on the VALID edge
+   With VALID one period after the window, VALID rose at 2750.6 ns in the seq_cells run at tt, on the first point of the bench's HOLD window, and the deck reported its HOLD levels as not measured. The window now starts at 2.85 us and the run ends at 3.4 us.
+
 Calibration loop too slow
    The first error amplifier (W/L = 4/1 um) gave a loop crossover of only 2.7 MHz at tt, under the 4 MHz that the review asks for. The input pair is now W/L = 8/0.5 um, the same 4 um2 for matching, in weak inversion. In the CI run of commit 49ed3c9 the crossover is 4.86, 8.07 and 4.35 MHz at tt, ss and ff, with 78.1, 51.7 and 81.3 degrees of margin. A smaller degeneration in the trim pair (45 kOhm) also raised the crossover but, with an earlier transconductor, left only 54 degrees at ss, so 60 kOhm was kept.
 
@@ -104,6 +128,15 @@ Netlist overwritten before a commit
 
 Averaging window after the end of the run
    The offset deck averaged over a window that ended after the run, and signoff reported the measure as exactly 0. The window now ends at the last time point.
+
+Rectifier currents probed by device name
+   The wake and offset decks read the offset current as M2's drain current less M1's, by the names of the rectifier devices. Once the drawn pair is simulated as extracted, its devices are renumbered and split into fingers, so those names no longer exist. The decks now take the same current as the transconductor's output current into X (its pMOS cascode current less its nMOS cascode current), which is what M2 dumps less what M1 draws on average. On the schematic at tt both gave -0.0772 uA for side A.
+
+Back-to-back reset judged against VSS
+   The first back-to-back figure was VOUT against VSS as each window opens. It read -1.82 mV at every window, the first one after a long reset included, because it is the reset switch's charge injection (b2b at tt). The row now takes each later window against the first, which is what the one IDLE period leaves of the result before (0.0018 mV at tt), and the deck still prints VOUT against VSS for each window.
+
+Vector element in an echo
+   ngspice does not expand ``$&changes[k-1]`` inside ``echo``, so the first back-to-back run stopped with an error. The value is copied to a plain vector first.
 
 Division by zero at power-up
    The wake bench divided READY by VCCD to get a level independent of the corner, and VCCD is zero at the first time point of a power-up. The divisor now has 1 mV added.

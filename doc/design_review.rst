@@ -72,3 +72,68 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
      - Minor
      - Both taken into the wake and power-down budgets.
      - ``wake``, ``powerdown``.
+
+Second round
+------------
+
+The plan was reviewed again with the first circuit's figures in hand, by reading the plan and the first circuit's netlists and waveforms, and by running cases that its benches did not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - Every row sat in the models configuration with no drawn cell, so the accuracy row could pass on schematics while layout capacitance at X and at the mirror's input grew the dead time and mirror error unseen.
+     - Serious
+     - The rectifier pair, mirror opamp and resistor ratio are drawn by ``layout/gb_core.py``. Each gets its layout key in ``signoff/gopburst.toml``, so every macro bench simulates the extracted core, and two analog configurations gate DRC, LVS and extraction with one row each.
+     - ``signoff/gopburst_rect.toml`` (rect_accuracy), ``signoff/gopburst_mirror.toml`` (mirror_pm), and every row of ``signoff/gopburst.toml`` at tt, ss and ff.
+   * - DR-14
+     - A START taken in HOLD opened the window 7 periods after its first sample against 4 from a settled IDLE, so a second six-period burst was caught late.
+     - Serious
+     - A START taken in IDLE or HOLD spends exactly one period in IDLE and one in ARM, so the window opens on the fourth CLK edge after the first sample from both. The latency is stated in the port table.
+     - Sequencer testbench on RTL and gates, with two successive conversions. ``b2b`` runs three on transistors.
+   * - DR-15
+     - Banks driven straight from PERIODS joined a held result when the host changed the count, and banks cut off in one conversion kept old charge.
+     - Serious
+     - PERIODS is loaded on the edge that takes START, and that register alone drives the counter and the banks. Banks are deselected only from ARM to the end of HOLD.
+     - Sequencer testbench, with 8 then 4 and 4 then 8 and the next START in the last window period and in HOLD.
+   * - DR-16
+     - An ADC capacitor connected at VALID carried the last result into VOUT, 30 mV (3 % of full scale) after a 2 Vpp burst.
+     - Serious
+     - The VOUT port row requires the ADC's capacitor to stay connected from the START edge until it samples, or to be discharged to VSS before it connects. The benches keep it connected.
+     - ``make adc-precharge`` runs the forbidden case once and records its error.
+   * - DR-17
+     - VALID rose 0.14 ns before the steering control fell, so an ADC sampling on VALID could catch VOUT still moving.
+     - Serious
+     - VALID rises one CLK period after the window closes.
+     - Sequencer testbench, and ``sim`` prints the time from the window closing to VALID.
+   * - DR-18
+     - After PD in HOLD at the end of a 2 Vpp conversion the macro drew 0.40 uA at tt, against 0.03 uA after a first power-up, because a node discharged slowly through a weak path.
+     - Serious
+     - The powerdown figure is the worst of four cases: first power-up and after a conversion, each with CLK running and stopped. The slow node is named in the design notes.
+     - ``powerdown`` at every corner, 0 C and 85 C.
+   * - DR-19
+     - A START spacing of PERIODS + 3 periods let the second START be taken on the edge where VALID rose, so the first result never reached the ADC.
+     - Serious
+     - START pin edges at least (PERIODS + 4) periods plus the ADC's sampling time apart, stated in the port table.
+     - Sequencer testbench, with a START launched just after a CLK edge at that spacing. ``b2b`` uses the same spacing.
+   * - DR-20
+     - The single period of IDLE between conversions was never run. A 500 Ohm reset path leaves 49 mV (4 % of full scale) on the next burst.
+     - Serious
+     - The reset switch is 40 um wide, so 1.2 V on every bank and the ADC falls under 0.5 mV in about 26 ns at tt.
+     - ``b2b`` at every corner in CI: VOUT as each window opens and the residual offset at the end of each IDLE period, both rows of the project's own configuration.
+   * - DR-21
+     - Node X carries 90 fF on the schematic against the 60 fF of the plan.
+     - Minor
+     - The plan now states 90 fF on the schematic and at most 20 fF more from the drawn core. The rect_accuracy bench loads X with the transconductor's output and the error-amplifier gates.
+     - ``rect_accuracy``, ``cx`` on the extracted core.
+   * - DR-22
+     - The bias start-up took 0.73 us at ss against 0.5 us of WAKE.
+     - Minor
+     - See the design notes for the start-up change and its figures.
+     - ``startup`` and ``wake`` at every corner.

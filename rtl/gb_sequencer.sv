@@ -19,18 +19,19 @@ module gb_sequencer (
 
     // Phase codes, the output flip-flops themselves
     // bit order: READY VALID PWRON PRESET SAMPLE CONN RESET INTEG
+    // HOLD takes two codes, because VALID waits one period for VOUT to settle.
     localparam logic [7:0] PHASE_OFF       = 8'b0001_0010;
     localparam logic [7:0] PHASE_WAKE      = 8'b0011_0010;
     localparam logic [7:0] PHASE_CAL       = 8'b0010_1010;
     localparam logic [7:0] PHASE_IDLE      = 8'b1010_1010;
     localparam logic [7:0] PHASE_ARM       = 8'b0010_0100;
     localparam logic [7:0] PHASE_INTEGRATE = 8'b0010_0101;
+    localparam logic [7:0] PHASE_SETTLE    = 8'b1010_0000;
     localparam logic [7:0] PHASE_HOLD      = 8'b1110_0000;
 
     // Last count of each timed phase
     localparam logic [3:0] WAKE_LAST = 4'd5;
     localparam logic [3:0] CAL_LAST  = 4'd11;
-    localparam logic [3:0] IDLE_LAST = 4'd3;
 
     logic       powered;
     logic       clock_gated;
@@ -40,8 +41,9 @@ module gb_sequencer (
     logic       start_edge;
     logic [7:0] phase;
     logic [3:0] count;
-    logic       pending;
-    logic [3:0] bank_next;
+    logic       armed;
+    logic [3:0] periods_next;
+    logic [3:0] periods_held;
     logic [3:0] window_last;
 
     // Gate the clock in power-down
@@ -72,11 +74,11 @@ module gb_sequencer (
     // A count above 8 sets every bank and one below 5 sets none, so the compare is the clamp.
     always_comb
         for (int i = 0; i < 4; i++)
-            bank_next[i] = PERIODS >= 4'(5 + i);
+            periods_next[i] = PERIODS >= 4'(5 + i);
 
-    // Derive the window length from the banks
+    // Derive the window length from the held count
     always_comb
-        case (BANK)
+        case (periods_held)
             4'b0001: window_last = 4'd4;
             4'b0011: window_last = 4'd5;
             4'b0111: window_last = 4'd6;
@@ -85,12 +87,17 @@ module gb_sequencer (
         endcase
 
     // Step through the phases
+    // A START taken in IDLE or HOLD always leaves one period of IDLE, then ARM,
+    // so the window opens on the same edge after the first sample from both.
+    // BANK is a register of its own and changes only on the edges into ARM and
+    // out of HOLD, so no output glitches when the held count changes.
     always_ff @(posedge clock_gated or negedge running)
         if (!running) begin
-            phase   <= PHASE_OFF;
-            count   <= 4'd0;
-            pending <= 1'b0;
-            BANK    <= 4'b0000;
+            phase        <= PHASE_OFF;
+            count        <= 4'd0;
+            armed        <= 1'b0;
+            periods_held <= 4'b0000;
+            BANK         <= 4'b1111;
         end else begin
             case (phase)
                 PHASE_OFF: begin
@@ -106,27 +113,20 @@ module gb_sequencer (
                         count <= count - 4'd1;
 
                 PHASE_CAL:
-                    if (count == 4'd0) begin
+                    if (count == 4'd0)
                         phase <= PHASE_IDLE;
-                        count <= IDLE_LAST;
-                    end else
+                    else
                         count <= count - 4'd1;
 
-                // A START edge is latched here and taken one edge later at the
-                // earliest, so BANK settles while the integrator is still reset.
-                PHASE_IDLE: begin
-                    if (start_edge && !pending) begin
-                        pending <= 1'b1;
-                        BANK    <= bank_next;
+                PHASE_IDLE:
+                    if (armed) begin
+                        phase <= PHASE_ARM;
+                        armed <= 1'b0;
+                        BANK  <= periods_held;
+                    end else if (start_edge) begin
+                        armed        <= 1'b1;
+                        periods_held <= periods_next;
                     end
-
-                    if (count != 4'd0)
-                        count <= count - 4'd1;
-                    else if (pending) begin
-                        phase   <= PHASE_ARM;
-                        pending <= 1'b0;
-                    end
-                end
 
                 PHASE_ARM: begin
                     phase <= PHASE_INTEGRATE;
@@ -135,17 +135,18 @@ module gb_sequencer (
 
                 PHASE_INTEGRATE:
                     if (count == 4'd0)
-                        phase <= PHASE_HOLD;
+                        phase <= PHASE_SETTLE;
                     else
                         count <= count - 4'd1;
 
-                PHASE_HOLD:
+                PHASE_SETTLE, PHASE_HOLD:
                     if (start_edge) begin
-                        phase   <= PHASE_IDLE;
-                        count   <= IDLE_LAST;
-                        pending <= 1'b1;
-                        BANK    <= bank_next;
-                    end
+                        phase        <= PHASE_IDLE;
+                        armed        <= 1'b1;
+                        periods_held <= periods_next;
+                        BANK         <= 4'b1111;
+                    end else
+                        phase <= PHASE_HOLD;
 
                 default:
                     phase <= PHASE_OFF;

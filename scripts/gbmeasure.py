@@ -233,9 +233,10 @@ def read_cases(path):
 
 
 def worst_case(cases, sense):
-    """The label and value of the largest (sense 'max') or smallest ('min') case."""
-    if sense not in ("max", "min"):
+    """The label and value of the largest (sense 'max'), smallest ('min') or largest-magnitude ('maxabs') case."""
+    keys = {"max": cases.get, "min": cases.get, "maxabs": lambda label: abs(cases[label])}
+    if sense not in keys:
         raise MeasureError(f"unknown sense {sense!r}")
-    pick = max if sense == "max" else min
-    label = pick(cases, key=cases.get)
+    pick = min if sense == "min" else max
+    label = pick(cases, key=keys[sense])
     return label, cases[label]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Worst of a bench run's cases, printed as one figure."""
+"""Worst of a bench run's cases, printed as one figure a file."""
 
 import os
 import sys
@@ -8,20 +8,29 @@ import gbmeasure
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: worst_case.py FILE FIGURE max|min  (FILE in $SIGNOFF_DIR: one 'label value' row a case)", file=sys.stderr)
+    triples = argv[1:]
+    if not triples or len(triples) % 3:
+        print("usage: worst_case.py FILE FIGURE max|min|maxabs [FILE FIGURE SENSE ...]  (FILE in $SIGNOFF_DIR: one 'label value' row a case)", file=sys.stderr)
         return 2
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), argv[1])
-    try:
-        cases = gbmeasure.read_cases(path)
-        label, value = gbmeasure.worst_case(cases, argv[3])
-    except gbmeasure.MeasureError as error:
-        print(f"worst case: {error}", file=sys.stderr)
-        return 1
-    for name, case_value in cases.items():
-        print(f"# {name}: {case_value:g}")
-    print(f"# worst case {label}")
-    print(f"{argv[2]} = {value:.6g}")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    results = []
+    for start in range(0, len(triples), 3):
+        name, figure, sense = triples[start:start + 3]
+        path = os.path.join(folder, name)
+        try:
+            cases = gbmeasure.read_cases(path)
+            label, value = gbmeasure.worst_case(cases, sense)
+        except gbmeasure.MeasureError as error:
+            print(f"worst case: {error}", file=sys.stderr)
+            return 1
+        for case, case_value in cases.items():
+            print(f"# {figure} {case}: {case_value:g}")
+        print(f"# {figure} worst case {label}")
+        results.append((figure, value))
+
+    # print figures only once every file has been read
+    for figure, value in results:
+        print(f"{figure} = {value:.6g}")
     return 0
 
 

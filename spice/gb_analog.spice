@@ -2,31 +2,35 @@
 .subckt gb_analog vdda vccd vss inp inn iref vout pwron preset sample conn reset integ bank4 bank5 bank6 bank7
 
 * level shifters
-* Only the power shifter has its leakers on, so it falls to power-down when VCCD is absent.
-xlspw pwron pwron_h pwronb_h vccd vdda vss vdda vss gb_level_shifter
-xlspr preset preset_h presetb_h vccd vdda vss vss vdda gb_level_shifter
-xlssa sample sample_h sampleb_h vccd vdda vss vss vdda gb_level_shifter
-xlsco conn conn_h connb_h vccd vdda vss vss vdda gb_level_shifter
-xlsrs reset reset_h resetb_h vccd vdda vss vss vdda gb_level_shifter
-xlsin integ integ_h integb_h vccd vdda vss vss vdda gb_level_shifter
-xlsb4 bank4 bank4_h bank4b_h vccd vdda vss vss vdda gb_level_shifter
-xlsb5 bank5 bank5_h bank5b_h vccd vdda vss vss vdda gb_level_shifter
-xlsb6 bank6 bank6_h bank6b_h vccd vdda vss vss vdda gb_level_shifter
-xlsb7 bank7 bank7_h bank7b_h vccd vdda vss vss vdda gb_level_shifter
+* Turn every shifter's leakers on while VCCD is absent, so each output falls to 0:
+* the power shifter then holds the macro in power-down, and no output stage is left
+* half on. Leakers that stayed on with VCCD present would draw a few uA in each
+* shifter whose input is high, and PRESET, RESET and the banks are high in OFF.
+xsense vdda vccd vss absent absentb gb_vccd_sense
+xlspw pwron pwron_h pwronb_h vccd vdda vss absent absentb gb_level_shifter
+xlspr preset preset_h presetb_h vccd vdda vss absent absentb gb_level_shifter
+xlssa sample sample_h sampleb_h vccd vdda vss absent absentb gb_level_shifter
+xlsco conn conn_h connb_h vccd vdda vss absent absentb gb_level_shifter
+xlsrs reset reset_h resetb_h vccd vdda vss absent absentb gb_level_shifter
+xlsin integ integ_h integb_h vccd vdda vss absent absentb gb_level_shifter
+xlsb4 bank4 bank4_h bank4b_h vccd vdda vss absent absentb gb_level_shifter
+xlsb5 bank5 bank5_h bank5b_h vccd vdda vss absent absentb gb_level_shifter
+xlsb6 bank6 bank6_h bank6b_h vccd vdda vss absent absentb gb_level_shifter
+xlsb7 bank7 bank7_h bank7b_h vccd vdda vss absent absentb gb_level_shifter
 
 * bias
 xbias vdda vss iref pwron_h pwronb_h vb1 vlift vrefx ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 gb_bias
 
 * signal path
 xsw inp inn gp gn conn_h connb_h vdda vss gb_input_switch
-xota vdda vss gp gn xa xb trima trimb ib1 ib2 ib3 ib4 gb_ota
+xota vdda vss gp gn xa xb trima trimb ib1 ib2 ib3 ib4 pwron_h gb_ota
 xrect xa xb irect vb1 vlift vss gb_rect_pair
 xmir vdda vss irect d ib5 ib6 gb_mirror
 xint d vout integ_h integb_h reset_h vdda vdda vdda vdda bank4_h bank5_h bank6_h bank7_h vss gb_integrator
 
 * calibration loops
-xcala vdda vss xa vrefx trima sample_h sampleb_h preset_h presetb_h ib7 ib8 gb_cal_loop
-xcalb vdda vss xb vrefx trimb sample_h sampleb_h preset_h presetb_h ib9 ib10 gb_cal_loop
+xcala vdda vss xa vrefx trima sample_h sampleb_h preset_h presetb_h ib7 ib8 pwron_h gb_cal_loop
+xcalb vdda vss xb vrefx trimb sample_h sampleb_h preset_h presetb_h ib9 ib10 pwron_h gb_cal_loop
 
 * wire loads
 cwvb1 vb1 vss 40f
@@ -34,4 +38,6 @@ cwvl vlift vss 40f
 cwvr vrefx vss 30f
 cwpw pwron_h vss 60f
 cwsa sample_h vss 30f
+cwab absent vss 20f
+cwabb absentb vss 20f
 .ends gb_analog

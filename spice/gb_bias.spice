@@ -37,7 +37,6 @@ xmcl10 ib10 pwronb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.2
 * rectifier replica at 50 times the rest current
 * Lift M1R's drain by 0.5 V through RSH so that its drain-source voltage is near
 * the rectifier's own; a diode-connected replica alone leaves 0.3 uA of offset from DIBL.
-* RSH is low so that it charges VB1 and the replica's gates within WAKE.
 xmpr nd pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 30 uA, 10 uA for M1R and 20 uA for RSH
 xrsh nd vb1 vss sky130_fd_pr__res_high_po w=1 l=76 $ 25 kOhm, 0.5 V of lift at 20 uA and a 75 ns charging time constant on VB1
 xmsh vb1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice MNP, takes the 20 uA of RSH
@@ -46,6 +45,24 @@ xm2r vrefx vrefx vlift vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=29
 xcb1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF holds VB1 against the kick from X
 xmcb1 vb1 pwronb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 xmcnd nd pwronb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+xmcvr vrefx pwronb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+
+* Boost VB1 by 40 uA from PWRON until the detector stack, five fingers each of
+* M1 and M2, draws about 0.08 uA. NDP starts from VDDA, so the detector trips
+* late and VB1 overshoots by up to 0.2 V, which M1R takes back within 50 ns.
+xmbst nbs pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 times MPD
+xmbsw vb1 ndet nbs vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcbs nbs pwronb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+
+* boost detector
+xmd1 ndp vb1 nds vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=29 as=29 pd=210 ps=210 $ 1 uA once VB1 is final
+xmd2 nds nds vlift vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=29 as=29 pd=210 ps=210
+xmdp ndp ndp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdo ndet ndp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8 times MDP
+xmdl ndet nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6 uA
+xmcdp ndp pwron vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+xmcds nds pwronb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+xmcdt ndet pwronb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, boost armed
 
 * lift follower, sinks the dumped half-waves
 xmpf ny pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA for the follower
@@ -59,6 +76,7 @@ xmcvl vlift pwronb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.2
 xmpl vlref pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA, same as MPF
 xmrf vlref vlref vl0 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of M1F
 xrl vl0 vss vss sky130_fd_pr__res_high_po w=1 l=68 $ 22.5 kOhm, 0.45 V at 20 uA
+xmclr vlref pwronb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 
 * wire loads
 cwnb nb vss 10f

@@ -1,5 +1,5 @@
 * gopburst offset calibration loop
-.subckt gb_cal_loop vdda vss x vrefx trim sample sampleb preset presetb ib_ea ib_trim
+.subckt gb_cal_loop vdda vss x vrefx trim sample sampleb preset presetb ib_ea ib_trim pwron
 
 * error amplifier, tail straight from the bias line
 xma da x ib_ea vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um2 for 0.35 uA of offset at 3 sigma, short and wide for gm in weak inversion; about 8 fF on X
@@ -26,6 +26,7 @@ xmnt pt ib_trim vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=
 xmpdt pt pt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ local pMOS reference
 xmpt1 st1 pt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 15 uA split tail
 xmpt2 st2 pt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 15 uA split tail
+xmcpt pt pwron vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the reference at VDDA in power-down, so no tail follows a conversion
 xmpv vtr pt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into RV
 
 * zero-trim level

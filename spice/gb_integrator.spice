@@ -6,7 +6,7 @@ xmsi d integ vout vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=2
 xmsd d integb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same size as MSI so D moves little at the hand-over
 
 * reset
-xmrst vout rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clears 50 pF in a few ns, well within one period
+xmrst vout rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ with every bank and the ADC on, 1.2 V falls under 0.5 mV in 26 ns, a third of the one IDLE period
 
 * banks of 6.1 pF, four 1.52 pF units each, top plates on vout
 xc0a vout b0 sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6 $ 762 um2 unit, 4 units give 6.1 pF

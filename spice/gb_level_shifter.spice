@@ -11,8 +11,8 @@ xmn2 nb inb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.
 xmp1 na nb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong enough that the slow rising node is not much later than the falling one
 xmp2 nb na vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as MP1
 
-* Enable the leakers (keep high, keepb low) only where the output must fall to 0
-* without the logic supply: they pull na up and nb down once both inputs are off.
+* Enable the leakers (keep high, keepb low) while the logic supply is absent:
+* they pull na up and nb down once both inputs are off, so the output falls to 0.
 xmkp na keepb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ a few uA, far below MN1
 xmkn nb keep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ a few uA, far below MP2
 

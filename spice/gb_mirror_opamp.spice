@@ -41,7 +41,7 @@ xm7 out x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58
 xm6 out vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ ten units, about 50 uA
 
 * Miller compensation
-xcc out cc sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 0.16 pF sets the crossover with the input gm; bottom plate on the driven side
+xcc out cc sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 0.16 pF sets the crossover with the input gm; top plate on out
 xrz x cc vss sky130_fd_pr__res_high_po w=1 l=8 $ about 3 kOhm cancels the right-half-plane zero
 
 * Sense the bias line so that a clamped IB turns the output device off. The
@@ -54,9 +54,4 @@ xminvn en pdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 * power-down clamps
 xmclampx x pdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, holds the second stage off
 xmclampo out en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, pulls the output device's gate to VDDA
-
-* wire loads
-cwx x vss 3f
-cwout out vss 10f
-cwtail tail vss 2f
 .ends gb_mirror_opamp

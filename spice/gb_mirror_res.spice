@@ -12,8 +12,4 @@ xr1b r1mid n1 vss sky130_fd_pr__res_high_po w=2 l=11 $ same unit, R1 about 4 kOh
 * R2, units 2 and 3
 xr2a vdda r2mid vss sky130_fd_pr__res_high_po w=2 l=11 $ same unit
 xr2b r2mid n2 vss sky130_fd_pr__res_high_po w=2 l=11 $ same unit, R2 equals R1
-
-* wire loads
-cwn1 n1 vss 4f
-cwn2 n2 vss 4f
 .ends gb_mirror_res

@@ -1,5 +1,5 @@
 * gopburst transconductor
-.subckt gb_ota vdda vss gp gn outa outb trima trimb ib1 ib2 ib3 ib4
+.subckt gb_ota vdda vss gp gn outa outb trima trimb ib1 ib2 ib3 ib4 pwron
 
 * Tie the input pair's bulk to VSS: the macro uses no isolated well.
 * Body effect then lowers gm by about 16 %, which the shorter degeneration restores.
@@ -308,4 +308,12 @@ xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 xcbp2 vbp2 vdda sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 xcbno vbno vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 xcb4 ib4 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
+
+* power-down clamps
+* Hold the pMOS gate lines at VDDA while PWRON is low. Left to their own diodes
+* they creep up in subthreshold after a conversion, and the pMOS arrays draw a
+* tail of current for microseconds.
+xmcgpt gpt pwron vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, off while PWRON is at VDDA
+xmcvbp vbp pwron vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as MCGPT
+xmcvbp2 vbp2 pwron vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as MCGPT
 .ends gb_ota

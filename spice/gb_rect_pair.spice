@@ -8,9 +8,4 @@ xm2a xa xa vlift vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40
 * side B
 xm1b irect vb1 xb vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as M1A
 xm2b xb xb vlift vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as M2A
-
-* wire loads
-cwxa xa vss 3f
-cwxb xb vss 3f
-cwir irect vss 8f
 .ends gb_rect_pair

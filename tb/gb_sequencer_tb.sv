@@ -43,6 +43,7 @@ module gb_sequencer_tb;
             8'b1010_1010: return IDLE;
             8'b0010_0100: return ARM;
             8'b0010_0101: return INTEGRATE;
+            8'b1010_0000: return HOLD;
             8'b1110_0000: return HOLD;
             default:      return ILLEGAL;
         endcase
@@ -79,6 +80,8 @@ module gb_sequencer_tb;
     int     entered [8];
     int     illegal_codes = 0;
     int     bank_changes = 0;
+    int     bank_released = 0;
+    int     valid_wrong = 0;
     logic [3:0] bank_seen;
 
     always @(posedge CLK) begin
@@ -100,6 +103,13 @@ module gb_sequencer_tb;
             run_length = 1;
         end
         bank_seen = BANK;
+
+        // Check BANK outside a conversion and VALID in HOLD
+        if (!converting(now) && BANK !== 4'b1111)
+            bank_released++;
+        if (now == HOLD && VALID !== (run_length > 1))
+            valid_wrong++;
+
         if (edge_count > EDGE_LIMIT) begin
             check(1'b0, "edge limit reached");
             $display("%0d passed, %0d failed", passed, failed);
@@ -148,7 +158,7 @@ module gb_sequencer_tb;
     endtask
 
     task automatic check_off(input string when);
-        check(decode() == OFF && BANK === 4'b0000, {"outputs at OFF ", when});
+        check(decode() == OFF && BANK === 4'b1111, {"outputs at OFF ", when});
     endtask
 
     // Release power-down
@@ -179,28 +189,51 @@ module gb_sequencer_tb;
         edges(3);
     endtask
 
+    // Check the window that just closed and the VALID that follows it
+    task automatic check_window(input int expected, input string label);
+        string which;
+        which = "";
+        if (label != "")
+            which = {label, " "};
+        check(last_length[INTEGRATE] == expected,
+              $sformatf("%sINTEGRATE lasts %0d periods, %0d expected", which, last_length[INTEGRATE], expected));
+        check(integ_width > expected * PERIOD - 0.01 && integ_width < expected * PERIOD + 0.01,
+              $sformatf("%sINTEG width %0.3f ns, %0.3f ns expected", which, integ_width, expected * PERIOD));
+        check(!VALID && BANK === thermometer(expected),
+              $sformatf("%sHOLD starts with VALID low and BANK %b", which, BANK));
+        edges(1);
+        check(VALID && valid_rise - integ_fall > PERIOD - 2.0 && valid_rise - integ_fall < PERIOD + 2.0,
+              $sformatf("%sVALID rises %0.3f ns after the INTEG fall, one period expected",
+                        which, valid_rise - integ_fall));
+        check(BANK === thermometer(expected), $sformatf("%sBANK %b in HOLD", which, BANK));
+    endtask
+
     // Run a conversion from IDLE and check its windows
     task automatic convert(input int expected);
-        bit found;
+        int origin;
+        after_edge();
+        origin = edge_count;
         START = 1'b1;
         expect_phase(ARM, 8);
         check(last_length[IDLE] >= 4, $sformatf("IDLE lasts %0d periods, 4 at least", last_length[IDLE]));
-        check(BANK === thermometer(expected), $sformatf("BANK %b for %0d periods", BANK, expected));
+        check(BANK === thermometer(expected), $sformatf("BANK %b in ARM for %0d periods", BANK, expected));
         expect_phase(INTEGRATE, 2);
         check(last_length[ARM] == 1, $sformatf("ARM lasts %0d periods, 1 expected", last_length[ARM]));
+        check(entered[INTEGRATE] - origin - 1 == 4,
+              $sformatf("INTEG rises %0d edges after the first START sample, 4 expected",
+                        entered[INTEGRATE] - origin - 1));
         PERIODS = ~PERIODS;
+        edges(1);
+        check(BANK === thermometer(expected), $sformatf("BANK %b in INTEGRATE", BANK));
         expect_phase(HOLD, 10);
-        check(last_length[INTEGRATE] == expected,
-              $sformatf("INTEGRATE lasts %0d periods, %0d expected", last_length[INTEGRATE], expected));
-        check(integ_width > expected * PERIOD - 0.01 && integ_width < expected * PERIOD + 0.01,
-              $sformatf("INTEG width %0.3f ns, %0.3f ns expected", integ_width, expected * PERIOD));
-        check(valid_rise == integ_fall, "VALID rises with the INTEG fall");
+        check_window(expected, "");
         PERIODS = ~PERIODS;
     endtask
 
     // Walk every phase at one period setting
     task automatic phase_walk(input int periods_in, input int expected);
         bit found;
+        int origin;
         $display("phase walk, PERIODS = %0d", periods_in);
         START = 1'b0;
         power_down();
@@ -220,19 +253,61 @@ module gb_sequencer_tb;
         START = 1'b0;
         edges(4);
         after_edge();
+        origin = edge_count;
         START = 1'b1;
         expect_phase(IDLE, 6);
-        check(!VALID && RESET && SAMPLE, "HOLD to IDLE clears VALID, resets and samples");
+        check(entered[IDLE] - origin - 1 == 2,
+              $sformatf("START taken in HOLD %0d edges after its first sample, 2 expected",
+                        entered[IDLE] - origin - 1));
+        check(!VALID && RESET && SAMPLE && BANK === 4'b1111,
+              "HOLD to IDLE clears VALID, resets, samples and connects every bank");
         expect_phase(ARM, 8);
-        check(last_length[IDLE] == 4, $sformatf("IDLE after HOLD lasts %0d periods, 4 expected", last_length[IDLE]));
+        check(last_length[IDLE] == 1, $sformatf("IDLE after HOLD lasts %0d periods, 1 expected", last_length[IDLE]));
+        expect_phase(INTEGRATE, 2);
+        check(entered[INTEGRATE] - origin - 1 == 4,
+              $sformatf("INTEG rises %0d edges after the first START sample in HOLD, 4 expected",
+                        entered[INTEGRATE] - origin - 1));
         expect_phase(HOLD, 12);
-        check(last_length[INTEGRATE] == expected,
-              $sformatf("second INTEGRATE lasts %0d periods, %0d expected", last_length[INTEGRATE], expected));
+        check_window(expected, "second");
+        START = 1'b0;
+    endtask
+
+    // Take START on the edges around the end of CAL
+    // The first take edge is the one that ends CAL, so START is ignored, and the
+    // second is one edge into IDLE, so the window opens after two periods of IDLE.
+    task automatic start_at_cal_end(input int lead);
+        int origin;
+        bit found;
+        $display("START taken %0d edges after CAL ends", lead);
+        START = 1'b0;
+        power_down();
+        PERIODS = 4'd4;
+        power_up();
+        origin = entered[CAL] + 12 + lead - 3;
+        while (edge_count < origin)
+            after_edge();
+        START = 1'b1;
+        expect_phase(IDLE, 14);
+        if (lead == 0) begin
+            wait_phase(ARM, 10, found);
+            check(!found && decode() == IDLE && READY, "START taken on the edge that ends CAL is ignored");
+        end else begin
+            expect_phase(ARM, 4);
+            check(last_length[IDLE] == lead + 1,
+                  $sformatf("IDLE lasts %0d periods, %0d expected", last_length[IDLE], lead + 1));
+            expect_phase(INTEGRATE, 2);
+            check(entered[INTEGRATE] - origin - 1 == 4,
+                  $sformatf("INTEG rises %0d edges after the first START sample, 4 expected",
+                            entered[INTEGRATE] - origin - 1));
+            expect_phase(HOLD, 8);
+            check_window(4, "");
+        end
         START = 1'b0;
     endtask
 
     // Remember a START edge that comes early in IDLE
     task automatic early_start();
+        int origin;
         $display("START early in IDLE");
         START = 1'b0;
         power_down();
@@ -240,9 +315,14 @@ module gb_sequencer_tb;
         power_up();
         expect_phase(IDLE, 14);
         #(PERIOD / 4.0);
+        origin = edge_count;
         START = 1'b1;
         expect_phase(ARM, 8);
         check(last_length[IDLE] == 4, $sformatf("IDLE lasts %0d periods, 4 expected", last_length[IDLE]));
+        expect_phase(INTEGRATE, 2);
+        check(entered[INTEGRATE] - origin - 1 == 4,
+              $sformatf("INTEG rises %0d edges after the first START sample, 4 expected",
+                        entered[INTEGRATE] - origin - 1));
         expect_phase(HOLD, 8);
         START = 1'b0;
     endtask
@@ -276,26 +356,122 @@ module gb_sequencer_tb;
         START = 1'b0;
         edges(2);
 
-        // START acts on the third edge after it rises (two synchroniser stages and
-        // the edge detector), so this pattern lands a second edge in ARM and a
-        // third in INTEGRATE. The entry edges below confirm the alignment.
+        // START is taken on the second edge after its first sample, so one-period
+        // pulses on every other edge take a first edge in HOLD, a second in ARM,
+        // a third in INTEGRATE and a fourth on the edge that closes the window.
+        // The entry edges below confirm the alignment.
         after_edge();
         origin = edge_count;
         START = 1'b1;
-        repeat (4) after_edge();
-        START = 1'b0;
-        after_edge();
-        START = 1'b1;
-        repeat (2) after_edge();
-        START = 1'b0;
-        after_edge();
-        START = 1'b1;
+        for (int step = 1; step < 7; step++) begin
+            after_edge();
+            START = step % 2 == 0;
+        end
         expect_phase(HOLD, 10);
-        check(entered[ARM] == origin + 7 && entered[INTEGRATE] == origin + 8,
-              $sformatf("ARM entered at edge %0d, INTEGRATE at %0d, %0d and %0d expected",
-                        entered[ARM] - origin, entered[INTEGRATE] - origin, 7, 8));
+        check(entered[IDLE] == origin + 3 && entered[ARM] == origin + 4
+              && entered[INTEGRATE] == origin + 5 && entered[HOLD] == origin + 9,
+              $sformatf("IDLE, ARM, INTEGRATE and HOLD entered at edges %0d %0d %0d %0d, 3 4 5 9 expected",
+                        entered[IDLE] - origin, entered[ARM] - origin,
+                        entered[INTEGRATE] - origin, entered[HOLD] - origin));
         edges(15);
         check(decode() == HOLD && VALID, "HOLD kept after START edges in ARM and INTEGRATE");
+        START = 1'b0;
+    endtask
+
+    // Run two conversions with the second START at a given spacing
+    // Both START pins rise just after an edge, spacing periods apart, and PERIODS
+    // changes to the second count after the edge given by change. PERIODS is
+    // scrambled right after each take edge to show that only the held count acts.
+    task automatic back_to_back(input int first_in, input int second_in, input int spacing,
+                                input int change);
+        int    first;
+        int    second;
+        int    arms;
+        int    bank_wrong;
+        int    open [2];
+        int    taken;
+        int    valid_first;
+        real   width [2];
+        real   valid_delay;
+        phase_t now;
+        phase_t previous;
+        first = first_in < 4 ? 4 : first_in > 8 ? 8 : first_in;
+        second = second_in < 4 ? 4 : second_in > 8 ? 8 : second_in;
+        $display("two conversions, PERIODS %0d then %0d, second START %0d periods after the first, PERIODS changed after edge %0d",
+                 first_in, second_in, spacing, change);
+        START = 1'b0;
+        power_down();
+        PERIODS = 4'(first_in);
+        power_up();
+        expect_phase(IDLE, 14);
+        edges(4);
+
+        arms = 0;
+        bank_wrong = 0;
+        open = '{-1, -1};
+        width = '{0.0, 0.0};
+        taken = -1;
+        valid_first = -1;
+        valid_delay = 0.0;
+        previous = decode();
+        START = 1'b1;
+        for (int step = 1; step <= spacing + second + 8; step++) begin
+            edges(1);
+            now = decode();
+
+            // Note the phase changes
+            if (now == ARM && previous != ARM)
+                arms++;
+            if (now == INTEGRATE && previous == ARM && arms <= 2)
+                open[arms - 1] = step;
+            if (now == HOLD && previous == INTEGRATE && arms <= 2)
+                width[arms - 1] = integ_width;
+            if (VALID && valid_first < 0) begin
+                valid_first = step;
+                valid_delay = valid_rise - integ_fall;
+            end
+            if (now == IDLE && previous == HOLD && taken < 0)
+                taken = step;
+
+            // Check BANK against the count of this conversion
+            if (BANK !== (converting(now) ? thermometer(arms <= 1 ? first : second) : 4'b1111)) begin
+                bank_wrong++;
+                $display("  BANK %b in %s at edge %0d", BANK, now.name(), step);
+            end
+            previous = now;
+
+            // Drive the next step
+            if (step == 2)
+                START = 1'b0;
+            if (step == 3)
+                PERIODS = ~PERIODS;
+            if (step == change)
+                PERIODS = 4'(second_in);
+            if (step == spacing)
+                START = 1'b1;
+            if (step == spacing + 3)
+                PERIODS = ~PERIODS;
+        end
+
+        check(open[0] - 1 == 4, $sformatf("first INTEG rises %0d edges after the first START sample, 4 expected",
+                                          open[0] - 1));
+        check(width[0] > first * PERIOD - 0.01 && width[0] < first * PERIOD + 0.01,
+              $sformatf("first INTEG width %0.3f ns, %0.3f ns expected", width[0], first * PERIOD));
+        check(valid_first == open[0] + first + 1 && valid_delay > PERIOD - 2.0 && valid_delay < PERIOD + 2.0,
+              $sformatf("first VALID rises %0d edges and %0.3f ns after the window closes, 1 and %0.3f expected",
+                        valid_first - open[0] - first, valid_delay, PERIOD));
+        check(taken == spacing + 3,
+              $sformatf("second START taken %0d edges after its first sample, 2 expected", taken - spacing - 1));
+        check(taken - valid_first >= 1,
+              $sformatf("first VALID high for %0d periods before the second START is taken, 1 at least",
+                        taken - valid_first));
+        check(open[1] - spacing - 1 == 4,
+              $sformatf("second INTEG rises %0d edges after the first START sample, 4 expected",
+                        open[1] - spacing - 1));
+        check(width[1] > second * PERIOD - 0.01 && width[1] < second * PERIOD + 0.01,
+              $sformatf("second INTEG width %0.3f ns, %0.3f ns expected", width[1], second * PERIOD));
+        check(decode() == HOLD && VALID && BANK === thermometer(second), "second conversion held with VALID");
+        check(bank_wrong == 0, $sformatf("BANK wrong on %0d of %0d edges", bank_wrong, spacing + second + 8));
         START = 1'b0;
     endtask
 
@@ -378,6 +554,9 @@ module gb_sequencer_tb;
         check(!$isunknown(outputs), "outputs known after reset release");
     endtask
 
+    // PERIODS of two conversions and the clamped first count
+    int pairs [4][3] = '{'{8, 4, 8}, '{4, 8, 4}, '{12, 2, 8}, '{2, 12, 4}};
+
     initial begin
         reset_test();
 
@@ -385,9 +564,22 @@ module gb_sequencer_tb;
         phase_walk(8, 8);
         phase_walk(2, 4);
         phase_walk(12, 8);
+        phase_walk(0, 4);
+        phase_walk(15, 8);
 
         early_start();
+        start_at_cal_end(0);
+        start_at_cal_end(1);
         ignored_start();
+
+        // Second START in the last window period, at the shortest spacing with one
+        // period for the ADC, and late in HOLD
+        foreach (pairs[i]) begin
+            back_to_back(pairs[i][0], pairs[i][1], pairs[i][2] + 4, 6);
+            back_to_back(pairs[i][0], pairs[i][1], pairs[i][2] + 4, pairs[i][2] + 4);
+            back_to_back(pairs[i][0], pairs[i][1], pairs[i][2] + 5, pairs[i][2] + 5);
+            back_to_back(pairs[i][0], pairs[i][1], pairs[i][2] + 9, pairs[i][2] + 6);
+        end
 
         for (int p = WAKE; p <= HOLD; p++) begin
             power_down_in(phase_t'(p), 1'b0, 1'b0, 1'b0);
@@ -399,6 +591,8 @@ module gb_sequencer_tb;
         $display("whole run");
         check(illegal_codes == 0, $sformatf("%0d illegal output codes", illegal_codes));
         check(bank_changes == 0, $sformatf("%0d BANK changes in ARM, INTEGRATE or HOLD", bank_changes));
+        check(bank_released == 0, $sformatf("%0d edges with a bank released in OFF, WAKE, CAL or IDLE", bank_released));
+        check(valid_wrong == 0, $sformatf("%0d edges of HOLD with VALID wrong", valid_wrong));
         check(gated_edges_down == 0, $sformatf("%0d gated clock edges in power-down", gated_edges_down));
 
         $display("reset_unknown_outputs = %0d", reset_unknown);

@@ -342,3 +342,33 @@ def test_worst_case_script_fails_on_garbled_file():
                             env=dict(os.environ, SIGNOFF_DIR=CASES), capture_output=True, text=True)
     assert result.returncode != 0
     assert "pd_current_ua" not in result.stdout
+
+
+def test_worst_case_largest_magnitude_in_both_orders():
+    for cases in ({"idle1": 0.25, "idle2": -0.75}, {"idle2": -0.75, "idle1": 0.25}):
+        assert gbmeasure.worst_case(cases, "maxabs") == ("idle2", -0.75)
+    for cases in ({"idle1": -0.25, "idle2": 0.75}, {"idle2": 0.75, "idle1": -0.25}):
+        assert gbmeasure.worst_case(cases, "maxabs") == ("idle2", 0.75)
+
+
+def test_worst_case_script_several_files(tmp_path):
+    (tmp_path / "reset.txt").write_text("conversion2 0.125\nconversion3 -0.5\n")
+    (tmp_path / "offset.txt").write_text("idle2_a 0.5\nidle2_b -0.25\n")
+    result = subprocess.run([sys.executable, os.path.join(SCRIPTS, "worst_case.py"), "reset.txt", "reset_mv", "maxabs",
+                             "offset.txt", "offset_ua", "min"],
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = [line for line in result.stdout.splitlines() if not line.startswith("#")]
+    assert figures == ["reset_mv = -0.5", "offset_ua = -0.25"]
+
+
+def test_worst_case_script_prints_nothing_when_one_file_is_missing(tmp_path):
+    (tmp_path / "reset.txt").write_text("conversion2 0.125\n")
+    result = subprocess.run([sys.executable, os.path.join(SCRIPTS, "worst_case.py"), "reset.txt", "reset_mv", "maxabs",
+                             "absent.txt", "offset_ua", "maxabs"],
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "reset_mv =" not in result.stdout
+    result = subprocess.run([sys.executable, os.path.join(SCRIPTS, "worst_case.py"), "reset.txt", "reset_mv"],
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True)
+    assert result.returncode == 2

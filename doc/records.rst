@@ -1,0 +1,44 @@
+Recorded runs
+=============
+
+These runs are too long for CI or answer a single question, so they are made by their own make targets and recorded here. Each names its command. Unless a line says otherwise, the drawn core (rectifier pair, mirror opamp and resistor ratio) is simulated as extracted by Magic, with capacitance only, and every other block as its schematic. The runs were made on the working tree that became the commit named in each section.
+
+Accuracy under mismatch
+-----------------------
+
+``make accuracy-mismatch`` runs the accuracy bench at tt on five fixed-seed mismatch samples (``signoff sim benches/records.toml accuracy --corner tt``, the row ``accuracy_mismatch``), after the nominal run.
+
+=========== ==============
+Run         Accuracy
+=========== ==============
+nominal     0.106 %
+sample 1    0.113 %
+sample 2    0.107 %
+sample 3    0.105 %
+sample 4    0.104 %
+sample 5    0.099 %
+=========== ==============
+
+Every sample meets the 0.4 % limit and the 0.2 % stretch. The calibration loops null each sample's transconductor offset before each amplitude, so mismatch moves the figure by less than 0.01 %.
+
+Trim at the ends of its range
+-----------------------------
+
+``make trim-ends`` runs the transconductor's block bench (``ota``) at 2 Vpp with both trim currents forced to 0 and to 30 uA, the two ends of the loops' 15 uA plus or minus 15 uA range, at ff (low resistors, 85 C, 3.6 V) and at the ss_low_rc crossing (slow devices with low resistors, 0 C, 3.0 V). The transconductor's own offset is not calibrated in this bench, so the forced trim leaves about 15 uA of offset at each output. The figure that matters here is the least saturation margin (drain-source voltage less its saturation voltage) of any device in the output branch during the 2 Vpp run, which shows whether a cascode cuts off at the peak. This run is all schematic.
+
+============== ======= =========== ============ ============ =============================
+Corner         Trim    Peak        Compression  Compression  Least margin
+                       output      loaded       outputs held
+============== ======= =========== ============ ============ =============================
+ff             0       115.9 uA    -0.213 %     -0.342 %     27 mV (folding node)
+ff             30 uA   115.9 uA    -0.225 %     -0.341 %     48 mV (folding node)
+ss_low_rc      0       123.8 uA    +1.274 %     -0.330 %     37 mV (folding node)
+ss_low_rc      30 uA   123.8 uA    +1.011 %     -0.329 %     55 mV (folding node)
+============== ======= =========== ============ ============ =============================
+
+No device leaves saturation at either end of the trim range, so the DR-1 failure (a cascode cut off at the peak) does not occur. The loaded figure at ss_low_rc grows to 1 % because the uncalibrated 15 uA offset exceeds the 12.5 uA peak of the small amplitude, so one rectifier side never turns off at 0.25 Vpp and loads that output differently. In the macro the loops remove that offset before every conversion.
+
+ADC capacitor connected at VALID
+--------------------------------
+
+``make adc-precharge`` runs the back-to-back bench at tt with the ADC's 1 pF capacitor connected only while VALID is high (``--at adc_at_valid=1``), which the VOUT port rule forbids. After the 2 Vpp conversion at eight periods the capacitor holds 1.03 V, and when it connects to the following 0.25 Vpp result (0.251 V) VOUT rises by 15.1 mV (valid_read_error_mv), 1.5 % of full scale. With the capacitor connected throughout, as the rule asks, the same bench gives 0 mV.

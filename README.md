@@ -52,7 +52,7 @@ The plots are written by `scripts/plot_results.py` from the run folders of the s
 
 ## Setup
 
-The benches need ngspice, Yosys, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, and Python 3 with NumPy and pytest. Sign-off uses `signoff`, the project's sign-off tool, which must be on your `PATH`. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is still listed in `signoff/pending`.
+The benches need ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout with its Python module (the layout script runs under `$PYTHON_EXE`), the SKY130 PDK under `$PDK_ROOT`, and Python 3 with NumPy and pytest. Sign-off uses `signoff`, the project's sign-off tool, which must be on your `PATH`. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is still listed in `signoff/pending`.
 
 Set up the Python packages once:
 
@@ -72,23 +72,30 @@ Pass the project's own tests (the measurement scripts, the sequencer testbench o
 make test
 ```
 
-`.ci/run` does both set-up steps, runs `make test`, prints `signoff/pending` and then runs `signoff run` on every configuration in `signoff/`.
+`.ci/run` does both set-up steps, builds the sequencer netlist and the drawn core, runs `make test`, prints `signoff/pending` and then runs `signoff run` on every configuration in `signoff/`.
 
 ## Make targets
 
 | Target | What it runs |
 |---|---|
+| `make layout` | draws the core (gb_rect_pair, gb_mirror_opamp, gb_mirror_res) with `layout/gb_core.py` into `build/layout/` |
+| `make pex` | signoff's DRC, LVS and extraction of the drawn cells; stops with an error when any fails |
 | `make sim CORNER=tt` | whole macro with the sequencer on kit cells, one conversion at 2 Vpp |
 | `make accuracy CORNER=ss` | analog top through its level shifters, eight amplitudes from 0.25 to 2 Vpp, each after calibration |
+| `make b2b` | three back-to-back conversions at eight periods and the shortest START spacing: 2 Vpp, 0.25 Vpp, 2 Vpp |
 | `make offset`, `make wake`, `make powerdown`, `make startup` | the residual offset, wake, power-down and bias start-up benches |
 | `make mirror-loop`, `make cal-loop` | loop gain and phase margin of the mirror and calibration loops |
+| `make rect-accuracy` | the rectifier pair alone, fed with the transconductor's output currents, through the mirror onto CINT |
 | `make rect`, `make ota`, `make mirror`, `make cx`, `make seq-cells` | block benches; `cx` measures the capacitance at the rectifier inputs |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, written to `doc/crossings.rst` |
+| `make accuracy-mismatch`, `make trim-ends`, `make vccd-ramp`, `make adc-precharge` | recorded runs outside CI (see `doc/records.rst`) |
+| `make core-plot` | writes `doc/drawn_core.png` from the drawn cells |
 | `make seq-netlist` | synthesises the sequencer with Yosys and writes its SPICE netlist on kit cells to `build/seq/` |
 | `make test` | the project's own tests |
-| `make signoff` | `signoff run signoff/gopburst.toml` |
-| `make layout`, `make pex`, `make model-check`, `make sweep-periods` | not built yet; each stops with an error and is listed in `signoff/pending` |
+| `make signoff` | `signoff run` on every configuration in `signoff/` |
+| `make model-check`, `make sweep-periods` | not built yet; each stops with an error and is listed in `signoff/pending` |
 
-Every bench target takes `CORNER=tt`, `ss` or `ff` and runs through `signoff sim`, which supplies the models, temperature and supplies of the corner. Its logs are in `build/signoff/gopburst.sim.BENCH/`.
+Every bench target takes `CORNER=tt`, `ss` or `ff` and runs through `signoff sim`, which supplies the models, temperature and supplies of the corner, and the extracted netlists of the drawn cells. Its logs are in `build/signoff/gopburst.sim.BENCH/`.
 
 ## Ports
 
@@ -102,31 +109,48 @@ Every bench target takes `CORNER=tt`, `ss` or `ff` and runs through `signoff sim
 | CLK | input | VCCD | burst clock, one rising edge per period, 12 MHz |
 | RST_N | input | VCCD | asynchronous reset, active low; the macro is powered down while it is low |
 | PD | input | VCCD | power-down request, active high, acts without a clock |
-| START | input | VCCD | its rising edge starts one conversion |
-| PERIODS[3:0] | input | VCCD | periods to integrate, 4 to 8; other values are clamped |
+| START | input | VCCD | a rising edge starts one conversion if it is taken in IDLE or HOLD; it is taken on the second CLK rising edge after the first one that samples START high, and the window opens on the fourth, from IDLE and HOLD alike; an edge taken in any other phase is ignored; two START edges must be at least (PERIODS + 4)·T plus the ADC's sampling time apart |
+| PERIODS[3:0] | input | VCCD | periods to integrate, 4 to 8; other values are clamped; must be stable from the START edge until it is taken, and is loaded on the CLK edge that takes START |
 | READY | output | VCCD | woken and calibrated, a START will be accepted |
-| VALID | output | VCCD | VOUT holds a finished conversion |
-| VOUT | output | analog | integrator voltage above VSS, unbuffered, for a 1 pF ADC sample capacitor |
+| VALID | output | VCCD | VOUT holds a finished conversion; rises one CLK period after the window closes, once VOUT has settled |
+| VOUT | output | analog | integrator voltage above VSS, unbuffered, for a 1 pF ADC sample capacitor, which must stay connected from the START edge until it samples, or be discharged to VSS before it connects |
 
 In the SPICE netlist the bus bits are plain nodes, `periods0` to `periods3`.
 
 ## Operation
 
-The sequencer counts CLK periods. OFF lasts while PD or RST_N is asserted and is entered asynchronously. After the release is synchronised, WAKE (6 periods) lets the bias settle while the hold capacitors are preset to zero trim. CAL (12 periods) closes the calibration loops with the input open and CINT reset, and READY rises at its end. IDLE keeps the loops closed until a START edge, for at least 4 periods. ARM (1 period) connects the input with the current still steered to the dump, INTEGRATE steers it into CINT for PERIODS periods, and HOLD keeps VOUT with VALID high until the next START edge or PD. The integration window opens and closes on CLK rising edges through one flip-flop, so its length is exactly PERIODS·T.
+The sequencer counts CLK periods (T = 83.3 ns at 12 MHz).
+
+| Phase | Periods | Input | Calibration loops | CINT | Banks | Outputs |
+|---|---|---|---|---|---|---|
+| OFF | while PD or RST_N is asserted | open | open, hold capacitors preset to zero trim | reset | all connected | READY = 0, VALID = 0 |
+| WAKE | 6 | open | open, preset held | reset | all connected | |
+| CAL | 12 | open | closed | reset | all connected | READY = 1 at its end |
+| IDLE | until a START is taken, then exactly 1 | open | closed | reset | all connected | READY = 1 |
+| ARM | 1 | connected | held | released, current to the dump | latched count | |
+| INTEGRATE | PERIODS | connected | held | current into CINT | latched count | |
+| HOLD | until the next START is taken, or PD | open | held | held | latched count | VALID = 1 from its second period |
+
+OFF is entered asynchronously from PD or RST_N, and only the release passes a two-stage synchroniser. START passes another two-stage synchroniser and a rising-edge detector. A START taken in IDLE or HOLD loads the clamped PERIODS, spends one period in IDLE (CINT reset, loops closed) and one in ARM, so the window opens on the fourth CLK rising edge after the first edge that samples START high, whichever phase it came from. The window opens and closes on CLK rising edges through one flip-flop, so its length is exactly PERIODS·T. VALID rises one period after the window closes, and a START taken in HOLD clears it.
+
+A START pin edge can reach its first sample up to one period late, so two START edges must be at least (PERIODS + 4)·T plus the ADC's sampling time apart. The second START is then taken no earlier than that sampling time after VALID rose.
+
+Between two conversions the single IDLE period resets CINT with every bank and the ADC's capacitor connected, and re-closes the calibration loops. The ADC's capacitor must therefore stay connected from the START edge until it samples, or be discharged to VSS before it connects. A capacitor that connects at VALID carrying the previous result moves VOUT by about 15 mV after a 2 Vpp burst (see doc/records.rst).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block: `gb_ota`, `gb_rect_pair`, `gb_mirror_opamp`, `gb_mirror_res`, `gb_mirror`, `gb_integrator`, `gb_cal_loop`, `gb_input_switch`, `gb_bias`, `gb_level_shifter`, and the parents `gb_analog` and `gopburst` |
+| `spice/` | one hand-written subcircuit a block: `gb_ota`, `gb_rect_pair`, `gb_mirror_opamp`, `gb_mirror_res`, `gb_mirror`, `gb_integrator`, `gb_cal_loop`, `gb_input_switch`, `gb_bias`, `gb_level_shifter`, `gb_vccd_sense`, and the parents `gb_analog` and `gopburst` |
+| `layout/` | `gb_core.py`, the klayout.db script that draws the core, and `plot_core.py`, which writes its picture |
 | `rtl/` | `gb_sequencer.sv` |
 | `tb/` | the sequencer's self-checking Icarus testbench |
-| `benches/` | ngspice decks, one a bench |
-| `scripts/` | sequencer synthesis and netlist writer, and the measurement scripts that benches run after ngspice |
-| `signoff/` | the sign-off configuration, the locked limits, and `pending` |
-| `tests/` | the project's own tests; `tests/cases/` holds their hand-made inputs |
-| `doc/` | `design_review.rst` and `design_notes.rst` |
+| `benches/` | ngspice decks, one a bench, and `records.toml` with the crossing corners and the mismatch run |
+| `scripts/` | sequencer synthesis and netlist writer, the measurement scripts that benches run after ngspice, and the crossings runner |
+| `signoff/` | the configurations (`gopburst.toml` for the macro, `gopburst_rect.toml` and `gopburst_mirror.toml` for the drawn cells), the locked limits, and `pending` |
+| `tests/` | the project's own tests; `tests/cases/` holds their hand-made inputs and `tests/faults/` the planted faults |
+| `doc/` | `design_review.rst`, `design_notes.rst`, `crossings.rst`, `records.rst` and the plots |
 
 ## Open items
 
-`signoff/pending` lists every row of the specification that is not met yet, with its figure and reason, and every part that is not built yet: the model and its period sweep, the sequencer's bench around the model and its OpenROAD flow, the four planted faults, and the drawn core (rectifier pair, mirror opamp and resistor ratio).
+`signoff/pending` lists every row of the specification that is not met yet, with its figure and reason, and every part that is not built yet: the detector model and its period sweep, the sequencer's bench around the model and its OpenROAD flow, and the planted faults of the model and the logic.
