@@ -2,7 +2,7 @@ Corner crossings
 ================
 
 The blocks' shortest benches were run once at the crossings of the specification's ranges, on the
-schematic, by ``make crossings`` on commit a464b27. This file is written by ``scripts/crossings.py``.
+schematic, by ``make crossings`` on commit db4e4b0. This file is written by ``scripts/crossings.py``.
 A dash marks a figure that the run did not print, because the run failed or stopped early.
 
 =============== =====================
@@ -189,11 +189,11 @@ startup
      - ss_low_rc
      - ff_high_rc
    * - bias_startup_us
-     - 0.3447
-     - 0.1882
-     - 0.2016
-     - 0.3401
-     - 0.2019
+     - 0.345
+     - 0.1883
+     - 0.2014
+     - 0.3416
+     - 0.2017
 
 seq_cells
 ---------

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These are the failures met while the first circuit was built, each with its cause and the fix taken. The figures come from the development runs of each block on the schematic (``signoff sim`` of the block's bench, or plain ngspice decks of the same netlists), at the typical corner unless a note says otherwise, and not from CI unless a note names the CI run.
+These are the failures met while the circuit was built and the core was drawn, each with its cause and the fix taken. The figures come from the development runs of each block (``signoff sim`` of the block's bench, or plain ngspice decks of the same netlists), at the typical corner unless a note says otherwise, and not from CI unless a note names the CI run. Runs made before the core was drawn are on the schematic; later runs of the macro's benches simulate the drawn cells as extracted, and a note says which.
 
 Rectifier and bias
 ------------------
@@ -17,6 +17,12 @@ Slow VB1 at ss
 
 Lift node that cannot sink
    VLIFT must sink the dumped half-waves, up to 100 uA, at about 0.45 V. A diode-connected device needs an impractical width to sit that low, and a pMOS follower cannot go below its own threshold. VLIFT is now a flipped voltage follower whose reference is 20 uA through 22.5 kOhm, with 2 pF as its dominant pole. The ripple is 16 mV at a 100 uA full-wave dump.
+
+Bias start-up longer than WAKE at ss
+   The replica loop charged VB1 with only the 10 uA that M1R takes at rest, into about 2.1 pF (CB1 and M1R's gate), so the start-up took 0.55 us at tt and 0.73 us at ss against the 0.5 us of WAKE. A 40 uA boost now feeds VB1 from PWRON until a detector stack (five fingers each of M1 and M2) draws about 0.08 uA. The startup bench gives 0.22, 0.38 and 0.18 us at tt, ss and ff on the schematic. VB1 overshoots by up to 0.2 V, because the detector's mirror node starts from VDDA, and M1R takes it back within 50 ns.
+
+Boost detector that chattered
+   The first two detectors tripped too close to the final VB1 at ss, so the boost switched on and off every 0.2 us. The detector stack's drain sits far below M1R's, so through DIBL it carries about half of M1R's current per finger. A 1:8 mirror into a 0.6 uA load trips reliably.
 
 Preset held through WAKE
    The zero-trim level of each calibration loop comes from the bias, so it is 0 V in OFF and rises during WAKE. A hold capacitor released at the start of WAKE would keep 0 V and start CAL at the end of the trim range. PRESET is therefore asserted in OFF and WAKE, and the capacitor follows the reference until CAL starts. The loops stay open in WAKE as the review asked.
@@ -44,6 +50,9 @@ Reset too slow for one IDLE period
 
 Level shifters
 --------------
+
+Crowbar current while VCCD is absent
+   The VCCD ramp run (VCCD rising 1 us after VDDA, PD high) drew 776 uA at tt and 1153 uA at ff and 85 C from VDDA before VCCD came up. Only the power shifter had its leakers on, so in the other nine the internal node floated near 1.0 V and both devices of the output stage conducted, about 86 uA each. Leakers left on in every shifter would draw a few uA in each shifter whose input is high, and PRESET, RESET and the four banks are high in OFF. A small sense (``gb_vccd_sense``) now turns every shifter's leakers on only while VCCD is absent. Its first version pulled its node up through one long pMOS, which drew 1.4 uA from VDDA at all times and raised the power-down current at tt and 85 C from 0.59 to 1.65 uA. The pull-up is now four such devices in series with a latching pMOS, which draws about 0.34 uA. The VCCD ramp run then gives 0.45 uA at tt and 0.35 uA at ff and 85 C while VCCD is absent, and the wake after it is 1.68 us at both.
 
 Unequal rise and fall delays
    The first shifter rose in 0.35 ns and fell in 1.23 ns, because the falling path goes through the input inverter and the weak cross-coupled pMOS. The cross-coupled pair was made stronger (W = 2 um, L = 0.5 um) and the out driver was skewed to a low threshold. The delays are now 0.69 ns and 0.71 ns (out) and 0.61 ns and 0.63 ns (outb) into 60 fF.
@@ -137,6 +146,12 @@ Back-to-back reset judged against VSS
 
 Vector element in an echo
    ngspice does not expand ``$&changes[k-1]`` inside ``echo``, so the first back-to-back run stopped with an error. The value is copied to a plain vector first.
+
+Power-down tail after a conversion
+   After PD in HOLD at the end of a 2 Vpp conversion the macro drew 0.41 uA at tt and 0 C, 0.59 uA at tt and 85 C and 0.65 uA at ff and 85 C, averaged 1 to 2 us after PD, against 0.04 uA or less after a first power-up. Most of it (about 70 % of the VDDA current at tt) came from ``gpt``, the gate line of the transconductor's pMOS top sources, and the rest from its cascode gate lines ``vbp`` and ``vbp2`` (held by 1 pF each) and the calibration loops' ``pt``. With the bias lines clamped, these diode nodes rise toward VDDA only through their own diodes' subthreshold current, and the mirrored arrays draw that decaying current. After a first power-up they start at VDDA, which is why that case showed no tail. Each now has a pMOS clamp to VDDA gated by PWRON. With the clamps and the VCCD sense, the powerdown bench at tt and 85 C gives 0.35 uA after a first power-up and 0.59 uA after a conversion. The remaining 0.24 uA of tail was not traced to its node.
+
+Miller fault that opened the loop
+   The first planted fault of the mirror opamp drew the smaller Miller capacitor at the old corner, clear of the wire from the zero resistor. The compensation branch was then open, the loop gain stayed under 1 and the bench gave no value, which is no catch. The smaller capacitor is now placed on that wire, and the loop keeps 12 deg of margin at tt with the fault.
 
 Division by zero at power-up
    The wake bench divided READY by VCCD to get a level independent of the corner, and VCCD is zero at the first time point of a power-up. The divisor now has 1 mV added.

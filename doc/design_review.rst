@@ -16,7 +16,7 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
      - With 200 uA tails and 120 uA output branches, the peak current at ff with low resistors plus a trim of -10 uA cuts the output cascode off at 2 Vpp.
      - Serious
      - Transconductor tails of 300 uA and output branches of 200 uA.
-     - ``accuracy`` at every corner. The 2 Vpp run at the low-resistor crossing with the trim forced to each end is not built yet.
+     - ``accuracy`` at every corner, and ``make trim-ends``: the 2 Vpp run at ff and at the ss_low_rc crossing with the trim forced to each end, recorded in ``doc/records.rst``.
    * - DR-2
      - IREF shunted to VSS in power-down keeps the 10 uA reference flowing from VDDA.
      - Serious
@@ -25,8 +25,8 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
    * - DR-3
      - A synchronised PD never acts when CLK stops, and the shifter latches can turn the bias on while VCCD is absent.
      - Serious
-     - PD and RST_N force OFF asynchronously, only the release is synchronised, CLK is gated in OFF, and the PWRON shifter has leakers that pull it to power-down without VCCD.
-     - ``powerdown`` with CLK running and stopped, and the sequencer testbench in ``make test``. The run with VCCD ramping after VDDA is not built yet.
+     - PD and RST_N force OFF asynchronously, only the release is synchronised, CLK is gated in OFF, and a VCCD sense turns on every shifter's leakers while VCCD is absent, so each output falls to 0 and the bias stays off.
+     - ``powerdown`` with CLK running and stopped, the sequencer testbench in ``make test``, and ``make vccd-ramp`` with VCCD ramping 1 us after VDDA, recorded in ``doc/records.rst``.
    * - DR-4
      - START sampled as a level is taken again in HOLD and resets CINT.
      - Serious
@@ -36,7 +36,7 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
      - A fixed 21 pF overflows at 7 and 8 periods.
      - Serious
      - CINT in eight banks of 6.1 pF, banks 4 to 7 switched by the latched period count.
-     - Not built yet: the 8-period transistor run and the model's period sweep.
+     - ``b2b`` at every corner in CI runs eight periods at 2 Vpp on transistors and prints fullscale_8_v. The model's period sweep is not built yet.
    * - DR-6
      - Loops closed in WAKE wind up, and wake measured only to READY cannot fail.
      - Serious
@@ -115,7 +115,7 @@ The plan was reviewed again with the first circuit's figures in hand, by reading
    * - DR-18
      - After PD in HOLD at the end of a 2 Vpp conversion the macro drew 0.40 uA at tt, against 0.03 uA after a first power-up, because a node discharged slowly through a weak path.
      - Serious
-     - The powerdown figure is the worst of four cases: first power-up and after a conversion, each with CLK running and stopped. The slow node is named in the design notes.
+     - The powerdown figure is the worst of four cases: first power-up and after a conversion, each with CLK running and stopped. The slow nodes were the transconductor's pMOS gate lines and the calibration loops' pMOS reference, which now have clamps to VDDA in power-down.
      - ``powerdown`` at every corner, 0 C and 85 C.
    * - DR-19
      - A START spacing of PERIODS + 3 periods let the second START be taken on the edge where VALID rose, so the first result never reached the ADC.
@@ -135,5 +135,5 @@ The plan was reviewed again with the first circuit's figures in hand, by reading
    * - DR-22
      - The bias start-up took 0.73 us at ss against 0.5 us of WAKE.
      - Minor
-     - See the design notes for the start-up change and its figures.
+     - A 40 uA boost charges VB1 from PWRON until a replica detector trips, so the start-up falls to 0.22, 0.38 and 0.18 us at tt, ss and ff (startup bench, schematic), within WAKE at every corner.
      - ``startup`` and ``wake`` at every corner.

@@ -42,3 +42,22 @@ ADC capacitor connected at VALID
 --------------------------------
 
 ``make adc-precharge`` runs the back-to-back bench at tt with the ADC's 1 pF capacitor connected only while VALID is high (``--at adc_at_valid=1``), which the VOUT port rule forbids. After the 2 Vpp conversion at eight periods the capacitor holds 1.03 V, and when it connects to the following 0.25 Vpp result (0.251 V) VOUT rises by 15.1 mV (valid_read_error_mv), 1.5 % of full scale. With the capacitor connected throughout, as the rule asks, the same bench gives 0 mV.
+
+VCCD ramping after VDDA
+-----------------------
+
+``make vccd-ramp`` runs the vccd_ramp bench: VDDA comes up at once, VCCD ramps from 1.0 to 1.1 us with PD held high and every logic input at VSS, and PD is released at 2 us. The current into VDDA (which feeds IREF too) and VCCD is averaged from 0.5 to 1.0 us, while VCCD is absent.
+
+=================== ====================== ===============================
+Corner              Current, VCCD absent   READY after the PD release
+=================== ====================== ===============================
+tt                  0.45 uA                1.68 us
+ff, 85 C            0.35 uA                1.68 us
+=================== ====================== ===============================
+
+READY stays low through WAKE and CAL in both runs. Before the VCCD sense was added, the same runs drew 776 uA and 1153 uA (see the design notes).
+
+Accuracy at the crossings
+-------------------------
+
+The transconductor's block bench shows its largest compression at the ss_hot and ss_low_rc crossings (``doc/crossings.rst``), so the accuracy bench was run there too (``signoff sim benches/records.toml accuracy --corner ss_hot,ss_low_rc``): 0.136 % at ss_hot and 0.123 % at ss_low_rc, against the 0.4 % limit.
