@@ -1,8 +1,9 @@
 Corner crossings
 ================
 
-The blocks' shortest benches were run once at the crossings of the specification's ranges, on the
-schematic, by ``make crossings`` on commit db4e4b0. This file is written by ``scripts/crossings.py``.
+The blocks' shortest benches were run once at the crossings of the specification's ranges by
+``make crossings``, with the netlists of commit ade2286. The drawn cells are simulated as extracted and
+every other block as its schematic. This file is written by ``scripts/crossings.py``.
 A dash marks a figure that the run did not print, because the run failed or stopped early.
 
 =============== =====================
