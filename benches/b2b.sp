@@ -77,7 +77,7 @@ while k <= 3
   let k = k + 1
 end
 
-* VOUT against VSS as each window opens; the reset's own charge injection is common to all
+* VOUT against VSS as each window opens, with the reset's own charge injection common to all
 let vout_open1_mv = opens[0]
 let vout_open2_mv = opens[1]
 let vout_open3_mv = opens[2]

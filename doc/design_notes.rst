@@ -153,5 +153,8 @@ Power-down tail after a conversion
 Miller fault that opened the loop
    The first planted fault of the mirror opamp drew the smaller Miller capacitor at the old corner, clear of the wire from the zero resistor. The compensation branch was then open, the loop gain stayed under 1 and the bench gave no value, which is no catch. The smaller capacitor is now placed on that wire, and the loop keeps 12 deg of margin at tt with the fault.
 
+Logic bench refused at the crossing corners
+   The crossing corners set VDDA as well, and ``signoff sim`` refuses a deck that never uses ``{vdd}``, which the sequencer's cell bench does not, since it runs on VCCD alone. ``scripts/crossings.py`` runs that bench from the macro's own corners with ``--at`` for temperature and VCCD instead, and the two passive crossings repeat the plain corners.
+
 Division by zero at power-up
    The wake bench divided READY by VCCD to get a level independent of the corner, and VCCD is zero at the first time point of a power-up. The divisor now has 1 mV added.

@@ -111,7 +111,7 @@ The plan was reviewed again with the first circuit's figures in hand, by reading
      - VALID rose 0.14 ns before the steering control fell, so an ADC sampling on VALID could catch VOUT still moving.
      - Serious
      - VALID rises one CLK period after the window closes.
-     - Sequencer testbench, and ``sim`` prints the time from the window closing to VALID.
+     - Sequencer testbench, and the project's row valid_after_steering: ``sim`` takes VALID against the level-shifted steering control, 82 ns at every corner.
    * - DR-18
      - After PD in HOLD at the end of a 2 Vpp conversion the macro drew 0.40 uA at tt, against 0.03 uA after a first power-up, because a node discharged slowly through a weak path.
      - Serious

@@ -1,7 +1,7 @@
 Recorded runs
 =============
 
-These runs are too long for CI or answer a single question, so they are made by their own make targets and recorded here. Each names its command. Unless a line says otherwise, the drawn core (rectifier pair, mirror opamp and resistor ratio) is simulated as extracted by Magic, with capacitance only, and every other block as its schematic. The runs were made on the working tree that became the commit named in each section.
+These runs are too long for CI or answer a single question, so they are made by their own make targets and recorded here. Each names its command. Unless a line says otherwise, the drawn core (rectifier pair, mirror opamp and resistor ratio) is simulated as extracted by Magic, with capacitance only, and every other block as its schematic. The runs were made with the netlists of commit 4bb31dc.
 
 Accuracy under mismatch
 -----------------------
@@ -12,14 +12,14 @@ Accuracy under mismatch
 Run         Accuracy
 =========== ==============
 nominal     0.106 %
-sample 1    0.113 %
-sample 2    0.107 %
-sample 3    0.105 %
-sample 4    0.104 %
-sample 5    0.099 %
+sample 1    0.092 %
+sample 2    0.105 %
+sample 3    0.108 %
+sample 4    0.105 %
+sample 5    0.093 %
 =========== ==============
 
-Every sample meets the 0.4 % limit and the 0.2 % stretch. The calibration loops null each sample's transconductor offset before each amplitude, so mismatch moves the figure by less than 0.01 %.
+Every sample meets the 0.4 % limit and the 0.2 % stretch, and none lies more than 0.014 % from the nominal run.
 
 Trim at the ends of its range
 -----------------------------
@@ -60,4 +60,4 @@ READY stays low through WAKE and CAL in both runs. Before the VCCD sense was add
 Accuracy at the crossings
 -------------------------
 
-The transconductor's block bench shows its largest compression at the ss_hot and ss_low_rc crossings (``doc/crossings.rst``), so the accuracy bench was run there too (``signoff sim benches/records.toml accuracy --corner ss_hot,ss_low_rc``): 0.136 % at ss_hot and 0.123 % at ss_low_rc, against the 0.4 % limit.
+The transconductor's block bench shows its largest compression at the ss_hot and ss_low_rc crossings (``doc/crossings.rst``), so the accuracy bench was run there too (``signoff sim benches/records.toml accuracy --corner ss_hot,ss_low_rc``): 0.139 % at ss_hot and 0.123 % at ss_low_rc, against the 0.4 % limit.

@@ -16,39 +16,69 @@ The integrated output is Vout = (2/π)·n·T·Ipk/CINT plus the mirror's standin
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice on the kit's models. The rows of the specification come from `signoff run signoff/gopburst.toml` in `.ci/run` on commit 49ed3c9, at tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C, VCCD 1.6 V) and ff (3.6 V, 85 C, low R and C, VCCD 1.95 V).
+The macro's rows are judged by `signoff run signoff/gopburst.toml` on the drawn core as extracted by Magic (capacitance only) with every other block as its schematic, simulated in ngspice on the kit's models. The figures below come from `.ci/run` on a clean clone of commit 4bb31dc, at tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C, VCCD 1.6 V) and ff (3.6 V, 85 C, low R and C, VCCD 1.95 V).
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Accuracy, 0.25 to 2 Vpp, four periods | 0.4 % max (0.2 % stretch) | 0.104 % | 0.108 % | 0.120 % | accuracy |
-| Full scale, change of VOUT at 2 Vpp | 0.9 to 1.1 V at tt, 0.6 to 1.6 V | 0.985 V | 0.804 V | 1.215 V | sim |
-| Residual offset at rectifier input A, mean and 3 sigma of 30 samples | within 1 uA | -0.53 to 0.29 uA | | | offset |
-| Residual offset at rectifier input B, mean and 3 sigma of 30 samples | within 1 uA | -0.48 to 0.32 uA | | | offset |
+| Accuracy, 0.25 to 2 Vpp, four periods | 0.4 % max (0.2 % stretch) | 0.106 % | 0.105 % | 0.124 % | accuracy |
+| Full scale, change of VOUT at 2 Vpp | 0.9 to 1.1 V at tt, 0.6 to 1.6 V | 0.986 V | 0.803 V | 1.217 V | sim |
+| Residual offset at rectifier input A, mean and 3 sigma of 30 samples | within 1 uA | -0.62 to 0.43 uA | | | offset |
+| Residual offset at rectifier input B, mean and 3 sigma of 30 samples | within 1 uA | -0.51 to 0.38 uA | | | offset |
 | Wake, PD release to READY and both offsets within 1 uA | 2 us max | 1.70 us | 1.70 us | 1.70 us | wake |
-| Power-down current, VDDA, VCCD and IREF, worse of CLK running and stopped | 5 uA max | 0.010 uA at 85 C | 0.006 uA at 85 C | 0.030 uA at 85 C | powerdown |
-| Active power, both supplies | 10 mW max | 6.01 mW | | | sim |
-| Mirror loop phase margin, worst of 0, 50 and 110 uA | 55 deg min | 61.9 deg | 65.0 deg | 60.1 deg | mirror_loop |
-| Calibration loop phase margin | 45 deg min | 78.1 deg | 51.7 deg | 81.3 deg | cal_loop |
-| Bias start-up from all nodes at zero, every branch and VB1 within 5 % | 1 us max | 0.55 us | 0.73 us | 0.39 us | startup |
+| Power-down current, VDDA, VCCD and IREF | 5 uA max | 0.59 uA at 85 C | 0.46 uA at 85 C | 0.77 uA at 85 C | powerdown |
+| Active power, both supplies | 10 mW max | 5.99 mW | | | sim |
+| Mirror loop phase margin, worst of 0, 50 and 110 uA | 55 deg min | 64.0 deg | 67.9 deg | 61.3 deg | mirror_loop |
+| Calibration loop phase margin | 45 deg min | 80.7 deg | 55.2 deg | 83.6 deg | cal_loop |
+| Bias start-up from all nodes at zero, every branch and VB1 within 5 % | 1 us max | 0.22 us | 0.38 us | 0.18 us | startup |
+| VALID after the steering switch opens | 40 ns min | 82.5 ns | 82.0 ns | 82.7 ns | sim |
+| VOUT as the window opens after one IDLE period, against the first window | within 0.5 mV | 0.0018 mV | 0.0029 mV | 0.0001 mV | b2b |
+| Offset current at the end of the one IDLE period | within 1 uA | -0.075 uA | -0.016 uA | -0.189 uA | b2b |
 
-The power-down figure is the worst of 0 C and 85 C at each corner. The start-up is counted from PWRON rising, with every node at zero when the supplies ramp, and VB1 was the slowest at every corner. The model agreement, the period sweep, the sequencer's bench around the model and its flow are not built yet, so those rows are open (see `signoff/pending`).
+The back-to-back bench runs its conversions at eight periods, so it also gives the full scale at eight periods at 2 Vpp: 1.013 V at tt, 0.824 V at ss and 1.253 V at ff, against 0.986, 0.803 and 1.217 V at four periods. VOUT starts each window 1.4 to 2.3 mV below VSS, the reset switch's charge injection, which is the same for every conversion and drops out of the line fit.
 
-Block figures, from `signoff sim` at tt on the same schematic (the rectifier bench needs no transconductor, and the cx figures were taken with the netlist of commit 49ed3c9):
+The power-down figure is the worst of four cases (first power-up and after a 2 Vpp conversion, each with CLK running and stopped) and of 0 C and 85 C at each corner. The start-up is counted from PWRON rising, with every node at zero when the supplies ramp. The back-to-back rows are the project's own: the first is VOUT as the window opens after the one IDLE period, against the first window after a long reset, and the second is the offset current at the end of that IDLE period. The model agreement, the period sweep, the sequencer's bench around the model and its flow are not built yet, so those rows are open (see `signoff/pending`).
 
-| Figure | Value | Bench |
-|---|---|---|
-| Rectifier dead time after the zero crossing, 0.25 Vpp (12.5 uA peak) | 4.36 ns | rect |
-| Rectifier dead time after the zero crossing, 2 Vpp (100 uA peak) | 1.80 ns | rect |
-| Capacitance at X on the rectifier side, error amplifier included | 55.1 fF (60 fF planned) | cx |
-| Capacitance at X with the transconductor's output | 90.4 fF | cx |
+## Drawn core
 
-The rectifier bench drives the pair with ideal sine currents and loads each X with the 43 fF that the cx bench gives for the transconductor and the error amplifier. The dead time is the delay of the rectified output, at 5 % of the peak current, behind an ideal rectifier.
+The rectifier pair, the mirror opamp and its resistor ratio are drawn by `layout/gb_core.py`, which draws every device's layers and routes every net itself. The rectifier pair is one row of eight 10 um fingers, M2A M1A M1B M2B M2B M1B M1A M2A, with a dummy at each end, so A and B share one centroid, and each X is one diffusion strip shared by its M1 source and M2 drain. XA and XB run on met2 lines of equal length. The resistor ratio is six equal units in one row, a dummy, R1 R2 R2 R1 and a dummy. The mirror opamp has its input pair, first-stage loads and folding sources in common-centroid rows with dummies, and the Miller capacitor and zero resistor beside the second stage.
+
+The two configurations of kind analog judge the drawn cells alone, with DRC, LVS and extraction. Their figures come from the same CI run, on the extracted cells.
+
+| Figure | Limit | tt | ss | ff | Configuration |
+|---|---|---|---|---|---|
+| Accuracy of the rectifier pair alone, fed with the transconductor's output currents | 0.4 % max | 0.102 % | 0.082 % | 0.131 % | gopburst_rect (rect_accuracy) |
+| Mirror loop phase margin, drawn opamp and ratio | 55 deg min | 64.0 deg | 67.9 deg | 61.3 deg | gopburst_mirror (mirror_loop) |
+
+| Cell | Area | Wiring capacitance | DRC | LVS |
+|---|---|---|---|---|
+| gb_rect_pair | 197 um2 | 19.1 fF | clean | match |
+| gb_mirror_res | 455 um2 | 8.2 fF | clean | match |
+| gb_mirror_opamp | 2632 um2 | 314.5 fF | clean | match |
+
+Each analog configuration also plants one fault in a copy of the project: an XA riser drawn on an XB strip in the rectifier pair, which LVS refuses, and a Miller capacitor of 4 um by 4 um in both the schematic and the drawn opamp, which drops the mirror loop's margin to between 11 and 18 deg over the corners. Both are caught in the CI run.
+
+![Drawn core: rectifier pair, resistor ratio and mirror opamp](doc/drawn_core.png)
+
+The picture is written by `make core-plot` (`layout/plot_core.py`) from the drawn cells.
+
+## Block figures
+
+These come from `signoff sim` at tt with the netlists of commit 4bb31dc, with the drawn rectifier pair as extracted (cx, rect) and, beside it, as its schematic without wire loads (`--schematic`).
+
+| Figure | Extracted | Schematic | Bench |
+|---|---|---|---|
+| Rectifier dead time after the zero crossing, 0.25 Vpp (12.5 uA peak) | 4.23 ns | 4.26 ns | rect |
+| Rectifier dead time after the zero crossing, 2 Vpp (100 uA peak) | 1.75 ns | 1.76 ns | rect |
+| Capacitance at X on the rectifier side, error amplifier included | 53.4 fF | 52.1 fF | cx |
+| Capacitance at X with the transconductor's output | 88.7 fF | 87.4 fF | cx |
+
+The drawn pair adds 1.3 fF at X over its bare schematic, well within the 20 fF that the plan allows, and stays under the 90.4 fF that the schematic gave with its estimated wire loads (CI run of commit 49ed3c9). Its shared X strips have half the junction area of the schematic's separate devices. The rectifier bench drives the pair with ideal sine currents and loads each X with the 43 fF that the cx bench gives for the transconductor and the error amplifier. The dead time is the delay of the rectified output, at 5 % of the peak current, behind an ideal rectifier.
 
 ![Whole macro, one conversion at 2 Vpp](doc/sim_waveform.png)
 
 ![Linearity at tt](doc/accuracy_linearity.png)
 
-The plots are written by `scripts/plot_results.py` from the run folders of the sim and accuracy benches at tt in the same CI run.
+The plots are written by `scripts/plot_results.py` from the run folders of the sim and accuracy benches at tt in the same CI run. The crossings of the specification's ranges are in `doc/crossings.rst`, and the runs recorded outside CI (accuracy under mismatch, trim at the ends of its range, VCCD ramping after VDDA, and an ADC capacitor connected at VALID) are in `doc/records.rst`.
 
 ## Setup
 
@@ -58,6 +88,11 @@ Set up the Python packages once:
 
 ```
 python3 -m venv build/venv && build/venv/bin/pip install pytest numpy && export PATH=$PWD/build/venv/bin:$PATH
+```
+
+The plots need matplotlib as well (`build/venv/bin/pip install matplotlib`), and CI does not draw them.
+
+```
 ```
 
 Run the whole macro on transistors through power-up, calibration, four periods of a 2 Vpp burst and hold:
