@@ -8,7 +8,8 @@ gopburst power-down current after a first power-up and after a conversion
 
 .control
 * Every case averages the current into VDDA (which also feeds IREF) and VCCD
-* from 1 to 2 us after PD is asserted.
+* from 1 to 2 us after PD is asserted. Its measures are cleared after use,
+* because a measure that misses in a later run would keep the earlier value.
 echo "# case current_ua" > powerdown.txt
 
 * first power-up, PD high from the start
@@ -20,6 +21,7 @@ meas tran i_vdda avg i(vdda) from=1e-6 to=2e-6
 meas tran i_vccd avg i(vccd) from=1e-6 to=2e-6
 let current_ua = -(i_vdda + i_vccd)*1e6
 echo "first_running $&current_ua" >> powerdown.txt
+unlet i_vdda i_vccd current_ua
 
 echo "first power-up, CLK stopped"
 alterparam tclkstop=0
@@ -29,6 +31,7 @@ meas tran i_vdda avg i(vdda) from=1e-6 to=2e-6
 meas tran i_vccd avg i(vccd) from=1e-6 to=2e-6
 let current_ua = -(i_vdda + i_vccd)*1e6
 echo "first_stopped $&current_ua" >> powerdown.txt
+unlet i_vdda i_vccd current_ua
 
 * Convert 2 Vpp over four periods, then assert PD in HOLD at 3.4 us, 1.2 us
 * after START, well past the sequencer's latency to VALID.
@@ -50,6 +53,7 @@ if u_valid < half
 else
   echo "after_running $&current_ua" >> powerdown.txt
 end
+unlet u_valid i_vdda i_vccd current_ua
 
 * Stop CLK in HOLD before PD so that the power-down cannot rely on a clock edge.
 echo "after a conversion, CLK stopped"
