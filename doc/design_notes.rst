@@ -19,7 +19,7 @@ Lift node that cannot sink
    VLIFT must sink the dumped half-waves, up to 100 uA, at about 0.45 V. A diode-connected device needs an impractical width to sit that low, and a pMOS follower cannot go below its own threshold. VLIFT is now a flipped voltage follower whose reference is 20 uA through 22.5 kOhm, with 2 pF as its dominant pole. The ripple is 16 mV at a 100 uA full-wave dump.
 
 Bias start-up longer than WAKE at ss
-   The replica loop charged VB1 with only the 10 uA that M1R takes at rest, into about 2.1 pF (CB1 and M1R's gate), so the start-up took 0.55 us at tt and 0.73 us at ss against the 0.5 us of WAKE. A 40 uA boost now feeds VB1 from PWRON until a detector stack (five fingers each of M1 and M2) draws about 0.08 uA. The startup bench gives 0.22, 0.38 and 0.18 us at tt, ss and ff on the schematic. VB1 overshoots by up to 0.2 V, because the detector's mirror node starts from VDDA, and M1R takes it back within 50 ns.
+   The replica loop charged VB1 with only the 10 uA that M1R takes at rest, into about 2.1 pF (CB1 and M1R's gate), so the start-up took 0.55 us at tt and 0.73 us at ss against the 0.5 us of WAKE. A 40 uA boost now feeds VB1 from PWRON until a detector stack (five fingers each of M1 and M2) draws about 0.08 uA. The startup bench gives 0.22, 0.38 and 0.18 us at tt, ss and ff in the CI run of commit 4bb31dc, with the core extracted. VB1 overshoots by up to 0.2 V, because the detector's mirror node starts from VDDA, and M1R takes it back within 50 ns.
 
 Boost detector that chattered
    The first two detectors tripped too close to the final VB1 at ss, so the boost switched on and off every 0.2 us. The detector stack's drain sits far below M1R's, so through DIBL it carries about half of M1R's current per finger. A 1:8 mirror into a 0.6 uA load trips reliably.
@@ -52,7 +52,7 @@ Level shifters
 --------------
 
 Crowbar current while VCCD is absent
-   The VCCD ramp run (VCCD rising 1 us after VDDA, PD high) drew 776 uA at tt and 1153 uA at ff and 85 C from VDDA before VCCD came up. Only the power shifter had its leakers on, so in the other nine the internal node floated near 1.0 V and both devices of the output stage conducted, about 86 uA each. Leakers left on in every shifter would draw a few uA in each shifter whose input is high, and PRESET, RESET and the four banks are high in OFF. A small sense (``gb_vccd_sense``) now turns every shifter's leakers on only while VCCD is absent. Its first version pulled its node up through one long pMOS, which drew 1.4 uA from VDDA at all times and raised the power-down current at tt and 85 C from 0.59 to 1.65 uA. The pull-up is now four such devices in series with a latching pMOS, which draws about 0.34 uA. The VCCD ramp run then gives 0.45 uA at tt and 0.35 uA at ff and 85 C while VCCD is absent, and the wake after it is 1.68 us at both.
+   The VCCD ramp run (VCCD rising 1 us after VDDA, PD high) drew 776 uA at tt and 1153 uA at ff and 85 C from VDDA before VCCD came up. Only the power shifter had its leakers on, so in the other nine the internal node floated near 1.0 V and both devices of the output stage conducted, about 86 uA each. Leakers left on in every shifter would draw a few uA in each shifter whose input is high, and PRESET, RESET and the four banks are high in OFF. A small sense (``gb_vccd_sense``) now turns every shifter's leakers on only while VCCD is absent. Its first version pulled its node up through one long pMOS, which drew 1.4 uA from VDDA at all times and raised the power-down current at tt and 85 C from 0.59 to 1.65 uA. The pull-up is now four such devices in series with a latching pMOS, which draws about 0.34 uA. The VCCD ramp run (``make vccd-ramp``, core extracted) then gives 0.45 uA at tt and 0.35 uA at ff and 85 C while VCCD is absent, and the wake after it is 1.68 us at both.
 
 Unequal rise and fall delays
    The first shifter rose in 0.35 ns and fell in 1.23 ns, because the falling path goes through the input inverter and the weak cross-coupled pMOS. The cross-coupled pair was made stronger (W = 2 um, L = 0.5 um) and the out driver was skewed to a low threshold. The delays are now 0.69 ns and 0.71 ns (out) and 0.61 ns and 0.63 ns (outb) into 60 fF.

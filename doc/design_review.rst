@@ -135,5 +135,5 @@ The plan was reviewed again with the first circuit's figures in hand, by reading
    * - DR-22
      - The bias start-up took 0.73 us at ss against 0.5 us of WAKE.
      - Minor
-     - A 40 uA boost charges VB1 from PWRON until a replica detector trips, so the start-up falls to 0.22, 0.38 and 0.18 us at tt, ss and ff (startup bench, schematic), within WAKE at every corner.
+     - A 40 uA boost charges VB1 from PWRON until a replica detector trips, so the start-up falls to 0.22, 0.38 and 0.18 us at tt, ss and ff (startup bench in the CI run of commit 4bb31dc, core extracted), within WAKE at every corner.
      - ``startup`` and ``wake`` at every corner.

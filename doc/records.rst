@@ -36,7 +36,7 @@ ss_low_rc      0       123.8 uA    +1.274 %     -0.330 %     37 mV (folding node
 ss_low_rc      30 uA   123.8 uA    +1.011 %     -0.329 %     55 mV (folding node)
 ============== ======= =========== ============ ============ =============================
 
-No device leaves saturation at either end of the trim range, so the DR-1 failure (a cascode cut off at the peak) does not occur. The loaded figure at ss_low_rc grows to 1 % because the uncalibrated 15 uA offset exceeds the 12.5 uA peak of the small amplitude, so one rectifier side never turns off at 0.25 Vpp and loads that output differently. In the macro the loops remove that offset before every conversion.
+No device leaves saturation at either end of the trim range, so the DR-1 failure (a cascode cut off at the peak) does not occur. The loaded figure at ss_low_rc reaches 1 %, while the same transconductor with its outputs held gives -0.33 %. The forced trim leaves about 15 uA of offset, more than the 12.5 uA peak of the smallest amplitude, which is the likely cause, although this run does not separate the two. In the macro the loops remove that offset before every conversion.
 
 ADC capacitor connected at VALID
 --------------------------------
