@@ -11,7 +11,7 @@ CORE_GDS := $(CORE_CELLS:%=build/layout/%.gds)
 
 .PHONY: all seq-netlist sim accuracy offset wake powerdown startup mirror-loop cal-loop rect ota mirror cx seq-cells \
         b2b rect-accuracy adc-precharge vccd-ramp trim-ends crossings accuracy-mismatch \
-        test signoff layout pex core-plot model-check sweep-periods clean
+        test signoff layout pex core-plot model-check sweep-periods flow clean
 
 all: seq-netlist layout
 
@@ -94,10 +94,20 @@ pex: $(CORE_GDS)
 core-plot: $(CORE_GDS)
 	$(PYTHON_EXE) layout/plot_core.py build/layout doc/drawn_core.png
 
-# not built yet; each is listed in signoff/pending
-model-check sweep-periods:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# detector model
+model-check: $(CORE_GDS)
+	signoff sim $(CONFIG) model_check --corner $(CORNER)
+
+sweep-periods: $(CORE_GDS)
+	rm -rf build/sweep_periods
+	for corner in tt ss ff; do \
+		signoff sim $(CONFIG) period_sweep --corner $$corner --out build/sweep_periods/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/collect_sweep.py build/sweep_periods build/sweep_periods.txt
+
+# sequencer through the stock OpenROAD flow
+flow:
+	bash scripts/flow_sequencer.sh
 
 clean:
 	rm -rf build

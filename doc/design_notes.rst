@@ -158,3 +158,18 @@ Logic bench refused at the crossing corners
 
 Division by zero at power-up
    The wake bench divided READY by VCCD to get a level independent of the corner, and VCCD is zero at the first time point of a power-up. The divisor now has 1 mV added.
+
+Model and flow
+--------------
+
+Block parameters overridden by the deck's defaults
+   The model check first passed the rectifier run its peak current as a ``.param`` line above the deck's own default of 100 uA. ngspice takes the last ``.param`` of a name, so the run used 100 uA, not the 104.9 uA of the transconductor run. Against the larger ideal, the dead charge came out as 150 fC a turn-on where 20 fC is right, and the model's full scale was 3.3 % below the transistors (model_check at tt, extracted core). The script now puts its parameters after the deck's defaults, just before ``.control``, and the agreement at tt is 0.82 %.
+
+No ceiling seen at D
+   The first mirror run held D directly and found the output current flat up to 2.9 V, because the limit of VOUT is the nMOS steering switch, not MO. The block run now reads the mirror through the steering switch with VOUT held, and the ceiling comes out at 1.95 V at tt (model_check).
+
+Flow stopped at its last step
+   The stock ``finish`` step hung. Its picture step stopped on a clock-tree dummy load whose output has no net (GUI-0111), and openroad never exited. The tree is now built without dummy loads (``-dont_use_dummy_load`` in ``CTS_ARGS``), and ``finish`` completes in seconds.
+
+Synchroniser inputs left unconstrained
+   The first constraints bounded RST_N, PD and START with ``set_max_delay`` alone. OpenSTA's ``check_setup`` then reported the first stages of the release and START synchronisers as unconstrained, and the RST_N bound ran through the clock gate into the dummy load. A zero input delay on those ports gives the bound a clock and fixed both.

@@ -1,0 +1,241 @@
+"""Tests of the detector model and of the scripts that feed it."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.abspath(os.path.join(HERE, ".."))
+CASES = os.path.join(HERE, "cases")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import gbmodel  # noqa: E402
+import period_sweep  # noqa: E402
+from gbmeasure import MeasureError  # noqa: E402
+
+PERIOD = 1.0 / 12e6
+IDEAL = os.path.join(CASES, "model_params_ideal.txt")
+
+
+def params_file(folder, **changes):
+    """The ideal parameter file with some values changed."""
+    lines = []
+    with open(IDEAL) as handle:
+        for line in handle:
+            name = line.split("=")[0].strip()
+            if name in changes:
+                line = f"{name} = {changes.pop(name)}\n"
+            lines.append(line)
+    assert not changes, f"unknown parameters {changes}"
+    path = os.path.join(folder, "params.txt")
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    return path
+
+
+def run_conversion(folder, params, vpp=2.0, periods=4, model=None):
+    """One conversion of the model with ideal controls; returns the change of VOUT."""
+    model = model or os.path.join(ROOT, "model", "gb_detector_model.sv")
+    binary = os.path.join(folder, "model_tb.vvp")
+    print(f"compiling {os.path.basename(model)}")
+    subprocess.run(["iverilog", "-g2012", "-o", binary, model, os.path.join(ROOT, "tb", "gb_model_tb.sv")],
+                   check=True)
+    print(f"running {periods} periods at {vpp} Vpp")
+    result = subprocess.run(["vvp", "-n", binary, f"+gb_params={params}", f"+amplitude={vpp / 2}",
+                             f"+periods={periods}"], capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout:
+        raise MeasureError(result.stdout + result.stderr)
+    found = re.findall(r"^vout_change = (\S+)$", result.stdout, re.MULTILINE)
+    assert len(found) == 1, result.stdout
+    return float(found[0])
+
+
+def half_wave(peak, offset):
+    """Average over a period of max(peak*sin - offset, 0)."""
+    return (2 * math.sqrt(peak ** 2 - offset ** 2) - offset * (math.pi - 2 * math.asin(offset / peak))) / (2 * math.pi)
+
+
+def expected(vpp=2.0, periods=4, gm=100e-6, offset=0.0, dead=0.0, bank=6.0e-12, load=1e-12):
+    peak = gm * vpp / 2
+    capacitance = bank * periods + load
+    charge = periods * PERIOD * (half_wave(peak, offset) + half_wave(peak, offset)) - 2 * periods * dead
+    return charge / capacitance
+
+
+def within(value, target, tolerance=2e-4):
+    return abs(value / target - 1) < tolerance
+
+
+# known answers
+
+def test_ideal_detector_gives_two_over_pi(tmp_path):
+    change = run_conversion(str(tmp_path), IDEAL)
+    ideal = 2 / math.pi * 4 * PERIOD * 100e-6 / (4 * 6.0e-12 + 1e-12)
+    assert within(change, ideal), (change, ideal)
+
+
+def test_eight_periods_use_eight_banks(tmp_path):
+    change = run_conversion(str(tmp_path), IDEAL, periods=8)
+    assert within(change, expected(periods=8)), change
+
+
+def test_dead_charge_and_offset(tmp_path):
+    params = params_file(str(tmp_path), dead_charge_c=20e-15, offset_a_a=3e-6, offset_b_a=3e-6)
+    change = run_conversion(str(tmp_path), params)
+    assert within(change, expected(offset=3e-6, dead=20e-15)), (change, expected(offset=3e-6, dead=20e-15))
+
+
+def test_offset_into_x_lowers_the_output(tmp_path):
+    low = run_conversion(str(tmp_path), params_file(str(tmp_path), offset_a_a=3e-6, offset_b_a=3e-6))
+    high = run_conversion(str(tmp_path), params_file(str(tmp_path), offset_a_a=-3e-6, offset_b_a=-3e-6))
+    assert low < expected() < high
+    assert within(high, expected(offset=-3e-6))
+
+
+# slips that the known answers must catch
+
+def mutated_model(folder, old, new):
+    with open(os.path.join(ROOT, "model", "gb_detector_model.sv")) as handle:
+        text = handle.read()
+    assert text.count(old) == 1, f"{old!r} not found once in the model"
+    path = os.path.join(folder, "gb_detector_model.sv")
+    with open(path, "w") as handle:
+        handle.write(text.replace(old, new))
+    return path
+
+
+def test_known_answer_catches_doubled_cint(tmp_path):
+    model = mutated_model(str(tmp_path), "cint_bank * (4 +", "2.0 * cint_bank * (4 +")
+    change = run_conversion(str(tmp_path), IDEAL, model=model)
+    assert not within(change, expected())
+
+
+def test_known_answer_catches_swapped_offset_sign(tmp_path):
+    model = mutated_model(str(tmp_path), "* (1.0 - compression * v * v) - offset", "* (1.0 - compression * v * v) + offset")
+    params = params_file(str(tmp_path), offset_a_a=3e-6, offset_b_a=3e-6)
+    change = run_conversion(str(tmp_path), params, model=model)
+    assert not within(change, expected(offset=3e-6))
+
+
+# parameter files that must fail
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot open"):
+        run_conversion(str(tmp_path), os.path.join(str(tmp_path), "none.txt"))
+
+
+def test_garbled_parameter_fails(tmp_path):
+    with pytest.raises(MeasureError, match="garbled"):
+        run_conversion(str(tmp_path), params_file(str(tmp_path), gm_a_per_v="1e-4x"))
+
+
+def test_missing_parameter_fails(tmp_path):
+    path = os.path.join(str(tmp_path), "params.txt")
+    with open(IDEAL) as source, open(path, "w") as handle:
+        handle.writelines(line for line in source if not line.startswith("dead_charge_c"))
+    with pytest.raises(MeasureError, match="dead_charge_c missing"):
+        run_conversion(str(tmp_path), path)
+
+
+def test_unknown_parameter_fails(tmp_path):
+    path = shutil.copy(IDEAL, os.path.join(str(tmp_path), "params.txt"))
+    with open(path, "a") as handle:
+        handle.write("gain_a_per_v = 1e-4\n")
+    with pytest.raises(MeasureError, match="unknown parameter"):
+        run_conversion(str(tmp_path), path)
+
+
+# parameter derivations
+
+def test_transconductance_fit():
+    volts = np.arange(-1.0, 1.0001, 0.05)
+    current = 3e-6 + 105e-6 * volts * (1 - 0.002 * volts ** 2) + 1e-6 * volts ** 2
+    gain, compression = gbmodel.fit_transconductance(volts, current)
+    assert gain == pytest.approx(105e-6, rel=1e-6)
+    assert compression == pytest.approx(0.002, rel=1e-4)
+    gain, compression = gbmodel.fit_transconductance(volts, -current)
+    assert gain == pytest.approx(105e-6, rel=1e-6)
+    assert compression == pytest.approx(0.002, rel=1e-4)
+
+
+def test_transconductance_fit_needs_a_symmetric_sweep():
+    volts = np.arange(0.0, 1.0001, 0.05)
+    with pytest.raises(MeasureError):
+        gbmodel.fit_transconductance(volts, 1e-4 * volts)
+
+
+def test_dead_charge():
+    peak = 100e-6
+    assert gbmodel.dead_charge(peak, 2 / math.pi * peak - 1e-6) == pytest.approx(1e-6 * PERIOD / 2)
+    assert gbmodel.dead_charge(peak, 2 / math.pi * peak) == pytest.approx(0.0, abs=1e-24)
+    with pytest.raises(MeasureError):
+        gbmodel.dead_charge(peak, 0.0)
+
+
+def test_mirror_fit():
+    current_in = np.arange(0, 131e-6, 10e-6)
+    gain, pedestal = gbmodel.fit_mirror(current_in, 10.6e-6 + 0.9996 * current_in)
+    assert gain == pytest.approx(0.9996, rel=1e-9)
+    assert pedestal == pytest.approx(10.6e-6, rel=1e-6)
+    with pytest.raises(MeasureError):
+        gbmodel.fit_mirror(current_in, 10.6e-6 - 0.5 * current_in)
+
+
+def test_output_ceiling():
+    volts = np.arange(0.1, 2.9001, 0.02)
+    current = 80e-6 * np.clip((2.0 - volts) / 0.2, 0, 1)
+    current[volts < 1.8] = 80e-6
+    assert gbmodel.output_ceiling(volts, current, 0.5) == pytest.approx(1.802, abs=1e-3)
+    assert gbmodel.output_ceiling(volts, np.full_like(volts, 80e-6), 0.5) == pytest.approx(2.9)
+    with pytest.raises(MeasureError):
+        gbmodel.output_ceiling(volts[::-1], current[::-1], 0.5)
+
+
+def test_bank_capacitance_in_both_orders():
+    fixed, bank = gbmodel.bank_capacitance(49.4e-12, 0.2e-12)
+    assert fixed == pytest.approx(0.2e-12)
+    assert bank == pytest.approx(6.15e-12)
+    with pytest.raises(MeasureError):
+        gbmodel.bank_capacitance(0.2e-12, 49.4e-12)
+
+
+def test_figures():
+    text = "noise\nreset_ohm = 56.05\nleakage_a = 1.5e-11\n"
+    assert gbmodel.figures(text, ("reset_ohm", "leakage_a")) == {"reset_ohm": 56.05, "leakage_a": 1.5e-11}
+    with pytest.raises(MeasureError, match="not printed"):
+        gbmodel.figures(text, ("reset_ohm", "c_all_f"))
+    with pytest.raises(MeasureError, match="not a number"):
+        gbmodel.figures("reset_ohm = abc\n", ("reset_ohm",))
+    with pytest.raises(MeasureError, match="twice"):
+        gbmodel.figures(text + text, ("reset_ohm",))
+
+
+def test_parameter_file_needs_every_name(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        gbmodel.write_params(os.path.join(str(tmp_path), "p.txt"), {"gm_a_per_v": 1e-4}, "test")
+
+
+def test_conversion_list_must_match():
+    text = "conversion periods = 4 vpp = 2.000000 change = 0.99\n"
+    assert gbmodel.parse_conversions(text, [(4, 2.0)]) == [0.99]
+    with pytest.raises(MeasureError):
+        gbmodel.parse_conversions(text, [(4, 2.0), (8, 2.0)])
+    with pytest.raises(MeasureError):
+        gbmodel.parse_conversions(text, [(8, 2.0)])
+
+
+def test_sweep_takes_the_worst_count_in_both_orders():
+    flat = [(4, vpp, 0.5 * vpp) for vpp in (0.25, 1.0, 2.0)]
+    bent = [(8, vpp, 0.5 * vpp + (0.01 if vpp == 1.0 else 0.0)) for vpp in (0.25, 1.0, 2.0)]
+    for records in (flat + bent, bent + flat):
+        accuracy, worst = period_sweep.sweep_accuracy(records)
+        assert accuracy[4] == pytest.approx(0.0, abs=1e-9)
+        assert worst == accuracy[8] > 0.5
+    with pytest.raises(MeasureError):
+        period_sweep.sweep_accuracy([])
