@@ -173,3 +173,9 @@ Flow stopped at its last step
 
 Synchroniser inputs left unconstrained
    The first constraints bounded RST_N, PD and START with ``set_max_delay`` alone. OpenSTA's ``check_setup`` then reported the first stages of the release and START synchronisers as unconstrained, and the RST_N bound ran through the clock gate into the dummy load. A zero input delay on those ports gives the bound a clock and fixed both.
+
+Tie cell refused by the netlist writer
+   A START synchroniser cut to one stage, tried as the planted logic fault, leaves the last flip-flop unused. Yosys then ties the dangling net with a ``conb_1`` that uses only one of its two outputs, and ``hilomap`` gives that cell no port directions, so ``scripts/netlist_to_spice.py`` stopped with "leaves pin HI unconnected". The writer now leaves a tie cell's unused output open, as it does for any output. The planted logic fault is an inverted edge detector, which was written while the writer still refused the tie cell.
+
+String compare in Icarus
+   Icarus 13 compiles a ``case`` on a ``string`` but fails it at run time ("%cmp/u operand width mismatch") and matches nothing, so the sequencer bench's first parameter reader gave an expected VOUT of 0 V. Both parameter readers compare names with ``==`` instead.

@@ -11,6 +11,9 @@ TOP = "gb_sequencer"
 SUPPLY_PINS = {"VPWR": "VCCD", "VPB": "VCCD", "VGND": "VSS", "VNB": "VSS"}
 CONSTANT_NODES = {"0": "VSS", "1": "VCCD"}
 
+# Tie cells that hilomap adds carry no port directions, and each uses one of its two outputs.
+TIE_OUTPUTS = {"sky130_fd_sc_hd__conb_1": ("HI", "LO")}
+
 
 def fail(message):
     sys.exit(f"netlist_to_spice: error: {message}")
@@ -134,7 +137,7 @@ def main():
                 nodes.append(SUPPLY_PINS[pin])
                 continue
             if pin not in connections:
-                if directions.get(pin) == "output":
+                if directions.get(pin) == "output" or pin in TIE_OUTPUTS.get(cell_type, ()):
                     floating += 1
                     nodes.append(f"open_{number}_{pin}")
                     continue

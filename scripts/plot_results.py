@@ -26,16 +26,84 @@ def plot_waveform(plt, folder, out):
     print(f"plot: wrote {out}")
 
 
-def plot_linearity(plt, folder, out):
-    table = gbmeasure.read_columns(os.path.join(folder, "accuracy.txt"), 3)
-    spread, linearity, slope, intercept = gbmeasure.accuracy(table[:, 0], table[:, 1])
+def plot_linearity(plt, folders, out):
     figure, axis = plt.subplots(figsize=(6.4, 3.4))
-    axis.plot(table[:, 0], 100 * linearity, "o-")
+    for folder in folders:
+        table = gbmeasure.read_columns(os.path.join(folder, "accuracy.txt"), 3)
+        spread, linearity, slope, intercept = gbmeasure.accuracy(table[:, 0], table[:, 1])
+        corner = os.path.basename(os.path.normpath(folder))
+        axis.plot(table[:, 0], 100 * linearity, "o-", label=f"{corner}: {spread:.3f} %")
     axis.axhline(0, color="grey", linewidth=0.8)
     axis.set_xlabel("input amplitude (Vpp differential)")
     axis.set_ylabel("(Vout - Vfit)/Vout,max (%)")
-    axis.set_title(f"Linearity, accuracy {spread:.3f} % (extracted core, {os.path.basename(folder)})", fontsize=10)
+    axis.set_title("Linearity of the whole analog path (extracted core)", fontsize=10)
+    axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    print(f"plot: wrote {out}")
+
+
+# cases of the mirror_loop bench
+CASES = {"loopgain_1": "cusp", "loopgain_2": "mid-scale", "loopgain_3": "top of range"}
+
+
+def plot_bode(plt, folder, out):
+    import numpy as np
+    paths = gbmeasure.matching_files("loopgain_", folder)
+    if not paths:
+        raise gbmeasure.MeasureError(f"{folder}: no loop-gain files")
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2))
+    for path in paths:
+        frequency, (real, imag) = gbmeasure.wrdata_pairs(gbmeasure.read_columns(path, 10), 2)
+        margin, crossing = gbmeasure.phase_margin(frequency, real, imag)
+        loop = real + 1j * imag
+        name = CASES.get(os.path.splitext(os.path.basename(path))[0], os.path.basename(path))
+        axes[0].semilogx(frequency, 20 * np.log10(np.abs(loop)), label=f"{name}: {margin:.1f} deg at {crossing / 1e6:.1f} MHz")
+        axes[1].semilogx(frequency, np.degrees(np.unwrap(np.angle(loop))))
+    axes[0].axhline(0, color="grey", linewidth=0.8)
+    axes[0].set_ylabel("loop gain (dB)")
+    axes[0].legend(fontsize=7)
+    axes[1].axhline(-180, color="grey", linewidth=0.8)
+    axes[1].set_ylabel("phase (deg)")
+    axes[1].set_xlabel("frequency (Hz)")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    corner = os.path.basename(os.path.normpath(folder))
+    figure.suptitle(f"Mirror opamp loop at three mirror currents (extracted cells, {corner})", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    print(f"plot: wrote {out}")
+
+
+def plot_sweep(plt, path, out):
+    import numpy as np
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip() or line.startswith("#"):
+                continue
+            fields = line.split()
+            try:
+                rows.append((fields[0], int(fields[1]), float(fields[2]), float(fields[3])))
+            except (IndexError, ValueError):
+                raise gbmeasure.MeasureError(f"{path}:{number}: not a sweep record: {line.strip()!r}")
+    if not rows:
+        raise gbmeasure.MeasureError(f"{path}: no records")
+    corners = sorted({row[0] for row in rows}, key=["tt", "ss", "ff"].index)
+    figure, axes = plt.subplots(1, len(corners), sharey=True, figsize=(7.2, 3.2), squeeze=False)
+    for axis, corner in zip(axes[0], corners):
+        for periods in sorted({row[1] for row in rows if row[0] == corner}):
+            points = [(vpp, change) for name, count, vpp, change in rows if name == corner and count == periods]
+            amplitudes, changes = (np.array(column) for column in zip(*points))
+            spread, linearity, *_ = gbmeasure.accuracy(amplitudes, changes)
+            axis.plot(amplitudes, 100 * linearity, ".-", label=f"{periods}: {spread:.3f} %")
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("Vpp")
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=6, title="periods", title_fontsize=6)
+    axes[0][0].set_ylabel("linearity (% of full scale)")
+    figure.suptitle("Period sweep on the detector model, parameters from block runs", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     print(f"plot: wrote {out}")
@@ -44,7 +112,9 @@ def plot_linearity(plt, folder, out):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sim", help="run folder of the sim bench")
-    parser.add_argument("--accuracy", help="run folder of the accuracy bench")
+    parser.add_argument("--accuracy", nargs="+", help="run folders of the accuracy bench, one a corner")
+    parser.add_argument("--mirror-loop", help="run folder of the mirror_loop bench")
+    parser.add_argument("--sweep", help="record of make sweep-periods")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     args = parser.parse_args()
 
@@ -57,6 +127,10 @@ def main():
             plot_waveform(plt, args.sim, os.path.join(args.out, "sim_waveform.png"))
         if args.accuracy:
             plot_linearity(plt, args.accuracy, os.path.join(args.out, "accuracy_linearity.png"))
+        if args.mirror_loop:
+            plot_bode(plt, args.mirror_loop, os.path.join(args.out, "mirror_loop_bode.png"))
+        if args.sweep:
+            plot_sweep(plt, args.sweep, os.path.join(args.out, "period_sweep.png"))
     except gbmeasure.MeasureError as error:
         print(f"plot: {error}", file=sys.stderr)
         return 1

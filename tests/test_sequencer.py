@@ -100,3 +100,14 @@ def test_writer_refuses_missing_pin(tmp_path):
                             capture_output=True, text=True, env=dict(os.environ, PDK_ROOT=PDK_ROOT))
     assert result.returncode != 0
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_writer_leaves_unused_tie_output_open(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "netlist_to_spice.py"),
+                             os.path.join(CASES, "seq_tie_cell.json"), str(tmp_path / "out.spice")],
+                            capture_output=True, text=True, env=dict(os.environ, PDK_ROOT=PDK_ROOT))
+    assert result.returncode == 0, result.stderr + result.stdout
+    lines = [line.split() for line in (tmp_path / "out.spice").read_text().splitlines() if line.startswith("xu")]
+    tie = [words for words in lines if words[-1] == "sky130_fd_sc_hd__conb_1"]
+    assert len(tie) == 1
+    assert any(node.startswith("open_") for node in tie[0][1:-1])
