@@ -28,7 +28,7 @@ vb7 bank7 0 0
 xdut vdda vccd 0 inp inn iref vout pwron preset sample conn reset integ bank4 bank5 bank6 bank7 gb_analog
 cadc vout 0 1p
 
-.tran 0.1n {tstop}
+.tran 0.5n {tstop}
 .save @m.xdut.xota.xmpca.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xota.xmnca.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xota.xmpcb.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xota.xmncb.msky130_fd_pr__nfet_g5v0d10v5[id]
 .control
 run

@@ -153,6 +153,9 @@ Power-down tail after a conversion
 Miller fault that opened the loop
    The first planted fault of the mirror opamp drew the smaller Miller capacitor at the old corner, clear of the wire from the zero resistor. The compensation branch was then open, the loop gain stayed under 1 and the bench gave no value, which is no catch. The smaller capacitor is now placed on that wire, and the loop keeps 12 deg of margin at tt with the fault.
 
+Offset samples that filled CI
+   The offset deck ran with a 0.1 ns step limit, and each of its 30 samples took about 2 minutes, more than any other group of runs in CI. Its figure is the average offset current over the last period, so the step limit is now 0.5 ns. Two fixed-seed samples at tt gave -0.1459 and -0.0537 uA (side A) and -0.2332 and -0.0876 uA (side B) with 0.1 ns, and -0.1459 and -0.0521 uA and -0.2332 and -0.0867 uA with 0.5 ns, in 24 s a sample instead of 120 s (``signoff sim`` of the offset bench with two samples, extracted core).
+
 Logic bench refused at the crossing corners
    The crossing corners set VDDA as well, and ``signoff sim`` refuses a deck that never uses ``{vdd}``, which the sequencer's cell bench does not, since it runs on VCCD alone. ``scripts/crossings.py`` runs that bench from the macro's own corners with ``--at`` for temperature and VCCD instead, and the two passive crossings repeat the plain corners.
 
