@@ -31,12 +31,12 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
      - START sampled as a level is taken again in HOLD and resets CINT.
      - Serious
      - Two-stage synchroniser and rising-edge detector on START.
-     - ``sim`` keeps START high through HOLD and reports ``hold_drift_mv``. The sequencer testbench checks it too.
+     - ``sim`` keeps START high through HOLD and reports ``hold_drift_mv``. The sequencer testbench in ``make test`` and the ``sequencer`` bench around the detector model check it too.
    * - DR-5
      - A fixed 21 pF overflows at 7 and 8 periods.
      - Serious
      - CINT in eight banks of 6.1 pF, banks 4 to 7 switched by the latched period count.
-     - ``b2b`` at every corner in CI runs eight periods at 2 Vpp on transistors and prints fullscale_8_v. The model's period sweep is not built yet.
+     - ``b2b`` at every corner in CI runs eight periods at 2 Vpp on transistors and prints fullscale_8_v. The ``period_sweep`` bench runs every count from 4 to 8 on the detector model, whose ceiling comes from the mirror's block run through the steering switch (1.61 V at ss, 1.95 V at tt, 2.31 V at ff), at tt in CI and at every corner by ``make sweep-periods``.
    * - DR-6
      - Loops closed in WAKE wind up, and wake measured only to READY cannot fail.
      - Serious
@@ -56,7 +56,7 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
      - Calibration loops closed in HOLD while CINT holds a result.
      - Serious
      - SAMPLE is asserted in CAL and IDLE only.
-     - Sequencer testbench in ``make test``, ``sim``.
+     - Sequencer testbench in ``make test``, the ``sequencer`` bench around the detector model, ``sim``.
    * - DR-10
      - Mirror opamp input range misstated.
      - Minor
@@ -137,3 +137,18 @@ The plan was reviewed again with the first circuit's figures in hand, by reading
      - Minor
      - A 40 uA boost charges VB1 from PWRON until a replica detector trips, so the start-up falls to 0.22, 0.38 and 0.18 us at tt, ss and ff (startup bench in the CI run of commit 4bb31dc, core extracted), within WAKE at every corner.
      - ``startup`` and ``wake`` at every corner.
+   * - DR-23
+     - A model whose CINT is measured at the same PERIODS as the transistor run agrees with it even when a bank switch is wired to the wrong select line.
+     - Serious
+     - The integrator's block run measures VOUT with every bank on and with every bank off, and the model counts the selected banks from BANK.
+     - ``model_check`` at every corner, and the planted fault that drives bank 4's switch from bank 3's select line (24.9 % off at tt, ``signoff sim`` of model_check on the patched copy).
+   * - DR-24
+     - The model withholds a fixed dead charge at each turn-on, so it cannot show the rise of the transistors' linearity at 0.25 Vpp (0.07 % of full scale at tt), and its period sweep reads lower than the accuracy row.
+     - Minor
+     - None in the model. The period sweep is read for the change with the period count, and the accuracy row on transistors stands for linearity. The datasheet says so.
+     - ``accuracy`` on the extracted core at every corner, ``period_sweep``.
+   * - DR-25
+     - The sequencer's release synchronisers are cleared by RST_N and PD, so a removal check from ``running`` to the phase register has little hold margin at the fast corner.
+     - Minor
+     - The flow repairs hold at the slow and fast corners with a margin of 0.15 ns, and the bound on RST_N, PD and START is 5 ns.
+     - ``flow`` (hold slack at slow and fast with a 5 % derate).
