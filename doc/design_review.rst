@@ -147,8 +147,3 @@ The plan was reviewed again with the first circuit's figures in hand, by reading
      - Minor
      - None in the model. The period sweep is read for the change with the period count, and the accuracy row on transistors stands for linearity. The datasheet says so.
      - ``accuracy`` on the extracted core at every corner, ``period_sweep``.
-   * - DR-25
-     - The sequencer's release synchronisers are cleared by RST_N and PD, so a removal check from ``running`` to the phase register has little hold margin at the fast corner.
-     - Minor
-     - The flow repairs hold at the slow and fast corners with a margin of 0.15 ns, and the bound on RST_N, PD and START is 5 ns.
-     - ``flow`` (hold slack at slow and fast with a 5 % derate).
