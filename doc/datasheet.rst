@@ -1,0 +1,508 @@
+gopburst datasheet
+==================
+
+gopburst measures the amplitude of an embedded servo burst for the servo ADC of a hard-disk controller. A degenerated folded-cascode transconductor turns the differential burst into two opposite currents. Each current drives an nMOS-only half-wave rectifier held in weak inversion, which keeps the swing and capacitance at its input small and the dead time at the zero crossing short. The two halves add into one full-wave current, and a resistor-ratio mirror copies it onto a bank of MIM capacitors, which integrate it over four to eight burst periods. VOUT then holds a voltage proportional to the burst amplitude until the next conversion. Two sampled loops null the transconductor's output offsets whenever the integrator is reset, and a sequencer in sky130_fd_sc_hd cells runs power-down, wake, calibration, integration and hold from the burst clock.
+
+The macro is built on SKY130. The analog path uses the 5 V devices nfet_g5v0d10v5 and pfet_g5v0d10v5, res_high_po and cap_mim_m3_1. The logic uses sky130_fd_sc_hd.
+
+Block diagram
+-------------
+
+::
+
+    INP ─┬─[input switch]─┐      ┌─ XA ─[half-wave A]─┐
+         │  CM tap        ├─[gm]─┤                    ├─ IRECT ─[R-ratio mirror]─ D ─[steer]─ VOUT (CINT banks)
+    INN ─┴─[input switch]─┘   ↑  └─ XB ─[half-wave B]─┘                      ↑           ↑
+                          trim A, B ── [cal loop A, B] ── VREFX      [opamp]      RESET, INTEG, BANK
+    IREF ─[bias, power-down]── all blocks        CLK, PD, START ─[sequencer]─[level shifters]── switches
+
+The output after n periods is
+
+   VOUT = (2/π · n · T · Ipk · G + n · T · Iped − 2 · n · Qdead · G) / (Cfixed + (4 + b) · Cbank + Cadc)
+
+where Ipk is the peak transconductor current (about 105 µA at 2 Vpp at tt), G the mirror gain, Iped the mirror's standing-current pedestal, Qdead the charge that each rectifier takes from each turn-on, and b the number of banks that BANK selects (n − 4), with the small residual offsets left out. The full scale, the change of VOUT at 2 Vpp, is therefore close to 1 V at every period count.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - VDDA
+     - 3.0 to 3.6 V
+   * - VCCD
+     - 1.6 to 1.95 V
+   * - Temperature
+     - 0 to 85 C
+   * - Input
+     - 0.25 to 2 Vpp differential at 2.1 V common mode, from 200 Ω per side
+   * - Burst clock
+     - 12 MHz, one rising edge at each upward zero crossing of the burst
+   * - IREF
+     - 10 µA sourced from VDDA
+   * - VOUT load
+     - the ADC's 1 pF sample capacitor
+
+The corners of the sign-off are tt (3.3 V, 27 C, VCCD 1.8 V), ss (3.0 V, 0 C, high resistors and capacitors, VCCD 1.6 V) and ff (3.6 V, 85 C, low resistors and capacitors, VCCD 1.95 V).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - VDDA
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - VCCD
+     - supply
+     - 1.6 to 1.95 V
+     - logic supply
+   * - VSS
+     - ground
+     - 0 V
+     - common ground
+   * - INP, INN
+     - input
+     - analog
+     - burst input
+   * - IREF
+     - input
+     - analog
+     - reference current, high impedance and clamped to VDDA in power-down
+   * - CLK
+     - input
+     - VCCD
+     - burst clock
+   * - RST_N
+     - input
+     - VCCD
+     - asynchronous reset, active low; the macro is powered down while it is low
+   * - PD
+     - input
+     - VCCD
+     - power-down request, active high, acts without a clock
+   * - START
+     - input
+     - VCCD
+     - a rising edge starts one conversion when it is taken in IDLE or HOLD
+   * - PERIODS[3:0]
+     - input
+     - VCCD
+     - periods to integrate, 4 to 8, other values clamped
+   * - READY
+     - output
+     - VCCD
+     - woken and calibrated, a START will be accepted
+   * - VALID
+     - output
+     - VCCD
+     - VOUT holds a finished conversion
+   * - VOUT
+     - output
+     - analog
+     - integrator voltage above VSS, unbuffered
+
+Timing
+------
+
+The sequencer counts CLK periods (T = 83.3 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Periods
+     - Input
+     - Calibration loops
+     - CINT
+     - READY, VALID
+   * - OFF
+     - while PD or RST_N is asserted
+     - open
+     - open, preset to zero trim
+     - reset
+     - 0, 0
+   * - WAKE
+     - 6
+     - open
+     - open, preset
+     - reset
+     - 0, 0
+   * - CAL
+     - 12
+     - open
+     - closed
+     - reset
+     - 1 at its end, 0
+   * - IDLE
+     - until START is taken, then 1
+     - open
+     - closed
+     - reset
+     - 1, 0
+   * - ARM
+     - 1
+     - connected
+     - held
+     - released, current to the dump
+     - 0, 0
+   * - INTEGRATE
+     - PERIODS
+     - connected
+     - held
+     - integrating
+     - 0, 0
+   * - HOLD
+     - until the next START or PD
+     - open
+     - held
+     - held
+     - 1, 1 from its second period
+
+You start a conversion with a rising edge on START. START passes a two-stage synchroniser and an edge detector, so the edge is taken on the second CLK rising edge after the first one that samples START high, and the window opens on the fourth, from IDLE and from HOLD alike. PERIODS must be stable from the START edge until it is taken. It is loaded on the edge that takes START, and sets the window and the banks until the next START is taken. The window is exactly PERIODS·T long. VALID rises one period after the window closes, and a START taken in HOLD clears it. Two START edges must be at least (PERIODS + 4)·T plus the ADC's sampling time apart.
+
+The ADC's sample capacitor must stay connected to VOUT from the START edge until it samples, because the single IDLE period resets it together with CINT. A capacitor that connects at VALID while it still carries the previous result moves VOUT by 15.1 mV after a 2 Vpp burst (b2b bench at tt with the capacitor connected at VALID, recorded outside CI in ``doc/records.rst``).
+
+PD and RST_N put the macro in OFF at once, without a clock, and clear VALID. After their release the macro is ready again within the wake time below.
+
+Performance
+-----------
+
+Every figure below comes from the CI run of commit 5420d47 (``.ci/run`` on a clean clone, ``signoff run`` of each configuration). The macro's rows simulate the drawn core (rectifier pair, mirror opamp and resistor ratio) as extracted by Magic with its wiring capacitance, and every other block as its schematic, on transistors in ngspice. The drawn cells' own rows simulate those cells as extracted. The model rows come from the detector model, with parameters from block runs at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 11 11 11 19
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+   * - Accuracy, 0.25 to 2 Vpp, four periods, after calibration
+     - 0.4 % max (0.2 % stretch)
+     - 0.106 %
+     - 0.105 %
+     - 0.124 %
+     - extracted core (accuracy)
+   * - Full scale, change of VOUT at 2 Vpp, four periods
+     - 0.9 to 1.1 V at tt, 0.6 to 1.6 V
+     - 0.986 V
+     - 0.803 V
+     - 1.217 V
+     - extracted core, whole macro (sim)
+   * - Residual offset at rectifier input A, mean and 3 sigma of 30 samples
+     - within ±1 µA
+     - −0.62 to 0.43 µA
+     -
+     -
+     - extracted core (offset)
+   * - Residual offset at rectifier input B, mean and 3 sigma of 30 samples
+     - within ±1 µA
+     - −0.50 to 0.38 µA
+     -
+     -
+     - extracted core (offset)
+   * - Wake, PD release to READY and both offsets within 1 µA
+     - 2 µs max
+     - 1.70 µs
+     - 1.70 µs
+     - 1.70 µs
+     - extracted core, whole macro (wake)
+   * - Power-down current, VDDA, VCCD and IREF, worst of 0 C and 85 C
+     - 5 µA max
+     - 0.59 µA
+     - 0.46 µA
+     - 0.77 µA
+     - extracted core, whole macro (powerdown)
+   * - Active power, both supplies, 3.3 V and 27 C
+     - 10 mW max
+     - 5.99 mW
+     -
+     -
+     - extracted core, whole macro (sim)
+   * - Mirror loop phase margin, loaded by MO and CINT, worst of three currents
+     - 55 deg min
+     - 64.0 deg
+     - 67.9 deg
+     - 61.3 deg
+     - extracted opamp and ratio (mirror_loop)
+   * - Calibration loop phase margin
+     - 45 deg min
+     - 80.7 deg
+     - 55.2 deg
+     - 83.6 deg
+     - extracted core (cal_loop)
+   * - Bias start-up from all nodes at zero
+     - 1 µs max
+     - 0.22 µs
+     - 0.38 µs
+     - 0.18 µs
+     - extracted core (startup)
+   * - Model full scale against transistors
+     - within ±2 %
+     - +0.82 %
+     - +0.99 %
+     - +0.99 %
+     - model and extracted core (model_check)
+   * - Accuracy for every period count from 4 to 8
+     - 0.4 % max (stretch)
+     - 0.040 %
+     -
+     -
+     - model (period_sweep)
+   * - Sequencer bench failures, RTL and gates
+     - 0
+     - 0
+     -
+     -
+     - logic in Icarus (sequencer)
+   * - Outputs unknown after reset, RTL and gates
+     - 0
+     - 0
+     -
+     -
+     - logic in Icarus (sequencer)
+   * - Worst setup slack, slow and fast libraries, 5 % derate
+     - 0 ns min
+     - 3.885 ns
+     -
+     -
+     - routed sequencer (flow)
+   * - Worst hold slack, slow and fast libraries, 5 % derate
+     - 0 ns min
+     - 0.095 ns
+     -
+     -
+     - routed sequencer (flow)
+   * - Routing violations
+     - 0
+     - 0
+     -
+     -
+     - routed sequencer (flow)
+   * - Accuracy of the rectifier pair alone
+     - 0.4 % max
+     - 0.102 %
+     - 0.082 %
+     - 0.131 %
+     - extracted rectifier pair (gopburst_rect, rect_accuracy)
+   * - VALID after the steering switch opens
+     - 40 ns min
+     - 82.5 ns
+     - 82.0 ns
+     - 82.7 ns
+     - extracted core, whole macro (sim)
+   * - VOUT as the window opens after one IDLE period, against the first window
+     - within ±0.5 mV
+     - 0.0018 mV
+     - 0.0029 mV
+     - 0.0001 mV
+     - extracted core, whole macro (b2b)
+   * - Offset current at the end of the one IDLE period
+     - within ±1 µA
+     - −0.075 µA
+     - −0.016 µA
+     - −0.189 µA
+     - extracted core, whole macro (b2b)
+
+The last three rows are the project's own. The power-down figure is the worst of four cases: after a first power-up and after PD in HOLD at the end of a 2 Vpp conversion, each with CLK running and stopped. At 0 C it is 0.57, 0.42 and 0.76 µA at tt, ss and ff. The back-to-back bench runs its conversions at eight periods, so it also gives the full scale at eight periods: 1.013 V at tt, 0.824 V at ss and 1.253 V at ff. VOUT starts each window 1.4 to 2.3 mV below VSS, which is the reset switch's charge injection. It is the same for every conversion and drops out of the line fit.
+
+The full scale moves with the resistor and capacitor corners, because the transconductance follows the degeneration resistor and the integrator follows the MIM capacitance. The servo loop uses only the ratio of amplitudes, so the whole range from 0.80 to 1.22 V is usable. The accuracy at the crossings of the specification's ranges is in ``doc/crossings.rst`` (0.139 % at ss and 85 C, the worst of them), and five fixed-seed mismatch samples of the accuracy bench at tt gave 0.092 to 0.108 % (``doc/records.rst``).
+
+The noise of the clocked circuit is not given. ngspice has no periodic noise analysis, and no ``.noise`` estimate was made.
+
+The four planted faults of the specification were each caught in the same CI run. A rectifier pair whose XA riser lands on an XB strip is refused by LVS. A Miller capacitor of 4 µm by 4 µm in the mirror opamp takes mirror_pm to 11 to 18 deg. Bank 4's switch wired to bank 3's select line puts the model 24.9 to 25.1 % off the transistors. An inverted START edge detector gives 214 failures in the sequencer bench.
+
+Detector model
+--------------
+
+The detector model, ``model/gb_detector_model.sv``, is a timed real-number model in SystemVerilog. It takes the burst as a real input and the sequencer's PWRON, CONN, RESET, INTEG and BANK, and it integrates the charge of each step exactly, so the window is as long as INTEG is high. Each side draws ±gm·v·(1 − k·v²) less its residual offset from its rectifier, each rectifier passes the positive part after it has taken its dead charge at the turn-on, the mirror scales the sum and adds its pedestal, and CINT integrates it, is reset through the reset switch or droops by its leakage in hold. VOUT never exceeds the output ceiling.
+
+Every parameter comes from block runs that the ``model_check`` bench makes at the same corner on the cells as CI simulates them (the drawn core extracted). The bench then runs one conversion at 2 Vpp and four periods on the model with the sequencer's RTL in Icarus, and one on the transistors of the analog path, and compares the two full scales. The figures below come from the CI run of commit 5420d47.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+     - tt
+     - ss
+     - ff
+   * - gm, per output (µA/V)
+     - transconductor from the pins through the input switch, AC at 12 MHz with its outputs held
+     - 105.1
+     - 95.0
+     - 116.5
+   * - Compression k (1/V²)
+     - the same, static sweep of ±1 V
+     - 0.00197
+     - 0.00114
+     - 0.00288
+   * - Residual offset into X (nA)
+     - transconductor, rectifier and both loops through 12 periods of CAL, then held
+     - −74.2
+     - −15.9
+     - −186.7
+   * - Dead charge a turn-on (fC)
+     - rectifier pair with its error amplifiers, driven by sine currents at the full-scale peak with the transconductor's output capacitance
+     - 19.8
+     - 23.0
+     - 22.5
+   * - Mirror gain
+     - mirror through the steering switch, VOUT held at 0.5 V
+     - 0.99961
+     - 0.99956
+     - 0.99939
+   * - Pedestal (µA)
+     - the same, no rectified current
+     - 10.63
+     - 10.43
+     - 11.03
+   * - CINT bank (pF)
+     - integrator, AC at VOUT with every bank on and every bank off
+     - 6.146
+     - 6.901
+     - 5.431
+   * - CINT fixed (pF)
+     - the same
+     - 0.212
+     - 0.220
+     - 0.210
+   * - Output ceiling (V)
+     - mirror through the steering switch at 80 µA, where the output falls by 1 %
+     - 1.948
+     - 1.608
+     - 2.305
+   * - Reset switch (Ω)
+     - integrator at 0.1 V
+     - 56.1
+     - 57.1
+     - 61.1
+   * - Hold leakage (pA)
+     - integrator at 1 V
+     - 14.7
+     - 2.6
+     - 901
+
+.. list-table::
+   :header-rows: 1
+
+   * - Full scale at 2 Vpp, four periods
+     - tt
+     - ss
+     - ff
+   * - Model
+     - 0.9954 V
+     - 0.8133 V
+     - 1.2308 V
+   * - Transistors (analog path, extracted core)
+     - 0.9873 V
+     - 0.8053 V
+     - 1.2188 V
+   * - Model against transistors (within ±2 %)
+     - +0.82 %
+     - +0.99 %
+     - +0.99 %
+
+The model reads about 1 % high at every corner. It leaves out the mirror's opamp slewing at the rectified cusp, the steering switch's charge and the transconductor's compression under the rectifier's load, which its block runs do not see.
+
+``make sweep-periods`` runs the model at every period count from 4 to 8 and at 15 amplitudes from 0.25 to 2 Vpp, with the parameters of each corner, and writes the record to ``build/sweep_periods.txt``. In the run of commit 081f557 the accuracy was 0.040 % at tt, 0.023 % at ss and 0.059 % at ff for every period count, against the 0.4 % stretch row, and the full scale rose from 0.995 V at four periods to 1.019 V at eight at tt (0.813 to 0.831 V at ss, 1.231 to 1.264 V at ff), because the fixed capacitance and the ADC's capacitor do not scale with the banks. The model's dead charge is the same at every amplitude, so its linearity shows the compression alone. The transistors also rise by about 0.07 % of full scale at 0.25 Vpp (accuracy bench), which the model does not show. Read the period sweep for the change with the period count, and the accuracy row for linearity.
+
+Sequencer
+---------
+
+The sequencer, ``rtl/gb_sequencer.sv``, is synthesised by Yosys onto sky130_fd_sc_hd. Its netlist is simulated on the kit's cell transistors in every macro bench, with the analog blocks.
+
+The ``sequencer`` bench runs the sequencer with the detector model on its outputs in Icarus, once on the RTL and once on the synthesised gates with unit delays. It checks every phase and its length, the START latency from IDLE and from HOLD, START ignored while READY is low and in ARM and INTEGRATE, PERIODS clamped and latched on the edge that takes START, PD and RST_N in every phase (mid-integration included) with CLK running and stopped, back-to-back conversions at the shortest START spacing, and the model's VOUT of 13 conversions against the closed form above within 0.01 %. Its reset test counts every output that is unknown at any check after RST_N is asserted. In the CI run of commit 5420d47 it passed 261 checks on RTL and 261 on gates, with no failure and no unknown output.
+
+The kit's stock OpenROAD flow (sky130hd) takes the sequencer from its RTL to a routed block with ``make flow``. The routed block is timed at the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) libraries, one at a time, with its extracted parasitics and a 5 % derate. These figures come from the same CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+     - Limit
+   * - Worst setup slack
+     - 3.885 ns
+     - 4.602 ns
+     - 0 ns min
+   * - Worst hold slack
+     - 0.272 ns
+     - 0.095 ns
+     - 0 ns min
+   * - Routing violations
+     - 0
+     -
+     - 0 max
+
+The routed block has 155 cells without fill and taps, 1707 µm² of cells, on a die of 70.5 µm by 70.5 µm. The worst setup path is the 5 ns bound from RST_N to the release synchroniser, and the worst hold path is the removal from the synchroniser's output to the phase register.
+
+Area
+----
+
+The drawn cells are measured from their layouts in the same CI run. The rest of the macro is not drawn yet, so its area is an estimate. For the undrawn blocks, the sum of every transistor's and resistor's W·L (7,910 µm² over all instances) is multiplied by 5, the ratio of drawn area to that sum in the three drawn cells (4.5 to 5.2), and the MIM capacitors (29,730 µm², CINT's eight banks being 24,380 µm² of it) by 1.2 for their spacing. The sequencer takes the die of its routed block. 30 % is then added for the routing and guard rings between blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Source
+   * - gb_rect_pair
+     - 197 µm² (19.1 fF of wiring)
+     - drawn, CI run
+   * - gb_mirror_res
+     - 455 µm² (8.2 fF of wiring)
+     - drawn, CI run
+   * - gb_mirror_opamp
+     - 2,632 µm² (314.5 fF of wiring)
+     - drawn, CI run
+   * - Transistors and resistors of the other blocks
+     - about 39,600 µm²
+     - estimate
+   * - MIM capacitors of the other blocks
+     - about 35,700 µm²
+     - estimate
+   * - Sequencer
+     - 4,965 µm² (70.5 µm by 70.5 µm)
+     - routed by the stock flow, CI run
+   * - Whole macro, with 30 % for routing
+     - about 0.11 mm²
+     - estimate
+
+Plots
+-----
+
+.. figure:: accuracy_linearity.png
+
+   Linearity of the whole analog path at tt, ss and ff, from the accuracy bench of the CI run of commit 5420d47 (extracted core).
+
+.. figure:: sim_waveform.png
+
+   One conversion of the whole macro at 2 Vpp and tt: wake, calibration, four periods and hold, from the sim bench of the same CI run (extracted core, sequencer on its cell transistors).
+
+.. figure:: mirror_loop_bode.png
+
+   Loop gain of the mirror opamp, loaded by MO and CINT, at the cusp, at mid-scale and at the top of the range, from the mirror_loop bench of gopburst_mirror in the same CI run (extracted opamp and ratio, tt).
+
+.. figure:: period_sweep.png
+
+   Linearity of the detector model at every period count and corner, from ``make sweep-periods`` on commit 081f557 (model, parameters from block runs on the extracted core).
+
+.. figure:: drawn_core.png
+
+   The drawn core, written by ``make core-plot`` from ``layout/gb_core.py``: the rectifier pair, the resistor ratio and the mirror opamp.
+
+The plots are written by ``scripts/plot_results.py`` from the run folders of CI and the record of ``make sweep-periods``, and by ``layout/plot_core.py``.

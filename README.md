@@ -16,27 +16,33 @@ The integrated output is Vout = (2/π)·n·T·Ipk/CINT plus the mirror's standin
 
 ## Results
 
-The macro's rows are judged by `signoff run signoff/gopburst.toml` on the drawn core as extracted by Magic (capacitance only) with every other block as its schematic, simulated in ngspice on the kit's models. The figures below come from `.ci/run` on a clean clone of commit 4bb31dc, at tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C, VCCD 1.6 V) and ff (3.6 V, 85 C, low R and C, VCCD 1.95 V).
+The macro's rows are judged by `signoff run signoff/gopburst.toml` on the drawn core as extracted by Magic (capacitance only) with every other block as its schematic, simulated in ngspice on the kit's models. The figures below come from `.ci/run` on a clean clone of commit 5420d47, at tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C, VCCD 1.6 V) and ff (3.6 V, 85 C, low R and C, VCCD 1.95 V).
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | Accuracy, 0.25 to 2 Vpp, four periods | 0.4 % max (0.2 % stretch) | 0.106 % | 0.105 % | 0.124 % | accuracy |
 | Full scale, change of VOUT at 2 Vpp | 0.9 to 1.1 V at tt, 0.6 to 1.6 V | 0.986 V | 0.803 V | 1.217 V | sim |
 | Residual offset at rectifier input A, mean and 3 sigma of 30 samples | within 1 uA | -0.62 to 0.43 uA | | | offset |
-| Residual offset at rectifier input B, mean and 3 sigma of 30 samples | within 1 uA | -0.51 to 0.38 uA | | | offset |
+| Residual offset at rectifier input B, mean and 3 sigma of 30 samples | within 1 uA | -0.50 to 0.38 uA | | | offset |
 | Wake, PD release to READY and both offsets within 1 uA | 2 us max | 1.70 us | 1.70 us | 1.70 us | wake |
 | Power-down current, VDDA, VCCD and IREF | 5 uA max | 0.59 uA at 85 C | 0.46 uA at 85 C | 0.77 uA at 85 C | powerdown |
 | Active power, both supplies | 10 mW max | 5.99 mW | | | sim |
 | Mirror loop phase margin, worst of 0, 50 and 110 uA | 55 deg min | 64.0 deg | 67.9 deg | 61.3 deg | mirror_loop |
 | Calibration loop phase margin | 45 deg min | 80.7 deg | 55.2 deg | 83.6 deg | cal_loop |
 | Bias start-up from all nodes at zero, every branch and VB1 within 5 % | 1 us max | 0.22 us | 0.38 us | 0.18 us | startup |
+| Model full scale against transistors, 2 Vpp, four periods (model and extracted core) | within 2 % | +0.82 % | +0.99 % | +0.99 % | model_check |
+| Accuracy for every period count from 4 to 8, on the model | 0.4 % max (stretch) | 0.040 % | | | period_sweep |
+| Sequencer bench failures and outputs unknown after reset, RTL and gates | 0 | 0 and 0 | | | sequencer |
+| Routed sequencer: worst setup and hold slack at the slow and fast libraries with a 5 % derate, routing violations | 0 ns min, 0 ns min, 0 | 3.885 ns, 0.095 ns, 0 | | | flow |
 | VALID after the steering switch opens | 40 ns min | 82.5 ns | 82.0 ns | 82.7 ns | sim |
 | VOUT as the window opens after one IDLE period, against the first window | within 0.5 mV | 0.0018 mV | 0.0029 mV | 0.0001 mV | b2b |
 | Offset current at the end of the one IDLE period | within 1 uA | -0.075 uA | -0.016 uA | -0.189 uA | b2b |
 
 The back-to-back bench runs its conversions at eight periods, so it also gives the full scale at eight periods at 2 Vpp: 1.013 V at tt, 0.824 V at ss and 1.253 V at ff, against 0.986, 0.803 and 1.217 V at four periods. VOUT starts each window 1.4 to 2.3 mV below VSS, the reset switch's charge injection, which is the same for every conversion and drops out of the line fit.
 
-The power-down figure is the worst of four cases (first power-up and after a 2 Vpp conversion, each with CLK running and stopped) and of 0 C and 85 C at each corner. The start-up is counted from PWRON rising, with every node at zero when the supplies ramp. The back-to-back rows are the project's own: the first is VOUT as the window opens after the one IDLE period, against the first window after a long reset, and the second is the offset current at the end of that IDLE period. The model agreement, the period sweep, the sequencer's bench around the model and its flow are not built yet, so those rows are open (see `signoff/pending`).
+The power-down figure is the worst of four cases (first power-up and after a 2 Vpp conversion, each with CLK running and stopped) and of 0 C and 85 C at each corner. The start-up is counted from PWRON rising, with every node at zero when the supplies ramp. The back-to-back rows are the project's own: the first is VOUT as the window opens after the one IDLE period, against the first window after a long reset, and the second is the offset current at the end of that IDLE period. The sequencer and flow rows run once, since no corner bears on logic in Icarus and the flow times the slow and fast libraries itself.
+
+`doc/datasheet.rst` is the macro's datasheet: ports and timing, every row with its source, the detector model's parameters at each corner, the sequencer's flow, the area and the plots. Every planted fault of the specification was caught in the same CI run (see the datasheet).
 
 ## Drawn core
 
@@ -76,9 +82,9 @@ The drawn pair adds 1.3 fF at X over its bare schematic, well within the 20 fF t
 
 ![Whole macro, one conversion at 2 Vpp](doc/sim_waveform.png)
 
-![Linearity at tt](doc/accuracy_linearity.png)
+![Linearity at tt, ss and ff](doc/accuracy_linearity.png)
 
-The plots are written by `scripts/plot_results.py` from the run folders of the sim and accuracy benches at tt in the same CI run. The crossings of the specification's ranges are in `doc/crossings.rst`, and the runs recorded outside CI (accuracy under mismatch, trim at the ends of its range, VCCD ramping after VDDA, and an ADC capacitor connected at VALID) are in `doc/records.rst`.
+The plots are written by `scripts/plot_results.py` from the run folders of the sim and accuracy benches of the CI run of commit 5420d47. The crossings of the specification's ranges are in `doc/crossings.rst`, and the runs recorded outside CI (accuracy under mismatch, trim at the ends of its range, VCCD ramping after VDDA, and an ADC capacitor connected at VALID) are in `doc/records.rst`.
 
 ## Setup
 
@@ -92,16 +98,13 @@ python3 -m venv build/venv && build/venv/bin/pip install pytest numpy && export 
 
 The plots need matplotlib as well (`build/venv/bin/pip install matplotlib`), and CI does not draw them.
 
-```
-```
-
 Run the whole macro on transistors through power-up, calibration, four periods of a 2 Vpp burst and hold:
 
 ```
 make sim CORNER=tt
 ```
 
-Pass the project's own tests (the measurement scripts, the sequencer testbench on RTL and gates, and the sequencer's SPICE netlist):
+Pass the project's own tests (the measurement scripts, the detector model's known answers, the sequencer testbench on RTL and gates, and the sequencer's SPICE netlist):
 
 ```
 make test
@@ -126,9 +129,11 @@ make test
 | `make accuracy-mismatch`, `make trim-ends`, `make vccd-ramp`, `make adc-precharge` | recorded runs outside CI (see `doc/records.rst`) |
 | `make core-plot` | writes `doc/drawn_core.png` from the drawn cells |
 | `make seq-netlist` | synthesises the sequencer with Yosys and writes its SPICE netlist on kit cells to `build/seq/` |
-| `make test` | the project's own tests |
+| `make test` | the project's own tests, the detector model's included |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
-| `make model-check`, `make sweep-periods` | not built yet; each stops with an error and is listed in `signoff/pending` |
+| `make model-check CORNER=ss` | the detector model's block runs at one corner, then the model and a transistor run of the analog path at 2 Vpp; prints the full-scale error |
+| `make sweep-periods` | the model at every period count from 4 to 8 and 15 amplitudes, with parameters from block runs at tt, ss and ff, written to `build/sweep_periods.txt` |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow (sky130hd) into `build/flow/`, timed at the slow and fast libraries with a 5 % derate |
 
 Every bench target takes `CORNER=tt`, `ss` or `ff` and runs through `signoff sim`, which supplies the models, temperature and supplies of the corner, and the extracted netlists of the drawn cells. Its logs are in `build/signoff/gopburst.sim.BENCH/`.
 
@@ -179,13 +184,15 @@ Between two conversions the single IDLE period resets CINT with every bank and t
 | `spice/` | one hand-written subcircuit a block: `gb_ota`, `gb_rect_pair`, `gb_mirror_opamp`, `gb_mirror_res`, `gb_mirror`, `gb_integrator`, `gb_cal_loop`, `gb_input_switch`, `gb_bias`, `gb_level_shifter`, `gb_vccd_sense`, and the parents `gb_analog` and `gopburst` |
 | `layout/` | `gb_core.py`, the klayout.db script that draws the core, and `plot_core.py`, which writes its picture |
 | `rtl/` | `gb_sequencer.sv` |
-| `tb/` | the sequencer's self-checking Icarus testbench |
-| `benches/` | ngspice decks, one a bench, and `records.toml` with the crossing corners and the mismatch run |
-| `scripts/` | sequencer synthesis and netlist writer, the measurement scripts that benches run after ngspice, and the crossings runner |
+| `model/` | `gb_detector_model.sv`, the timed real-number detector model |
+| `tb/` | the sequencer's self-checking Icarus testbenches (alone, and around the detector model) and the model's conversion drivers |
+| `benches/` | ngspice decks, one a bench, `benches/model/` with the model's block runs, and `records.toml` with the crossing corners and the mismatch run |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and timing script for the sequencer |
+| `scripts/` | sequencer synthesis and netlist writer, the measurement scripts that benches run after ngspice, the crossings runner, the model check and period sweep, the sequencer bench runner, the flow script and its report reader, and the plot writer |
 | `signoff/` | the configurations (`gopburst.toml` for the macro, `gopburst_rect.toml` and `gopburst_mirror.toml` for the drawn cells), the locked limits, and `pending` |
 | `tests/` | the project's own tests; `tests/cases/` holds their hand-made inputs and `tests/faults/` the planted faults |
-| `doc/` | `design_review.rst`, `design_notes.rst`, `crossings.rst`, `records.rst` and the plots |
+| `doc/` | `datasheet.rst`, `design_review.rst`, `design_notes.rst`, `crossings.rst`, `records.rst` and the plots |
 
 ## Open items
 
-`signoff/pending` lists every row of the specification that is not met yet, with its figure and reason, and every part that is not built yet: the detector model and its period sweep, the sequencer's bench around the model and its OpenROAD flow, and the planted faults of the model and the logic.
+`signoff/pending` lists every row of the specification that is not met yet, with its figure and reason, and every part that is not built yet. Every part of the specification is now built, and the list holds one item of the design's own: the transconductor's compression against its line in the accuracy budget.
