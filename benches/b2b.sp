@@ -1,4 +1,7 @@
 gopburst back-to-back conversions at the shortest START spacing
+
+* Solve with Sparse, since KLU took more than twice as long on this deck.
+.option sparse
 .param fburst=12e6 tper={1/fburst} vcm=2.1 tramp=10n trstn=50n
 .param trelease=0.2u tclkstop=1
 * START pin edges 2 ns after a CLK edge, (PERIODS + 4) periods and one ADC period apart
