@@ -176,7 +176,7 @@ PD and RST_N put the macro in OFF at once, without a clock, and clear VALID. Aft
 Performance
 -----------
 
-Every figure below comes from the CI run of commit 5420d47 (``.ci/run`` on a clean clone, ``signoff run`` of each configuration). The macro's rows simulate the drawn core (rectifier pair, mirror opamp and resistor ratio) as extracted by Magic with its wiring capacitance, and every other block as its schematic, on transistors in ngspice. The drawn cells' own rows simulate those cells as extracted. The model rows come from the detector model, with parameters from block runs at the same corner.
+Every figure below comes from the CI run of commit 6cb5af9 (``.ci/run`` on a clean clone, ``signoff run`` of each configuration). The macro's rows simulate the drawn core (rectifier pair, mirror opamp and resistor ratio) as extracted by Magic with its wiring capacitance, and every other block as its schematic, on transistors in ngspice. The drawn cells' own rows simulate those cells as extracted. The model rows come from the detector model, with parameters from block runs at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -250,9 +250,9 @@ Every figure below comes from the CI run of commit 5420d47 (``.ci/run`` on a cle
      - extracted core (startup)
    * - Model full scale against transistors
      - within ±2 %
-     - +0.82 %
+     - +0.81 %
      - +0.99 %
-     - +0.99 %
+     - +1.00 %
      - model and extracted core (model_check)
    * - Accuracy for every period count from 4 to 8
      - 0.4 % max (stretch)
@@ -328,7 +328,7 @@ Detector model
 
 The detector model, ``model/gb_detector_model.sv``, is a timed real-number model in SystemVerilog. It takes the burst as a real input and the sequencer's PWRON, CONN, RESET, INTEG and BANK, and it integrates the charge of each step exactly, so the window is as long as INTEG is high. Each side draws ±gm·v·(1 − k·v²) less its residual offset from its rectifier, each rectifier passes the positive part after it has taken its dead charge at the turn-on, the mirror scales the sum and adds its pedestal, and CINT integrates it, is reset through the reset switch or droops by its leakage in hold. VOUT never exceeds the output ceiling.
 
-Every parameter comes from block runs that the ``model_check`` bench makes at the same corner on the cells as CI simulates them (the drawn core extracted). The bench then runs one conversion at 2 Vpp and four periods on the model with the sequencer's RTL in Icarus, and one on the transistors of the analog path, and compares the two full scales. The figures below come from the CI run of commit 5420d47.
+Every parameter comes from block runs that the ``model_check`` bench makes at the same corner on the cells as CI simulates them (the drawn core extracted). The bench then runs one conversion at 2 Vpp and four periods on the model with the sequencer's RTL in Icarus, and one on the transistors of the analog path, and compares the two full scales. The figures below come from the CI run of commit 6cb5af9.
 
 .. list-table::
    :header-rows: 1
@@ -372,12 +372,12 @@ Every parameter comes from block runs that the ``model_check`` bench makes at th
      - integrator, AC at VOUT with every bank on and every bank off
      - 6.146
      - 6.901
-     - 5.431
+     - 5.432
    * - CINT fixed (pF)
      - the same
-     - 0.212
-     - 0.220
-     - 0.210
+     - 0.214
+     - 0.221
+     - 0.201
    * - Output ceiling (V)
      - mirror through the steering switch at 80 µA, where the output falls by 1 %
      - 1.948
@@ -404,17 +404,17 @@ Every parameter comes from block runs that the ``model_check`` bench makes at th
    * - Model
      - 0.9954 V
      - 0.8133 V
-     - 1.2308 V
+     - 1.2311 V
    * - Transistors (analog path, extracted core)
      - 0.9873 V
      - 0.8053 V
      - 1.2188 V
    * - Model against transistors (within ±2 %)
-     - +0.82 %
+     - +0.81 %
      - +0.99 %
-     - +0.99 %
+     - +1.00 %
 
-The model reads about 1 % high at every corner. It leaves out the mirror's opamp slewing at the rectified cusp, the steering switch's charge and the transconductor's compression under the rectifier's load, which its block runs do not see.
+The model reads 0.8 to 1.0 % high at every corner. It leaves out the mirror's opamp slewing at the rectified cusp, the steering switch's charge and the transconductor's compression under the rectifier's load, which its block runs do not see.
 
 ``make sweep-periods`` runs the model at every period count from 4 to 8 and at 15 amplitudes from 0.25 to 2 Vpp, with the parameters of each corner, and writes the record to ``build/sweep_periods.txt``. In the run of commit 081f557 the accuracy was 0.040 % at tt, 0.023 % at ss and 0.059 % at ff for every period count, against the 0.4 % stretch row, and the full scale rose from 0.995 V at four periods to 1.019 V at eight at tt (0.813 to 0.831 V at ss, 1.231 to 1.264 V at ff), because the fixed capacitance and the ADC's capacitor do not scale with the banks. The model's dead charge is the same at every amplitude, so its linearity shows the compression alone. The transistors also rise by about 0.07 % of full scale at 0.25 Vpp (accuracy bench), which the model does not show. Read the period sweep for the change with the period count, and the accuracy row for linearity.
 
@@ -423,7 +423,7 @@ Sequencer
 
 The sequencer, ``rtl/gb_sequencer.sv``, is synthesised by Yosys onto sky130_fd_sc_hd. Its netlist is simulated on the kit's cell transistors in every macro bench, with the analog blocks.
 
-The ``sequencer`` bench runs the sequencer with the detector model on its outputs in Icarus, once on the RTL and once on the synthesised gates with unit delays. It checks every phase and its length, the START latency from IDLE and from HOLD, START ignored while READY is low and in ARM and INTEGRATE, PERIODS clamped and latched on the edge that takes START, PD and RST_N in every phase (mid-integration included) with CLK running and stopped, back-to-back conversions at the shortest START spacing, and the model's VOUT of 13 conversions against the closed form above within 0.01 %. Its reset test counts every output that is unknown at any check after RST_N is asserted. In the CI run of commit 5420d47 it passed 261 checks on RTL and 261 on gates, with no failure and no unknown output.
+The ``sequencer`` bench runs the sequencer with the detector model on its outputs in Icarus, once on the RTL and once on the synthesised gates with unit delays. It checks every phase and its length, the START latency from IDLE and from HOLD, START ignored while READY is low and in ARM and INTEGRATE, PERIODS clamped and latched on the edge that takes START, PD and RST_N in every phase (mid-integration included) with CLK running and stopped, back-to-back conversions at the shortest START spacing, and the model's VOUT of 13 conversions against the closed form above within 0.01 %. Its reset test counts every output that is unknown at any check after RST_N is asserted. In the CI run of commit 6cb5af9 it passed 261 checks on RTL and 261 on gates, with no failure and no unknown output.
 
 The kit's stock OpenROAD flow (sky130hd) takes the sequencer from its RTL to a routed block with ``make flow``. The routed block is timed at the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) libraries, one at a time, with its extracted parasitics and a 5 % derate. These figures come from the same CI run.
 
@@ -487,7 +487,7 @@ Plots
 
 .. figure:: accuracy_linearity.png
 
-   Linearity of the whole analog path at tt, ss and ff, from the accuracy bench of the CI run of commit 5420d47 (extracted core).
+   Linearity of the whole analog path at tt, ss and ff, from the accuracy bench of the CI run of commit 6cb5af9 (extracted core).
 
 .. figure:: sim_waveform.png
 

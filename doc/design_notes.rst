@@ -157,7 +157,7 @@ Offset samples that filled CI
    The offset deck ran with a 0.1 ns step limit, and each of its 30 samples took about 2 minutes, more than any other group of runs in CI. Its figure is the average offset current over the last period, so the step limit is now 0.5 ns. Two fixed-seed samples at tt gave -0.1459 and -0.0537 uA (side A) and -0.2332 and -0.0876 uA (side B) with 0.1 ns, and -0.1459 and -0.0521 uA and -0.2332 and -0.0867 uA with 0.5 ns, in 24 s a sample instead of 120 s (``signoff sim`` of the offset bench with two samples, extracted core).
 
 CI over its half hour
-   The CI run of commit 5420d47 took 34 min 41 s, of which 30.8 min were the macro's rows. The powerdown bench alone took 38 % of the simulation time (six runs of about 14 min), and the back-to-back bench, whose rows are the project's own, starts last because signoff schedules the benches in the order of the rows. With KLU in place of Sparse, the powerdown deck at tt and 85 C took 772 s against 885 s and gave the same four currents to within 2 pA, and the wake deck took 264 s against 304 s with the same wake time (plain ngspice runs of the CI run's decks, side by side). In a CI run with KLU for every deck (commit a92d54b, stopped before its end) the sim, wake, powerdown, startup and model_check runs were 13 to 40 % shorter, but the accuracy runs took 1273 to 1432 s against 769 to 833 s, and the back-to-back runs had not finished after 15 min against 7.5 min. The accuracy and b2b decks therefore select Sparse themselves. The accuracy figure at ss also moved with the solver, from 0.1049 % to 0.1151 % (tt and ff within 0.0005 %), which shows how finely the fit resolves its 0.4 % limit.
+   The CI run of commit 5420d47 took 34 min 41 s, of which 30.8 min were the macro's rows. The powerdown bench alone took 38 % of the simulation time (six runs of about 14 min), and the back-to-back bench, whose rows are the project's own, starts last because signoff schedules the benches in the order of the rows. With KLU in place of Sparse, the powerdown deck at tt and 85 C took 772 s against 885 s and gave the same four currents to within 2 pA, and the wake deck took 264 s against 304 s with the same wake time (plain ngspice runs of the CI run's decks, side by side). In a CI run with KLU for every deck (commit a92d54b, stopped before its end) the sim, wake, powerdown, startup and model_check runs were 13 to 40 % shorter, but the accuracy runs took 1273 to 1432 s against 769 to 833 s, and the back-to-back runs had not finished after 15 min against 7.5 min. The accuracy and b2b decks therefore select Sparse themselves. The CI run of commit 6cb5af9 then took 31 min 28 s, with 27.4 min for the macro's rows, and gave the same figures as the run of 5420d47 except model_agreement, which moved by up to 0.02 %. The accuracy figure at ss also moved with the solver, from 0.1049 % to 0.1151 % (tt and ff within 0.0005 %), which shows how finely the fit resolves its 0.4 % limit.
 
 Logic bench refused at the crossing corners
    The crossing corners set VDDA as well, and ``signoff sim`` refuses a deck that never uses ``{vdd}``, which the sequencer's cell bench does not, since it runs on VCCD alone. ``scripts/crossings.py`` runs that bench from the macro's own corners with ``--at`` for temperature and VCCD instead, and the two passive crossings repeat the plain corners.

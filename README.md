@@ -16,7 +16,7 @@ The integrated output is Vout = (2/π)·n·T·Ipk/CINT plus the mirror's standin
 
 ## Results
 
-The macro's rows are judged by `signoff run signoff/gopburst.toml` on the drawn core as extracted by Magic (capacitance only) with every other block as its schematic, simulated in ngspice on the kit's models. The figures below come from `.ci/run` on a clean clone of commit 5420d47, at tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C, VCCD 1.6 V) and ff (3.6 V, 85 C, low R and C, VCCD 1.95 V).
+The macro's rows are judged by `signoff run signoff/gopburst.toml` on the drawn core as extracted by Magic (capacitance only) with every other block as its schematic, simulated in ngspice on the kit's models. The figures below come from `.ci/run` on a clean clone of commit 6cb5af9, at tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C, VCCD 1.6 V) and ff (3.6 V, 85 C, low R and C, VCCD 1.95 V).
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The macro's rows are judged by `signoff run signoff/gopburst.toml` on the drawn 
 | Mirror loop phase margin, worst of 0, 50 and 110 uA | 55 deg min | 64.0 deg | 67.9 deg | 61.3 deg | mirror_loop |
 | Calibration loop phase margin | 45 deg min | 80.7 deg | 55.2 deg | 83.6 deg | cal_loop |
 | Bias start-up from all nodes at zero, every branch and VB1 within 5 % | 1 us max | 0.22 us | 0.38 us | 0.18 us | startup |
-| Model full scale against transistors, 2 Vpp, four periods (model and extracted core) | within 2 % | +0.82 % | +0.99 % | +0.99 % | model_check |
+| Model full scale against transistors, 2 Vpp, four periods (model and extracted core) | within 2 % | +0.81 % | +0.99 % | +1.00 % | model_check |
 | Accuracy for every period count from 4 to 8, on the model | 0.4 % max (stretch) | 0.040 % | | | period_sweep |
 | Sequencer bench failures and outputs unknown after reset, RTL and gates | 0 | 0 and 0 | | | sequencer |
 | Routed sequencer: worst setup and hold slack at the slow and fast libraries with a 5 % derate, routing violations | 0 ns min, 0 ns min, 0 | 3.885 ns, 0.095 ns, 0 | | | flow |
@@ -84,7 +84,7 @@ The drawn pair adds 1.3 fF at X over its bare schematic, well within the 20 fF t
 
 ![Linearity at tt, ss and ff](doc/accuracy_linearity.png)
 
-The plots are written by `scripts/plot_results.py` from the run folders of the sim and accuracy benches of the CI run of commit 5420d47. The crossings of the specification's ranges are in `doc/crossings.rst`, and the runs recorded outside CI (accuracy under mismatch, trim at the ends of its range, VCCD ramping after VDDA, and an ADC capacitor connected at VALID) are in `doc/records.rst`.
+The plots are written by `scripts/plot_results.py` from the run folders of the sim and accuracy benches of the CI run of commit 6cb5af9. The crossings of the specification's ranges are in `doc/crossings.rst`, and the runs recorded outside CI (accuracy under mismatch, trim at the ends of its range, VCCD ramping after VDDA, and an ADC capacitor connected at VALID) are in `doc/records.rst`.
 
 ## Setup
 
