@@ -1,7 +1,7 @@
 gopburst accuracy, eight amplitudes each after calibration
 .option reltol=1e-4
 
-* Solve with Sparse, since KLU took 1.6 times as long on this deck.
+* Solve with Sparse, since KLU took 1.7 times as long on this deck.
 .option sparse
 .include spice/gb_mirror.spice
 .include spice/gb_analog.spice

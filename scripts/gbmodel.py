@@ -197,7 +197,10 @@ def block_params(corner):
     peak = params["gm_a_per_v"] * 1.0 * (1 - params["compression_per_v2"])
     out = corner.run("benches/model/rect_dead.sp", {"ipk": peak, "cx_ota": cx_ota})
     rectified = figures(out, ("rectified_avg_a",))["rectified_avg_a"]
+    # The model has no negative dead charge, so a pair that delivers more than the ideal keeps 0.
     params["dead_charge_c"] = max(dead_charge(peak, rectified), 0.0)
+    if dead_charge(peak, rectified) < 0:
+        print("model: the pair delivers more than the ideal rectifier, dead charge set to 0")
     print(f"model: X carries {cx_ota * 1e15:.1f} fF of transconductor output, "
           f"rectified {rectified * 1e6:.3f} uA of ideal {2 / math.pi * peak * 1e6:.3f} uA")
 
@@ -219,6 +222,15 @@ def block_params(corner):
     out = corner.run("benches/model/integrator_dc.sp")
     params.update(figures(out, ("reset_ohm", "leakage_a")))
     return params
+
+
+def corner_params():
+    """Derive the parameters at signoff's corner and write them to its folder."""
+    corner = Corner()
+    params = block_params(corner)
+    path = os.path.join(corner.folder, "model_params.txt")
+    write_params(path, params, f"block runs at {corner.name}")
+    return corner, params, path
 
 
 # model runs

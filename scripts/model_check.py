@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model check: the detector model's full scale against a transistor run."""
 
-import os
 import sys
 
 import gbmodel
@@ -10,10 +9,7 @@ from gbmodel import MeasureError
 
 def main():
     try:
-        corner = gbmodel.Corner()
-        params = gbmodel.block_params(corner)
-        params_path = os.path.join(corner.folder, "model_params.txt")
-        gbmodel.write_params(params_path, params, f"block runs at {corner.name}")
+        corner, params, params_path = gbmodel.corner_params()
 
         (model_fullscale,) = gbmodel.run_model(corner.folder, params_path, [(4, gbmodel.FULL_SCALE_VPP)])
 

@@ -28,10 +28,7 @@ def sweep_accuracy(records):
 
 def main():
     try:
-        corner = gbmodel.Corner()
-        params = gbmodel.block_params(corner)
-        params_path = os.path.join(corner.folder, "model_params.txt")
-        gbmodel.write_params(params_path, params, f"block runs at {corner.name}")
+        corner, params, params_path = gbmodel.corner_params()
 
         conversions = [(periods, vpp) for periods in PERIOD_COUNTS for vpp in AMPLITUDES_VPP]
         changes = gbmodel.run_model(corner.folder, params_path, conversions)
