@@ -20,7 +20,7 @@ The output after n periods is
 
    VOUT = (2/π · n · T · Ipk · G + n · T · Iped − 2 · n · Qdead · G) / (Cfixed + (4 + b) · Cbank + Cadc)
 
-where Ipk is the peak transconductor current (about 105 µA at 2 Vpp at tt), G the mirror gain, Iped the mirror's standing-current pedestal, Qdead the charge that each rectifier takes from each turn-on, and b the number of banks that BANK selects (n − 4), with the small residual offsets left out. The full scale, the change of VOUT at 2 Vpp, is therefore close to 1 V at every period count.
+where Ipk is the peak transconductor current (105 µA at 2 Vpp at tt, from the model check's block run in the CI run of commit 6cb5af9, schematic), G the mirror gain, Iped the mirror's standing-current pedestal, Qdead the charge that each rectifier takes from each turn-on, and b the number of banks that BANK selects (n − 4), with the small residual offsets left out. The full scale, the change of VOUT at 2 Vpp, is therefore close to 1 V at every period count.
 
 Operating conditions
 --------------------
@@ -416,7 +416,7 @@ Every parameter comes from block runs that the ``model_check`` bench makes at th
 
 The model reads 0.8 to 1.0 % high at every corner. It leaves out the mirror's opamp slewing at the rectified cusp, the steering switch's charge and the transconductor's compression under the rectifier's load, which its block runs do not see.
 
-``make sweep-periods`` runs the model at every period count from 4 to 8 and at 15 amplitudes from 0.25 to 2 Vpp, with the parameters of each corner, and writes the record to ``build/sweep_periods.txt``. In the run of commit 081f557 the accuracy was 0.040 % at tt, 0.023 % at ss and 0.059 % at ff for every period count, against the 0.4 % stretch row, and the full scale rose from 0.995 V at four periods to 1.019 V at eight at tt (0.813 to 0.831 V at ss, 1.231 to 1.264 V at ff), because the fixed capacitance and the ADC's capacitor do not scale with the banks. The model's dead charge is the same at every amplitude, so its linearity shows the compression alone. The transistors also rise by about 0.07 % of full scale at 0.25 Vpp (accuracy bench), which the model does not show. Read the period sweep for the change with the period count, and the accuracy row for linearity.
+``make sweep-periods`` runs the model at every period count from 4 to 8 and at 15 amplitudes from 0.25 to 2 Vpp, with the parameters of each corner, and writes the record to ``build/sweep_periods.txt``. In the run of commit 081f557 the accuracy was 0.040 % at tt, 0.023 % at ss and 0.059 % at ff for every period count, against the 0.4 % stretch row, and the full scale rose from 0.995 V at four periods to 1.019 V at eight at tt (0.813 to 0.831 V at ss, 1.231 to 1.264 V at ff), because the fixed capacitance and the ADC's capacitor do not scale with the banks. The model's dead charge is the same at every amplitude, so its linearity shows the compression alone. The transistors also rise by about 0.07 % of full scale at 0.25 Vpp (accuracy bench in the CI run of commit 6cb5af9, extracted core), which the model does not show. Read the period sweep for the change with the period count, and the accuracy row for linearity.
 
 Sequencer
 ---------
@@ -452,7 +452,7 @@ The routed block has 155 cells without fill and taps, 1707 µm² of cells, on a 
 Area
 ----
 
-The drawn cells are measured from their layouts in the same CI run. The rest of the macro is not drawn yet, so its area is an estimate. For the undrawn blocks, the sum of every transistor's and resistor's W·L (7,910 µm² over all instances) is multiplied by 5, the ratio of drawn area to that sum in the three drawn cells (4.5 to 5.2), and the MIM capacitors (29,730 µm², CINT's eight banks being 24,380 µm² of it) by 1.2 for their spacing. The sequencer takes the die of its routed block. 30 % is then added for the routing and guard rings between blocks.
+The drawn cells are measured from their layouts in the CI run of commit 6cb5af9. The rest of the macro is not drawn yet, so its area is an estimate by ``scripts/area_estimate.py`` from the netlists of the same commit, run with the three drawn areas and the sequencer's die from that CI run. For the undrawn blocks, the sum of every transistor's and resistor's W·L (7,910 µm² over all instances) is multiplied by 4.87, the mean ratio of drawn area to device area in the three drawn cells (4.51 to 5.18), and the MIM capacitors (29,727 µm², CINT's eight banks being 24,376 µm² of it) by 1.2 for their spacing. The sequencer takes the die of its routed block. 30 % is then added for the routing and guard rings between blocks.
 
 .. list-table::
    :header-rows: 1
@@ -470,7 +470,7 @@ The drawn cells are measured from their layouts in the same CI run. The rest of 
      - 2,632 µm² (314.5 fF of wiring)
      - drawn, CI run
    * - Transistors and resistors of the other blocks
-     - about 39,600 µm²
+     - about 38,500 µm²
      - estimate
    * - MIM capacitors of the other blocks
      - about 35,700 µm²
@@ -479,7 +479,7 @@ The drawn cells are measured from their layouts in the same CI run. The rest of 
      - 4,965 µm² (70.5 µm by 70.5 µm)
      - routed by the stock flow, CI run
    * - Whole macro, with 30 % for routing
-     - about 0.11 mm²
+     - about 0.107 mm²
      - estimate
 
 Plots

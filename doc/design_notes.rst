@@ -172,7 +172,10 @@ Block parameters overridden by the deck's defaults
    The model check first passed the rectifier run its peak current as a ``.param`` line above the deck's own default of 100 uA. ngspice takes the last ``.param`` of a name, so the run used 100 uA, not the 104.9 uA of the transconductor run. Against the larger ideal, the dead charge came out as 150 fC a turn-on where 20 fC is right, and the model's full scale was 3.3 % below the transistors (model_check at tt, extracted core). The script now puts its parameters after the deck's defaults, just before ``.control``, and the agreement at tt is 0.82 %.
 
 No ceiling seen at D
-   The first mirror run held D directly and found the output current flat up to 2.9 V, because the limit of VOUT is the nMOS steering switch, not MO. The block run now reads the mirror through the steering switch with VOUT held, and the ceiling comes out at 1.95 V at tt (model_check).
+   The first mirror run held D directly and found the output current flat up to 2.9 V, because the limit of VOUT is the nMOS steering switch, not MO. The block run now reads the mirror through the steering switch with VOUT held, and the ceiling comes out at 1.95 V at tt (``signoff sim`` of model_check at tt, with the drawn opamp and ratio extracted).
+
+Model reader beyond Icarus
+   The first parameter reader of the detector model kept the names in an associative array, passed each rectifier's charge through an ``inout`` argument of a function, and named a variable ``before``. Icarus 13 supports neither of the first two, and ``before`` is a keyword of SystemVerilog, so the model did not compile. The reader now keeps a bit for each of its twelve names, the rectifier is a task with an ``inout`` argument, and the variable is renamed.
 
 Flow stopped at its last step
    The stock ``finish`` step hung. Its picture step stopped on a clock-tree dummy load whose output has no net (GUI-0111), and openroad never exited. The tree is now built without dummy loads (``-dont_use_dummy_load`` in ``CTS_ARGS``), and ``finish`` completes in seconds.

@@ -36,7 +36,7 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
      - A fixed 21 pF overflows at 7 and 8 periods.
      - Serious
      - CINT in eight banks of 6.1 pF, banks 4 to 7 switched by the latched period count.
-     - ``b2b`` at every corner in CI runs eight periods at 2 Vpp on transistors and prints fullscale_8_v. The ``period_sweep`` bench runs every count from 4 to 8 on the detector model, whose ceiling comes from the mirror's block run through the steering switch (1.61 V at ss, 1.95 V at tt, 2.31 V at ff), at tt in CI and at every corner by ``make sweep-periods``.
+     - ``b2b`` at every corner in CI runs eight periods at 2 Vpp on transistors and prints fullscale_8_v. The ``period_sweep`` bench runs every count from 4 to 8 on the detector model, whose ceiling comes from the mirror's block run through the steering switch (1.61 V at ss, 1.95 V at tt, 2.31 V at ff, model_check in the CI run of commit 6cb5af9, schematic blocks), at tt in CI and at every corner by ``make sweep-periods``.
    * - DR-6
      - Loops closed in WAKE wind up, and wake measured only to READY cannot fail.
      - Serious
@@ -141,9 +141,9 @@ The plan was reviewed again with the first circuit's figures in hand, by reading
      - A model whose CINT is measured at the same PERIODS as the transistor run agrees with it even when a bank switch is wired to the wrong select line.
      - Serious
      - The integrator's block run measures VOUT with every bank on and with every bank off, and the model counts the selected banks from BANK.
-     - ``model_check`` at every corner, and the planted fault that drives bank 4's switch from bank 3's select line (24.9 % off at tt, ``signoff sim`` of model_check on the patched copy).
+     - ``model_check`` at every corner, and the planted fault that drives bank 4's switch from bank 3's select line (24.9 to 25.1 % off over the corners in the CI run of commit 6cb5af9, model against the extracted core).
    * - DR-24
-     - The model withholds a fixed dead charge at each turn-on, so it cannot show the rise of the transistors' linearity at 0.25 Vpp (0.07 % of full scale at tt), and its period sweep reads lower than the accuracy row.
+     - The model withholds a fixed dead charge at each turn-on, so it cannot show the rise of the transistors' linearity at 0.25 Vpp (0.07 % of full scale at tt, accuracy bench in the CI run of commit 6cb5af9, extracted core), and its period sweep reads lower than the accuracy row.
      - Minor
      - None in the model. The period sweep is read for the change with the period count, and the accuracy row on transistors stands for linearity. The datasheet says so.
      - ``accuracy`` on the extracted core at every corner, ``period_sweep``.

@@ -14,9 +14,9 @@ SLOW = os.path.join(CASES, "flow_timing_slow.rpt")
 FAST = os.path.join(CASES, "flow_timing_fast.rpt")
 GARBLED = os.path.join(CASES, "flow_timing_garbled.rpt")
 DRC = os.path.join(CASES, "flow_route_drc.rpt")
-ROUTE_LOG = os.path.join(CASES, "flow_route.log")
+ROUTE_LOG = os.path.join(CASES, "flow_router_messages.txt")
 CLEAN_DRC = os.path.join(CASES, "flow_route_drc_clean.rpt")
-CLEAN_LOG = os.path.join(CASES, "flow_route_clean.log")
+CLEAN_LOG = os.path.join(CASES, "flow_router_messages_clean.txt")
 
 
 def run(*timing, drc=DRC, route_log=ROUTE_LOG):
