@@ -10,12 +10,12 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "scripts", "flow_figures.py")
 CASES = os.path.join(HERE, "cases")
 
-SLOW = os.path.join(CASES, "flow_timing_slow.rpt")
-FAST = os.path.join(CASES, "flow_timing_fast.rpt")
-GARBLED = os.path.join(CASES, "flow_timing_garbled.rpt")
-DRC = os.path.join(CASES, "flow_route_drc.rpt")
+SLOW = os.path.join(CASES, "flow_timing_slow.txt")
+FAST = os.path.join(CASES, "flow_timing_fast.txt")
+GARBLED = os.path.join(CASES, "flow_timing_garbled.txt")
+DRC = os.path.join(CASES, "flow_route_drc.txt")
 ROUTE_LOG = os.path.join(CASES, "flow_router_messages.txt")
-CLEAN_DRC = os.path.join(CASES, "flow_route_drc_clean.rpt")
+CLEAN_DRC = os.path.join(CASES, "flow_route_drc_clean.txt")
 CLEAN_LOG = os.path.join(CASES, "flow_router_messages_clean.txt")
 
 
@@ -64,7 +64,7 @@ def test_worst_corner_in_either_order(order):
 # faults that must fail
 
 def test_missing_report_fails():
-    assert_fails(run(SLOW, os.path.join(CASES, "flow_timing_absent.rpt")), "cannot read")
+    assert_fails(run(SLOW, os.path.join(CASES, "flow_timing_absent.txt")), "cannot read")
 
 
 def test_missing_corner_fails():
