@@ -82,8 +82,8 @@ signoff: $(SEQ_NETLIST) $(CORE_GDS)
 	signoff run signoff/gopburst_mirror.toml
 
 # drawn core
-$(CORE_GDS) &: layout/gb_core.py
-	$(PYTHON_EXE) layout/gb_core.py build/layout
+$(CORE_GDS) &: $(wildcard layout/gb_*.py)
+	$(PYTHON_EXE) layout/gb_core.py build/layout $(CORE_CELLS)
 
 layout: $(CORE_GDS)
 
