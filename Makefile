@@ -10,7 +10,7 @@ CORE_CELLS := gb_rect_pair gb_mirror_opamp gb_mirror_res
 CORE_GDS := $(CORE_CELLS:%=build/layout/%.gds)
 
 .PHONY: all seq-netlist sim accuracy offset wake powerdown startup mirror-loop cal-loop rect ota mirror cx seq-cells \
-        b2b rect-accuracy adc-precharge vccd-ramp trim-ends crossings accuracy-mismatch \
+        b2b rect-accuracy adc-precharge vccd-ramp trim-ends crossings accuracy-mismatch noise \
         test signoff layout pex core-plot model-check sweep-periods flow clean
 
 all: seq-netlist layout
@@ -70,6 +70,9 @@ crossings: $(SEQ_NETLIST)
 
 accuracy-mismatch: $(CORE_GDS)
 	signoff sim $(RECORDS) accuracy --corner tt -j 3 --out build/records/accuracy_mismatch
+
+noise: $(CORE_GDS)
+	signoff sim $(RECORDS) noise --corner tt --out build/records/noise
 
 # own tests: measurements, netlist writer, sequencer testbench
 test: $(SEQ_NETLIST)

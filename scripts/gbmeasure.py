@@ -240,3 +240,49 @@ def worst_case(cases, sense):
     pick = min if sense == "min" else max
     label = pick(cases, key=keys[sense])
     return label, cases[label]
+
+
+# output noise over the integration window
+
+def window_weight(frequency, window):
+    """|H(f)|^2 of a plain integration over `window` seconds, H(0) = window."""
+    return (window * np.sinc(frequency * window)) ** 2
+
+
+def window_charge_noise(frequency, density, window, points=40):
+    """Rms charge of a current noise integrated over `window` seconds.
+
+    density is the one-sided current noise density in A/rtHz on a rising
+    frequency grid. It is taken log-log between its points. Up to 300 times
+    1/window the weight is integrated on a linear grid of `points` steps a
+    lobe; above, the lobes are averaged to 1/(2 pi^2 f^2), so the result holds
+    for any number of lobes that the data spans.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
+        raise MeasureError("noise: frequency and density must be two vectors of equal length")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("noise: the frequencies must be positive and rising")
+    if np.any(density <= 0) or not np.all(np.isfinite(density)):
+        raise MeasureError("noise: a density is not positive")
+    if window <= 0:
+        raise MeasureError("noise: the window must be positive")
+
+    def psd(f):
+        return np.exp(np.interp(np.log(f), np.log(frequency), 2 * np.log(density)))
+
+    low, high = frequency[0], frequency[-1]
+    split = min(high, 300 / window)
+    step = 1 / (window * points)
+
+    # Integrate the lobes one by one below the split, the averaged envelope above it
+    total = 0.0
+    if split > low:
+        fine = np.arange(low, split, step)
+        fine = np.append(fine, split)
+        total += np.trapezoid(psd(fine) * window_weight(fine, window), fine)
+    if high > split:
+        coarse = np.geomspace(split, high, 2000)
+        total += np.trapezoid(psd(coarse) / (2 * np.pi ** 2 * coarse ** 2), coarse)
+    return math.sqrt(total)

@@ -372,3 +372,98 @@ def test_worst_case_script_prints_nothing_when_one_file_is_missing(tmp_path):
     result = subprocess.run([sys.executable, os.path.join(SCRIPTS, "worst_case.py"), "reset.txt", "reset_mv"],
                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True)
     assert result.returncode == 2
+
+
+# output noise over the integration window
+
+WINDOW = 4 / 12e6
+NOISE_FREQUENCY = np.logspace(3, 10, 141)
+
+
+def test_white_noise_gives_half_the_window():
+    # Parseval: a white one-sided density S integrated over T has variance S*T/2
+    density = np.full_like(NOISE_FREQUENCY, 25e-12)
+    charge = gbmeasure.window_charge_noise(NOISE_FREQUENCY, density, WINDOW)
+    assert charge == pytest.approx(25e-12 * math.sqrt(WINDOW / 2), rel=0.01)
+
+
+def test_noise_scales_with_density_and_window():
+    density = np.full_like(NOISE_FREQUENCY, 10e-12)
+    base = gbmeasure.window_charge_noise(NOISE_FREQUENCY, density, WINDOW)
+    assert gbmeasure.window_charge_noise(NOISE_FREQUENCY, 2 * density, WINDOW) == pytest.approx(2 * base, rel=1e-6)
+    assert gbmeasure.window_charge_noise(NOISE_FREQUENCY, density, 2 * WINDOW) == pytest.approx(
+        math.sqrt(2) * base, rel=0.01)
+
+
+def test_flicker_noise_adds_its_low_band():
+    # below 1/T the weight is T^2, so S1*f1/f from 1 kHz to 10 kHz adds S1*f1*T^2*ln(10)
+    density = np.where(NOISE_FREQUENCY < 10e3, 1e-9 * np.sqrt(1e3 / NOISE_FREQUENCY), 1e-15)
+    charge = gbmeasure.window_charge_noise(NOISE_FREQUENCY, density, WINDOW)
+    expected = math.sqrt(1e-18 * 1e3 * WINDOW ** 2 * math.log(10))
+    assert charge == pytest.approx(expected, rel=0.03)
+
+
+@pytest.mark.parametrize("frequency, density", [
+    (np.array([1e3, 1e4]), np.array([1e-12])),
+    (np.array([1e4, 1e3]), np.array([1e-12, 1e-12])),
+    (np.array([1e3, 1e4]), np.array([1e-12, -1e-12])),
+    (np.array([1e3, 1e4]), np.array([1e-12, np.nan])),
+])
+def test_bad_noise_input_fails(frequency, density):
+    with pytest.raises(gbmeasure.MeasureError):
+        gbmeasure.window_charge_noise(frequency, density, WINDOW)
+
+
+def write_noise_run(folder, levels, currents):
+    # levels: one white density a point, in the points table's order
+    with open(os.path.join(folder, "noise_points.txt"), "w") as handle:
+        handle.write("# amplitude_vpp index vd_v iout_a\n")
+        for index, ((amplitude, level), current) in enumerate(zip(levels, currents)):
+            handle.write(f"{amplitude} {index} 0.0 {current}\n")
+            with open(os.path.join(folder, f"noise{index}"), "w") as spectrum:
+                for f in NOISE_FREQUENCY:
+                    spectrum.write(f" {f:.9e} {level:.9e}\n")
+
+
+def run_noise_window(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, os.path.join(SCRIPTS, "noise_window.py"), "noise_points.txt"],
+                          capture_output=True, text=True, env=env)
+
+
+def noise_figures(output):
+    return {line.split("=")[0].strip(): float(line.split("=")[1]) for line in output.splitlines()
+            if "=" in line and not line.startswith("#")}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_window_averages_powers_against_the_largest_amplitude(tmp_path, order):
+    # 2 Vpp: points at 30 and 40 pA/rtHz average to 35.36 as powers, 100 uA mean output;
+    # 0.25 Vpp: 10 pA/rtHz at 20 uA. Both amplitudes are in % of the 2 Vpp charge.
+    rows = [((2.0, 30e-12), 90e-6), ((2.0, 40e-12), 110e-6), ((0.25, 10e-12), 20e-6), ((0.25, 10e-12), 20e-6)]
+    rows = rows[::order]
+    write_noise_run(tmp_path, [row[0] for row in rows], [row[1] for row in rows])
+    result = run_noise_window(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = noise_figures(result.stdout)
+    full_scale = 100e-6 * WINDOW
+    large = math.sqrt((30e-12 ** 2 + 40e-12 ** 2) / 2) * math.sqrt(WINDOW / 2)
+    small = 10e-12 * math.sqrt(WINDOW / 2)
+    assert figures["noise_rms_pct_2vpp"] == pytest.approx(100 * large / full_scale, rel=0.01)
+    assert figures["noise_rms_pct_0p25vpp"] == pytest.approx(100 * small / full_scale, rel=0.01)
+
+
+def test_noise_window_missing_spectrum_fails(tmp_path):
+    write_noise_run(tmp_path, [(2.0, 30e-12), (0.25, 10e-12)], [100e-6, 20e-6])
+    os.remove(os.path.join(tmp_path, "noise1"))
+    result = run_noise_window(tmp_path)
+    assert result.returncode != 0
+    assert "noise1" in result.stderr
+
+
+def test_noise_window_garbled_spectrum_fails(tmp_path):
+    write_noise_run(tmp_path, [(2.0, 30e-12), (0.25, 10e-12)], [100e-6, 20e-6])
+    with open(os.path.join(tmp_path, "noise0"), "a") as handle:
+        handle.write("1e11 nan-ish\n")
+    result = run_noise_window(tmp_path)
+    assert result.returncode != 0
