@@ -6,7 +6,7 @@ RECORDS := benches/records.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 SEQ_NETLIST := build/seq/gb_sequencer.spice
-CORE_CELLS := gb_rect_pair gb_mirror_opamp gb_mirror_res
+CORE_CELLS := gb_rect_pair gb_mirror_opamp gb_mirror_res gb_integrator
 CORE_GDS := $(CORE_CELLS:%=build/layout/%.gds)
 
 .PHONY: all seq-netlist sim accuracy offset wake powerdown startup mirror-loop cal-loop rect ota mirror cx seq-cells \

@@ -191,3 +191,18 @@ String compare in Icarus
 
 Held count taken for the next one
    The first cut of the sequencer bench expected BANK to follow the new conversion's count from the edge that takes START, and flagged the previous count. BANK keeps the held count through HOLD by design and changes on the edge into ARM, so the bench now expects the held count until ARM and the new count from ARM on.
+
+Signal path drawn, model and noise
+----------------------------------
+
+Noise spectra never written
+   The first noise deck set the spectrum's file name after ``op`` had made a new plot, and ``noise`` then made two more, so the name was no longer visible and ``wrdata`` found no vector in the integrated plot it was left on. Every run lost its 24 spectra. The deck now computes the name in the ``const`` plot before the analyses, returns to ``const`` after each one, and writes the spectrum from the plot before the integrated one.
+
+Coupling under the MIM top plates
+   With a full met4 plate over each integrator unit, Magic put 264 fF between each bank's bottom plate and VOUT, 4.3 % of a bank, though the MIM's top plate shields met4 from met3. Each unit's top plate is now contacted by a met4 comb of five stripes and a spine, which gives 143 fF a bank and cuts the cell's wiring capacitance from 3085 to 2107 fF (``signoff run signoff/gopburst_integ.toml --only drc,lvs,pex``). Three stripes gave 101 fF a bank but raised VOUT's capacitance to VSS from 90 to 139 fF, which the later peak-detect mode would hold its result on.
+
+Merged via3 cuts in the comb
+   The first comb put via3 cuts under the spine as well as under the stripes, and where they met the cuts merged into over-long ones (1200 errors of via3.1_b in KLayout's deck). Cuts now sit only under the stripes.
+
+Bank fault that no longer reached the macro
+   The planted fault that wired bank 4's switch to bank 3's select line changed only the integrator's schematic. Once the integrator is drawn, the macro's benches simulate its extraction, so the fault would only break the layout's match and never move the model's figure. Drawing the same slip needs a jumper across the switch rows and a floating label for the unused select line, which is not a slip that a layout would show. The fault is now a wrong entry in the drawn cell's placement table, with the schematic edited to match so that LVS passes: one unit of bank 3 sits on bank 4, and CINT at four periods is a unit short.

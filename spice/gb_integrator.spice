@@ -49,8 +49,4 @@ xc7b vout b7 sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6 $ unit
 xc7c vout b7 sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6 $ unit
 xc7d vout b7 sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6 $ unit
 xmb7 b7 bank7 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as MB0
-
-* wire loads
-cwd d vss 10f
-cwvo vout vss 30f
 .ends gb_integrator
