@@ -3,12 +3,31 @@
 
 * Tie the input pair's bulk to VSS: the macro uses no isolated well.
 * Body effect then lowers gm by about 16 %, which the shorter degeneration restores.
-xmia1 folda gn srca vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=14.5 as=29 pd=100.6 ps=201.2 $ input A, 200 um at L = 1 keeps the overdrive low so the degeneration sets gm
-xmia2 folda gn srca vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=14.5 as=29 pd=100.6 ps=201.2
-xmib1 foldb gp srcb vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=14.5 as=29 pd=100.6 ps=201.2 $ input B, matched to A
-xmib2 foldb gp srcb vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=14.5 as=29 pd=100.6 ps=201.2
-xrga srca srcm vss sky130_fd_pr__res_high_po w=1.41 l=14.1 $ degeneration half; 14.1 um restores the gm that body effect on the input pair takes
-xrgb srcm srcb vss sky130_fd_pr__res_high_po w=1.41 l=14.1 $ second half
+* Each input is eight fingers of 25 um, in pairs on a shared drain strip, interdigitated
+* A B B A B A A B in one row: 25 um stays in the model's bin of the 100 um fingers.
+xmia1 folda gn srca vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=3.625 as=7.25 pd=25.29 ps=50.58 $ input A, 200 um at L = 1 keeps the overdrive low so the degeneration sets gm
+xmia2 folda gn srca vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
+xmia3 folda gn srca vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
+xmia4 folda gn srca vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
+xmia5 folda gn srca vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
+xmia6 folda gn srca vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
+xmia7 folda gn srca vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
+xmia8 folda gn srca vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
+xmib1 foldb gp srcb vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=3.625 as=7.25 pd=25.29 ps=50.58 $ input B, matched to A
+xmib2 foldb gp srcb vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
+xmib3 foldb gp srcb vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
+xmib4 foldb gp srcb vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
+xmib5 foldb gp srcb vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
+xmib6 foldb gp srcb vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
+xmib7 foldb gp srcb vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
+xmib8 foldb gp srcb vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
+* Each degeneration half is two equal units in series, drawn A B B A in one row with a
+* dummy unit at each end: two units of 6.435 um have the resistance of one 14.1 um unit
+* with its single head (3448 Ohm at tt and 27 C, 0.13 % less at 85 C).
+xrga1 srca rga vss sky130_fd_pr__res_high_po w=1.41 l=6.435 $ degeneration half; the resistance of one 14.1 um unit restores the gm that body effect on the input pair takes
+xrga2 rga srcm vss sky130_fd_pr__res_high_po w=1.41 l=6.435
+xrgb1 srcm rgb vss sky130_fd_pr__res_high_po w=1.41 l=6.435 $ second half
+xrgb2 rgb srcb vss sky130_fd_pr__res_high_po w=1.41 l=6.435
 
 * bias lines ib1..ib3: one unit each, and an equal slice of every large current
 xd1 ib1 ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ ib1 lands here, 10 uA
@@ -45,8 +64,15 @@ xmta36 taila ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 
 xmta37 taila ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmta38 taila ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmta39 taila ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmtca_0 srca ib4 taila vss sky130_fd_pr__nfet_g5v0d10v5 w=90 l=1 ad=13.05 as=26.1 pd=90.58 ps=181.2 $ tail cascode A
-xmtca_1 srca ib4 taila vss sky130_fd_pr__nfet_g5v0d10v5 w=90 l=1 ad=13.05 as=26.1 pd=90.58 ps=181.2
+* tail cascode A: eight fingers of 22.5 um, in the model's bin of 90 um
+xmtca_0 srca ib4 taila vss sky130_fd_pr__nfet_g5v0d10v5 w=22.5 l=1 ad=3.2625 as=6.525 pd=22.79 ps=45.58 $ tail cascode A
+xmtca_1 srca ib4 taila vss sky130_fd_pr__nfet_g5v0d10v5 w=22.5 l=1 ad=3.2625 as=6.525 pd=22.79 ps=45.58
+xmtca_2 srca ib4 taila vss sky130_fd_pr__nfet_g5v0d10v5 w=22.5 l=1 ad=3.2625 as=6.525 pd=22.79 ps=45.58
+xmtca_3 srca ib4 taila vss sky130_fd_pr__nfet_g5v0d10v5 w=22.5 l=1 ad=3.2625 as=6.525 pd=22.79 ps=45.58
+xmtca_4 srca ib4 taila vss sky130_fd_pr__nfet_g5v0d10v5 w=22.5 l=1 ad=3.2625 as=6.525 pd=22.79 ps=45.58
+xmtca_5 srca ib4 taila vss sky130_fd_pr__nfet_g5v0d10v5 w=22.5 l=1 ad=3.2625 as=6.525 pd=22.79 ps=45.58
+xmtca_6 srca ib4 taila vss sky130_fd_pr__nfet_g5v0d10v5 w=22.5 l=1 ad=3.2625 as=6.525 pd=22.79 ps=45.58
+xmtca_7 srca ib4 taila vss sky130_fd_pr__nfet_g5v0d10v5 w=22.5 l=1 ad=3.2625 as=6.525 pd=22.79 ps=45.58
 xmtb10 tailb ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmtb11 tailb ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmtb12 tailb ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
@@ -77,8 +103,14 @@ xmtb36 tailb ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 
 xmtb37 tailb ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmtb38 tailb ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmtb39 tailb ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmtcb_0 srcb ib4 tailb vss sky130_fd_pr__nfet_g5v0d10v5 w=90 l=1 ad=13.05 as=26.1 pd=90.58 ps=181.2 $ tail cascode B
-xmtcb_1 srcb ib4 tailb vss sky130_fd_pr__nfet_g5v0d10v5 w=90 l=1 ad=13.05 as=26.1 pd=90.58 ps=181.2
+xmtcb_0 srcb ib4 tailb vss sky130_fd_pr__nfet_g5v0d10v5 w=22.5 l=1 ad=3.2625 as=6.525 pd=22.79 ps=45.58 $ tail cascode B
+xmtcb_1 srcb ib4 tailb vss sky130_fd_pr__nfet_g5v0d10v5 w=22.5 l=1 ad=3.2625 as=6.525 pd=22.79 ps=45.58
+xmtcb_2 srcb ib4 tailb vss sky130_fd_pr__nfet_g5v0d10v5 w=22.5 l=1 ad=3.2625 as=6.525 pd=22.79 ps=45.58
+xmtcb_3 srcb ib4 tailb vss sky130_fd_pr__nfet_g5v0d10v5 w=22.5 l=1 ad=3.2625 as=6.525 pd=22.79 ps=45.58
+xmtcb_4 srcb ib4 tailb vss sky130_fd_pr__nfet_g5v0d10v5 w=22.5 l=1 ad=3.2625 as=6.525 pd=22.79 ps=45.58
+xmtcb_5 srcb ib4 tailb vss sky130_fd_pr__nfet_g5v0d10v5 w=22.5 l=1 ad=3.2625 as=6.525 pd=22.79 ps=45.58
+xmtcb_6 srcb ib4 tailb vss sky130_fd_pr__nfet_g5v0d10v5 w=22.5 l=1 ad=3.2625 as=6.525 pd=22.79 ps=45.58
+xmtcb_7 srcb ib4 tailb vss sky130_fd_pr__nfet_g5v0d10v5 w=22.5 l=1 ad=3.2625 as=6.525 pd=22.79 ps=45.58
 * sinks: 21.5 units a side, middle cascodes at the same density as the tail cascodes
 xmsa10 sinka ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmsa11 sinka ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
@@ -102,8 +134,13 @@ xmsa34 sinka ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 
 xmsa35 sinka ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmsa36 sinka ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmsah sinka ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.5 l=1.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ half unit, trims the systematic offset
-xmnma_0 trima ib4 sinka vss sky130_fd_pr__nfet_g5v0d10v5 w=64.5 l=1 ad=9.352 as=18.7 pd=65.08 ps=130.2 $ middle cascode A
-xmnma_1 trima ib4 sinka vss sky130_fd_pr__nfet_g5v0d10v5 w=64.5 l=1 ad=9.352 as=18.7 pd=65.08 ps=130.2
+* middle cascode A: six fingers of 21.5 um, in the model's bin of 64.5 um
+xmnma_0 trima ib4 sinka vss sky130_fd_pr__nfet_g5v0d10v5 w=21.5 l=1 ad=3.1175 as=6.235 pd=21.79 ps=43.58 $ middle cascode A
+xmnma_1 trima ib4 sinka vss sky130_fd_pr__nfet_g5v0d10v5 w=21.5 l=1 ad=3.1175 as=6.235 pd=21.79 ps=43.58
+xmnma_2 trima ib4 sinka vss sky130_fd_pr__nfet_g5v0d10v5 w=21.5 l=1 ad=3.1175 as=6.235 pd=21.79 ps=43.58
+xmnma_3 trima ib4 sinka vss sky130_fd_pr__nfet_g5v0d10v5 w=21.5 l=1 ad=3.1175 as=6.235 pd=21.79 ps=43.58
+xmnma_4 trima ib4 sinka vss sky130_fd_pr__nfet_g5v0d10v5 w=21.5 l=1 ad=3.1175 as=6.235 pd=21.79 ps=43.58
+xmnma_5 trima ib4 sinka vss sky130_fd_pr__nfet_g5v0d10v5 w=21.5 l=1 ad=3.1175 as=6.235 pd=21.79 ps=43.58
 xmsb10 sinkb ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmsb11 sinkb ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmsb12 sinkb ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
@@ -126,8 +163,12 @@ xmsb34 sinkb ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 
 xmsb35 sinkb ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmsb36 sinkb ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmsbh sinkb ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.5 l=1.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ half unit, trims the systematic offset
-xmnmb_0 trimb ib4 sinkb vss sky130_fd_pr__nfet_g5v0d10v5 w=64.5 l=1 ad=9.352 as=18.7 pd=65.08 ps=130.2 $ middle cascode B
-xmnmb_1 trimb ib4 sinkb vss sky130_fd_pr__nfet_g5v0d10v5 w=64.5 l=1 ad=9.352 as=18.7 pd=65.08 ps=130.2
+xmnmb_0 trimb ib4 sinkb vss sky130_fd_pr__nfet_g5v0d10v5 w=21.5 l=1 ad=3.1175 as=6.235 pd=21.79 ps=43.58 $ middle cascode B
+xmnmb_1 trimb ib4 sinkb vss sky130_fd_pr__nfet_g5v0d10v5 w=21.5 l=1 ad=3.1175 as=6.235 pd=21.79 ps=43.58
+xmnmb_2 trimb ib4 sinkb vss sky130_fd_pr__nfet_g5v0d10v5 w=21.5 l=1 ad=3.1175 as=6.235 pd=21.79 ps=43.58
+xmnmb_3 trimb ib4 sinkb vss sky130_fd_pr__nfet_g5v0d10v5 w=21.5 l=1 ad=3.1175 as=6.235 pd=21.79 ps=43.58
+xmnmb_4 trimb ib4 sinkb vss sky130_fd_pr__nfet_g5v0d10v5 w=21.5 l=1 ad=3.1175 as=6.235 pd=21.79 ps=43.58
+xmnmb_5 trimb ib4 sinkb vss sky130_fd_pr__nfet_g5v0d10v5 w=21.5 l=1 ad=3.1175 as=6.235 pd=21.79 ps=43.58
 * nMOS reference of the tops: 24 units, 240 uA
 xmr10 nref ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmr11 nref ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
@@ -153,8 +194,13 @@ xmr34 nref ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd
 xmr35 nref ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmr36 nref ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmr37 nref ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmrc_0 gpt ib4 nref vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=1 ad=10.44 as=20.88 pd=72.58 ps=145.2 $ reference cascode
-xmrc_1 gpt ib4 nref vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=1 ad=10.44 as=20.88 pd=72.58 ps=145.2
+* reference cascode: six fingers of 24 um, in the model's bin of 72 um
+xmrc_0 gpt ib4 nref vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 ad=3.48 as=6.96 pd=24.29 ps=48.58 $ reference cascode
+xmrc_1 gpt ib4 nref vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 ad=3.48 as=6.96 pd=24.29 ps=48.58
+xmrc_2 gpt ib4 nref vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 ad=3.48 as=6.96 pd=24.29 ps=48.58
+xmrc_3 gpt ib4 nref vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 ad=3.48 as=6.96 pd=24.29 ps=48.58
+xmrc_4 gpt ib4 nref vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 ad=3.48 as=6.96 pd=24.29 ps=48.58
+xmrc_5 gpt ib4 nref vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 ad=3.48 as=6.96 pd=24.29 ps=48.58
 
 * pMOS reference (12 units) and tops (25 units a side)
 xmpr0 pref gpt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -283,6 +329,8 @@ xmptcb23 foldb vbp2 topb vdda sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=
 xmptcb24 foldb vbp2 topb vdda sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * output branches
+* Each output cascode is drawn as two fingers on one shared output strip, the half
+* drain area that ad gives here, and LVS merges the two.
 xmpca outa vbp folda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pMOS cascode feeding outa
 xmpcb outb vbp foldb vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pMOS cascode feeding outb
 xmnca outa vbno trima vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.6 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ nMOS cascode at outa
