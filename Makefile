@@ -6,11 +6,11 @@ RECORDS := benches/records.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 SEQ_NETLIST := build/seq/gb_sequencer.spice
-CORE_CELLS := gb_rect_pair gb_mirror_opamp gb_mirror_res gb_integrator
+CORE_CELLS := gb_rect_pair gb_mirror_opamp gb_mirror_res gb_integrator gb_ota
 CORE_GDS := $(CORE_CELLS:%=build/layout/%.gds)
 
 .PHONY: all seq-netlist sim accuracy offset wake powerdown startup mirror-loop cal-loop rect ota mirror cx seq-cells \
-        b2b rect-accuracy adc-precharge vccd-ramp trim-ends crossings accuracy-mismatch noise \
+        b2b rect-accuracy ota-accuracy integ-accuracy adc-precharge vccd-ramp trim-ends crossings accuracy-mismatch noise \
         test signoff layout pex core-plot model-check sweep-periods flow clean
 
 all: seq-netlist layout
@@ -42,8 +42,15 @@ mirror-loop: $(CORE_GDS)
 cal-loop: $(CORE_GDS)
 	signoff sim $(CONFIG) cal_loop --corner $(CORNER)
 
-rect ota mirror cx: $(CORE_GDS)
+rect mirror cx: $(CORE_GDS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The ota bench probes the transconductor's devices by name, which only its schematic keeps.
+ota:
+	signoff sim $(CONFIG) ota --corner $(CORNER) --schematic
+
+ota-accuracy integ-accuracy: $(CORE_GDS)
+	signoff sim signoff/gopburst_$(subst -accuracy,,$@).toml $(subst -,_,$@) --corner $(CORNER)
 
 seq-cells: $(SEQ_NETLIST)
 	signoff sim $(CONFIG) seq_cells --corner $(CORNER)
@@ -63,7 +70,7 @@ vccd-ramp: $(SEQ_NETLIST) $(CORE_GDS)
 	signoff sim $(CONFIG) vccd_ramp --corner ff --at temp=85 --out build/records/vccd_ramp_ff
 
 trim-ends:
-	signoff sim $(RECORDS) ota --corner ff,ss_low_rc --at itrim=0,30u --out build/records/trim_ends
+	signoff sim $(RECORDS) ota --corner ff,ss_low_rc --at itrim=0,30u --schematic --out build/records/trim_ends
 
 crossings: $(SEQ_NETLIST)
 	$(PYTHON) scripts/crossings.py
@@ -83,6 +90,8 @@ signoff: $(SEQ_NETLIST) $(CORE_GDS)
 	signoff run $(CONFIG)
 	signoff run signoff/gopburst_rect.toml
 	signoff run signoff/gopburst_mirror.toml
+	signoff run signoff/gopburst_ota.toml
+	signoff run signoff/gopburst_integ.toml
 
 # drawn core
 $(CORE_GDS) &: $(wildcard layout/gb_*.py)
@@ -93,6 +102,8 @@ layout: $(CORE_GDS)
 pex: $(CORE_GDS)
 	signoff run signoff/gopburst_rect.toml --only drc,lvs,pex
 	signoff run signoff/gopburst_mirror.toml --only drc,lvs,pex
+	signoff run signoff/gopburst_ota.toml --only drc,lvs,pex
+	signoff run signoff/gopburst_integ.toml --only drc,lvs,pex
 
 core-plot: $(CORE_GDS)
 	$(PYTHON_EXE) layout/plot_core.py build/layout doc/drawn_core.png

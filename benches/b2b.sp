@@ -33,14 +33,14 @@ vp2 periods2 0 0
 vp3 periods3 0 {vccd}
 
 .tran 1n {tstop}
-.save v(vout) v(valid) v(xdut.integ) v(vccd) @m.xdut.xana.xota.xmpca.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xana.xota.xmnca.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xana.xota.xmpcb.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xana.xota.xmncb.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save v(vout) v(valid) v(xdut.integ) v(vccd) v.xdut.xana.vprobea#branch v.xdut.xana.vprobeb#branch
 .control
 run
 
 * offset current into each rectifier input, dumped by M2 less drawn through M1, which is
-* what the transconductor's output cascodes deliver into X on average
-let offset_a = @m.xdut.xana.xota.xmpca.msky130_fd_pr__pfet_g5v0d10v5[id] - @m.xdut.xana.xota.xmnca.msky130_fd_pr__nfet_g5v0d10v5[id]
-let offset_b = @m.xdut.xana.xota.xmpcb.msky130_fd_pr__pfet_g5v0d10v5[id] - @m.xdut.xana.xota.xmncb.msky130_fd_pr__nfet_g5v0d10v5[id]
+* what the transconductor delivers into X on average
+let offset_a = v.xdut.xana.vprobea#branch
+let offset_b = v.xdut.xana.vprobeb#branch
 let tper = 1/12e6
 meas tran u_logic find v(vccd) at=100e-9
 let half = u_logic/2

@@ -29,15 +29,15 @@ xdut vdda vccd 0 inp inn iref vout pwron preset sample conn reset integ bank4 ba
 cadc vout 0 1p
 
 .tran 0.5n {tstop}
-.save @m.xdut.xota.xmpca.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xota.xmnca.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xota.xmpcb.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xota.xmncb.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save v.xdut.vprobea#branch v.xdut.vprobeb#branch
 .control
 run
 
 * offset current into each rectifier input, dumped by M2 less drawn through M1, which is
-* what the transconductor's output cascodes deliver into X on average
+* what the transconductor delivers into X on average
 * Average it over the last period.
-let offset_a = @m.xdut.xota.xmpca.msky130_fd_pr__pfet_g5v0d10v5[id] - @m.xdut.xota.xmnca.msky130_fd_pr__nfet_g5v0d10v5[id]
-let offset_b = @m.xdut.xota.xmpcb.msky130_fd_pr__pfet_g5v0d10v5[id] - @m.xdut.xota.xmncb.msky130_fd_pr__nfet_g5v0d10v5[id]
+let offset_a = v.xdut.vprobea#branch
+let offset_b = v.xdut.vprobeb#branch
 let t_end = 22*(1/12e6)
 let t_from = t_end - 1/12e6
 meas tran offset_a_avg avg offset_a from=$&t_from to=$&t_end

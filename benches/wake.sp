@@ -4,15 +4,15 @@ gopburst wake from a first power-up
 .include benches/fixture_macro.sp
 
 .tran 1n {tstop}
-.save v(ready) v(vccd) @m.xdut.xana.xota.xmpca.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xana.xota.xmnca.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xana.xota.xmpcb.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xana.xota.xmncb.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save v(ready) v(vccd) v.xdut.xana.vprobea#branch v.xdut.xana.vprobeb#branch
 .control
 run
 
 * offset current into each rectifier input, dumped by M2 less drawn through M1, which is
-* what the transconductor's output cascodes deliver into X on average
+* what the transconductor delivers into X on average
 let ready_share = v(ready)/(v(vccd) + 1e-3)
-let offset_a = @m.xdut.xana.xota.xmpca.msky130_fd_pr__pfet_g5v0d10v5[id] - @m.xdut.xana.xota.xmnca.msky130_fd_pr__nfet_g5v0d10v5[id]
-let offset_b = @m.xdut.xana.xota.xmpcb.msky130_fd_pr__pfet_g5v0d10v5[id] - @m.xdut.xana.xota.xmncb.msky130_fd_pr__nfet_g5v0d10v5[id]
+let offset_a = v.xdut.xana.vprobea#branch
+let offset_b = v.xdut.xana.vprobeb#branch
 linearize ready_share offset_a offset_b
 wrdata wake.dat ready_share offset_a offset_b
 .endc

@@ -12,6 +12,10 @@ CONFIG = "benches/records.toml"
 CORNERS = ["ss_hot", "ff_low_supply", "ff_cold", "ss_low_rc", "ff_high_rc"]
 BENCHES = ["ota", "rect", "mirror", "mirror_loop", "cal_loop", "startup"]
 
+# The ota bench reads the saturation of the transconductor's devices by name,
+# which its extraction renumbers.
+SCHEMATIC_BENCHES = ["ota"]
+
 # The sequencer's cells run on VCCD alone, so signoff refuses corners that set
 # another VDDA for their deck. They run from the macro's own corners instead,
 # and the passive crossings repeat the plain corner, since the cells have no
@@ -92,7 +96,8 @@ def table(out, commit):
         if bench == LOGIC_BENCH:
             results = {corner: logic_figures(os.path.join(out, "logic", corner)) for corner in CORNERS}
         else:
-            results = {corner: figures(os.path.join(out, "spec", bench, corner)) for corner in CORNERS}
+            folder = os.path.join(out, "schematic") if bench in SCHEMATIC_BENCHES else out
+            results = {corner: figures(os.path.join(folder, "spec", bench, corner)) for corner in CORNERS}
         for name in names:
             lines.append(f"   * - {name}")
             for corner in CORNERS:
@@ -112,9 +117,14 @@ def main(argv):
 
     if not args.no_run:
         print(f"crossings: {len(BENCHES)} benches at {len(CORNERS)} crossings", flush=True)
-        command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "-j", args.jobs, "--out", args.out]
+        drawn = [bench for bench in BENCHES if bench not in SCHEMATIC_BENCHES]
+        command = ["signoff", "sim", CONFIG, *drawn, "--corner", ",".join(CORNERS), "-j", args.jobs, "--out", args.out]
         result = subprocess.run(command)
         print(f"crossings: signoff sim exited with {result.returncode}; every figure is recorded, met or not", flush=True)
+        command = ["signoff", "sim", CONFIG, *SCHEMATIC_BENCHES, "--corner", ",".join(CORNERS), "-j", args.jobs,
+                   "--schematic", "--out", os.path.join(args.out, "schematic")]
+        result = subprocess.run(command)
+        print(f"crossings: {', '.join(SCHEMATIC_BENCHES)} on the schematic exited with {result.returncode}", flush=True)
         for corner, where in LOGIC_RUNS.items():
             print(f"crossings: {LOGIC_BENCH} at {corner}", flush=True)
             command = ["signoff", "sim", "signoff/gopburst.toml", LOGIC_BENCH, *where,

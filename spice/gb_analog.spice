@@ -23,7 +23,11 @@ xbias vdda vss iref pwron_h pwronb_h vb1 vlift vrefx ib1 ib2 ib3 ib4 ib5 ib6 ib7
 
 * signal path
 xsw inp inn gp gn conn_h connb_h vdda vss gb_input_switch
-xota vdda vss gp gn xa xb trima trimb ib1 ib2 ib3 ib4 pwron_h gb_ota
+xota vdda vss gp gn xao xbo trima trimb ib1 ib2 ib3 ib4 pwron_h gb_ota
+* Read the offset currents into X here, since the drawn transconductor's devices
+* are renumbered in its extraction.
+vprobea xao xa 0
+vprobeb xbo xb 0
 xrect xa xb irect vb1 vlift vss gb_rect_pair
 xmir vdda vss irect d ib5 ib6 gb_mirror
 xint d vout integ_h integb_h reset_h vdda vdda vdda vdda bank4_h bank5_h bank6_h bank7_h vss gb_integrator
