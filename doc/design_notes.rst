@@ -206,3 +206,24 @@ Merged via3 cuts in the comb
 
 Bank fault that no longer reached the macro
    The planted fault that wired bank 4's switch to bank 3's select line changed only the integrator's schematic. Once the integrator is drawn, the macro's benches simulate its extraction, so the fault would only break the layout's match and never move the model's figure. Drawing the same slip needs a jumper across the switch rows and a floating label for the unused select line, which is not a slip that a layout would show. The fault is now a wrong entry in the drawn cell's placement table, with the schematic edited to match so that LVS passes: one unit of bank 3 sits on bank 4, and CINT at four periods is a unit short.
+
+Half units off their bias line
+   In the first drawn transconductor the gate bar of the two 5.5 um sink half units sat at the half units' own height and missed the ib3 strip of their row. The layout picture showed it before LVS did. Every row now draws its gate bars at one common height.
+
+Input row beyond the latch-up distance
+   The input pair's row lay more than 15 um from a substrate tap (LU.2 in KLayout's deck). A tap strip now runs over the row.
+
+Clamp contact on its own gate
+   The gpt clamp's contact column crossed its own gate strip, which shorted gpt to PWRON in LVS. The clamps' gate bars are raised, and gpt reaches the clamp on a met2 line of its own.
+
+Clamp drains left open
+   The vias that bring the bias lines down skipped the diode transistors' drains, so the clamps on vbp and vbp2 had open drains in the extraction. The vias now land on every strip of the line.
+
+Decoupling plates off VSS
+   The two right-hand decoupling capacitors kept their lower plates off VSS, because the tab was placed for the 22.4 um plate and missed the narrower 15.8 um one. The tab now follows each plate's edge.
+
+Decoupling plates too close
+   The stacked MIM plates were 1.06 um apart, and a via and the VDDA column came within 0.85 um and 0.52 um of a plate (capm.11 and capm.2b). The spacings are widened.
+
+Offset probes lost in the extraction
+   The offset, wake and back-to-back benches read the offset current as the difference of the output cascodes' drain currents, by device name. The extraction renumbers the drawn transconductor's devices, so every offset sample failed with "no such vector offset_a". The analog top now has a 0 V source at each transconductor output, and the benches read its current. On the schematic both readings agree within 2 pA at the end of the wake bench at tt, with the same sign. The ``ota`` block bench still reads device currents by name, so ``make ota``, ``make trim-ends`` and its part of ``make crossings`` run on the schematic.

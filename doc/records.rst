@@ -61,3 +61,20 @@ Accuracy at the crossings
 -------------------------
 
 The transconductor's block bench shows its largest compression at the ss_hot and ss_low_rc crossings (``doc/crossings.rst``), so the accuracy bench was run there too (``signoff sim benches/records.toml accuracy --corner ss_hot,ss_low_rc``): 0.139 % at ss_hot and 0.123 % at ss_low_rc, against the 0.4 % limit.
+
+Output noise
+------------
+
+ngspice has no periodic noise analysis, so the output noise of a conversion is an estimate from ``.noise``. ``make noise`` (``signoff sim benches/records.toml noise --corner tt``) holds the input of the signal path at 12 points spread evenly over one burst period, at 0.25 and at 2 Vpp, with the input switch closed and the mirror's output held at 0.5 V, and runs ``.noise`` of the mirror's output current at each point from 1 kHz to 10 GHz. ``scripts/noise_window.py`` averages the 12 densities as powers, weights them with the four-period window's ``|sin(pi f Tw)/(pi f)|^2``, and divides the rms charge by the charge of a 2 Vpp conversion at the same points, pedestal included. Averaging the powers is exact for white noise whose level follows the burst, and an estimate for flicker noise. The run was made with the netlists of commit 8139633, with the transconductor, the rectifier pair, the mirror opamp and the resistor ratio extracted, and the bias, input switch and calibration loops as schematics.
+
+======================== =============== ===============
+Noise counted from       0.25 Vpp        2 Vpp
+======================== =============== ===============
+1 kHz                    0.137 %         0.138 %
+100 kHz                  0.056 %         0.057 %
+1 MHz                    0.029 %         0.029 %
+======================== =============== ===============
+
+Each figure is the rms of VOUT's change over a four-period window, in % of the 2 Vpp full scale (26.1 pC at these operating points). The output noise density is 25 pA/rtHz at 10 MHz and rises as flicker noise below about 1 MHz. A run with the contribution of each device, at the crest of a 2 Vpp burst, puts two thirds of the output noise power at 10 kHz in the mirror opamp, whose input noise sits across the resistor ratio and is not removed by the calibration loops, and most of the rest in the transconductor. The noise is nearly the same at both amplitudes because the mirror's standing current and the transconductor's bias set it.
+
+The lower bound of 1 kHz is a choice: flicker noise below it changes slower than a servo sector, and adds about 0.02 % for each decade that is counted. Three smaller terms are left out of the table: the reset noise of CINT (kT/C on about 25 pF, 13 uV or 0.0013 %), the noise sampled on the 2 pF hold capacitors (about 0.5 nA of trim current, 0.0006 %), and the error amplifiers' noise sampled at the end of IDLE, which the analysis does not include because the loops are held in preset. The calibration also removes the transconductor's noise below about its loop bandwidth from one conversion to the next, which this estimate does not credit, so the 1 kHz figure is high for that part.

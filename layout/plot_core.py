@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["gb_rect_pair", "gb_mirror_res", "gb_mirror_opamp"]
+CELLS = ["gb_rect_pair", "gb_mirror_res", "gb_mirror_opamp", "gb_ota", "gb_integrator"]
 SHOWN = [(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (86, 20)]
 
 
@@ -49,7 +49,7 @@ def main(argv):
         view.add_missing_layers()
     view.max_hier()
     view.zoom_fit()
-    view.save_image(target, 1200, 520)
+    view.save_image(target, 1600, 600)
     print(f"plot_core: wrote {target}")
 
 
