@@ -77,4 +77,4 @@ Noise counted from       0.25 Vpp        2 Vpp
 
 Each figure is the rms of VOUT's change over a four-period window, in % of the 2 Vpp full scale (26.1 pC at these operating points). The output noise density is 25 pA/rtHz at 10 MHz and rises as flicker noise below about 1 MHz. A run with the contribution of each device, at the crest of a 2 Vpp burst, puts two thirds of the output noise power at 10 kHz in the mirror opamp, whose input noise sits across the resistor ratio and is not removed by the calibration loops, and most of the rest in the transconductor. The noise is nearly the same at both amplitudes because the mirror's standing current and the transconductor's bias set it.
 
-The lower bound of 1 kHz is a choice: flicker noise below it changes slower than a servo sector, and adds about 0.02 % for each decade that is counted. Three smaller terms are left out of the table: the reset noise of CINT (kT/C on about 25 pF, 13 uV or 0.0013 %), the noise sampled on the 2 pF hold capacitors (about 0.5 nA of trim current, 0.0006 %), and the error amplifiers' noise sampled at the end of IDLE, which the analysis does not include because the loops are held in preset. The calibration also removes the transconductor's noise below about its loop bandwidth from one conversion to the next, which this estimate does not credit, so the 1 kHz figure is high for that part.
+The lower bound of 1 kHz is a choice: flicker noise below it changes slower than a servo sector. Each further decade would add about 530 fC² of variance, which raises the 1 kHz figure by about 0.03 %. Three smaller terms are left out of the table: the reset noise of CINT (kT/C on about 25 pF, 13 uV or 0.0013 %), the noise sampled on the 2 pF hold capacitors (about 0.5 nA of trim current, 0.0006 %), and the error amplifiers' noise sampled at the end of IDLE, which the analysis does not include because the loops are held in preset. The calibration also removes the transconductor's noise below about its loop bandwidth from one conversion to the next, which this estimate does not credit, so the 1 kHz figure is high for that part.
