@@ -227,3 +227,12 @@ Decoupling plates too close
 
 Offset probes lost in the extraction
    The offset, wake and back-to-back benches read the offset current as the difference of the output cascodes' drain currents, by device name. The extraction renumbers the drawn transconductor's devices, so every offset sample failed with "no such vector offset_a". The analog top now has a 0 V source at each transconductor output, and the benches read its current. On the schematic both readings agree within 2 pA at the end of the wake bench at tt, with the same sign. The ``ota`` block bench still reads device currents by name, so ``make ota``, ``make trim-ends`` and its part of ``make crossings`` run on the schematic.
+
+Model high by 0.8 to 1.0 %
+   The model read 0.81 to 1.00 % above the transistors at every corner. A copy of the analog path with an ammeter between each pair of stages showed the transconductor and rectifiers within 0.04 % of the model and VOUT within 0.07 % just before the window closed, and then a step of -7.3 mV at tt as the window closed. The INTEG shifter's complementary output rises about 0.18 ns before the true output falls, so the dump device pulls D to VSS while the steering device still joins it to VOUT. The step depends on VOUT (-1.9 mV at 0.11 V, -7.1 mV at 1.1 V, steer_close block run at tt). The model now takes the step as a cubic in VOUT from that block run. Two smaller terms were missing as well and are now measured: the mirror's own capacitance at D (33 fF), which rides on VOUT through the window, and the coupling between the selected and the deselected banks' bottom plates in the drawn integrator (about 55 fF at four banks). The hand-over itself is left as it is. A break-before-make hand-over would remove a VOUT-dependent error from the accuracy too, and is the next change to the steering pair.
+
+Dead charge that grows with the peak
+   The model withheld one dead charge at every amplitude. rect_dead runs at four peaks show the charge rising with the peak current, from 11.1 fC at 13 uA to 21.4 fC at 105 uA at tt, so neither a law in 1/Ipk (which falls) nor a power law (whose exponent drifts from 0.41 to 0.24) fits. A logarithmic law q0 + k ln(Ipk/Ipk0) fits within 0.07 fC at tt and 0.14 fC at ff. The model sets each turn-on's charge from the peak of the lobe that the same side dumped just before.
+
+Block runs outside the sign-off header
+   A first wrapper that ran the block decks without signoff's .spiceinit gave 56.7 fF for the transconductor's output capacitance at ff against 52.9 fF through signoff. Every model figure is now taken through signoff's header and netlists.

@@ -21,18 +21,26 @@ module gb_detector_model #(
     real compression;     // per V^2: i = gm * v * (1 - compression * v^2)
     real offset_a;        // A into XA after calibration, dumped by M2A when positive
     real offset_b;        // A into XB
-    real dead_charge;     // C that X takes from each turn-on before M1 conducts
+    real dead_charge;     // C that X takes from each turn-on before M1 conducts, at dead_peak
+    real dead_log;        // C per natural log of the peak current
+    real dead_peak;       // A, the peak at which dead_charge holds
     real mirror_gain;     // output over rectified current
     real pedestal;        // A, the mirror's output with no rectified current
-    real cint_fixed;      // F at VOUT with every bank off
+    real cint_fixed;      // F at VOUT with every bank off, the mirror's side of D included
     real cint_bank;       // F that each selected bank adds
     real ceiling;         // V, where the output branch leaves saturation
     real reset_ohm;       // reset switch
     real leakage;         // A drawn from VOUT in hold
+    real close_charge[4]; // C put on VOUT as the window closes, a cubic in VOUT
+    real cint_cross[4];   // F between selected and deselected bottom plates, at 4 to 7 banks
 
     // State
     real  charge_a;       // charge delivered since XA's current turned positive
     real  charge_b;
+    real  swing_a;        // peak current that XA dumped since its last turn-on
+    real  swing_b;
+    real  withheld_a;     // dead charge of XA's present turn-on
+    real  withheld_b;
     real  v_out;
     real  t_last;         // s
     real  vin_last;
@@ -45,7 +53,7 @@ module gb_detector_model #(
     assign vout = v_out;
 
     // Read the parameter file
-    localparam int COUNT = 12;
+    localparam int COUNT = 22;
 
     function automatic string param_name(int index);
         case (index)
@@ -60,7 +68,17 @@ module gb_detector_model #(
             8:  return "cint_bank_f";
             9:  return "ceiling_v";
             10: return "reset_ohm";
-            default: return "leakage_a";
+            11: return "leakage_a";
+            12: return "dead_charge_log_c";
+            13: return "dead_peak_a";
+            14: return "close_charge_c";
+            15: return "close_charge_c_per_v";
+            16: return "close_charge_c_per_v2";
+            17: return "close_charge_c_per_v3";
+            18: return "cint_cross_4_f";
+            19: return "cint_cross_5_f";
+            20: return "cint_cross_6_f";
+            default: return "cint_cross_7_f";
         endcase
     endfunction
 
@@ -118,8 +136,14 @@ module gb_detector_model #(
         ceiling     = values[9];
         reset_ohm   = values[10];
         leakage     = values[11];
+        dead_log    = values[12];
+        dead_peak   = values[13];
+        for (int i = 0; i < 4; i++) begin
+            close_charge[i] = values[14 + i];
+            cint_cross[i]   = values[18 + i];
+        end
         if (gm <= 0.0 || mirror_gain <= 0.0 || cint_bank <= 0.0 || cint_fixed < 0.0 ||
-            reset_ohm <= 0.0 || dead_charge < 0.0 || ceiling <= 0.0)
+            reset_ohm <= 0.0 || dead_charge < 0.0 || dead_peak <= 0.0 || ceiling <= 0.0)
             $fatal(1, "gb_detector_model: a parameter in %s is out of its physical range", path);
         $display("gb_detector_model: read %0d parameters from %s", COUNT, path);
     endtask
@@ -129,18 +153,46 @@ module gb_detector_model #(
         return sign * gm * v * (1.0 - compression * v * v) - offset;
     endfunction
 
+    // Dead charge of a turn-on after a dumped lobe of the given peak
+    function automatic real dead_at(real peak);
+        real charge;
+        if (peak <= 0.0)
+            return dead_charge;
+        charge = dead_charge + dead_log * $ln(peak / dead_peak);
+        return (charge > 0.0) ? charge : 0.0;
+    endfunction
+
     // Half-wave rectifier: charge passed to IRECT over one step
-    // Each turn-on first swings X across the dead band, which takes dead_charge.
-    task automatic rectify(input real current, input real dt, inout real charge, output real passed);
+    // Each turn-on first swings X across the dead band. The charge that this takes grows
+    // with the current's slope, so it is set from the peak of the lobe dumped just before.
+    task automatic rectify(input real current, input real dt, inout real charge, inout real swing,
+                           inout real withheld, output real passed);
         real earlier;
-        earlier = charge;
-        charge = (current > 0.0) ? charge + current * dt : 0.0;
-        passed = ((charge > dead_charge) ? charge - dead_charge : 0.0)
-               - ((earlier > dead_charge && current > 0.0) ? earlier - dead_charge : 0.0);
+        if (current > 0.0) begin
+            if (charge == 0.0) begin
+                withheld = dead_at(swing);
+                swing = 0.0;
+            end
+            earlier = charge;
+            charge = charge + current * dt;
+            passed = ((charge > withheld) ? charge - withheld : 0.0)
+                   - ((earlier > withheld) ? earlier - withheld : 0.0);
+        end else begin
+            charge = 0.0;
+            swing = (-current > swing) ? -current : swing;
+            passed = 0.0;
+        end
     endtask
 
+    // Charge that the steering pair's hand-over puts on VOUT
+    function automatic real closing(real v);
+        return close_charge[0] + v * (close_charge[1] + v * (close_charge[2] + v * close_charge[3]));
+    endfunction
+
     function automatic real cint(logic [3:0] selected);
-        return cint_fixed + cint_bank * (4 + $countones(selected)) + CLOAD;
+        int count;
+        count = $countones(selected);
+        return cint_fixed + cint_bank * (4 + count) + ((count < 4) ? cint_cross[count] : 0.0) + CLOAD;
     endfunction
 
     // Advance the state to now under the controls held since the last call
@@ -174,8 +226,8 @@ module gb_detector_model #(
             signal = (on_pwron && on_conn) ? v : 0.0;
 
             // rectified charge of both sides, then the mirror
-            rectify(drawn(signal, 1.0, offset_a), dt, charge_a, q_a);
-            rectify(drawn(signal, -1.0, offset_b), dt, charge_b, q_b);
+            rectify(drawn(signal, 1.0, offset_a), dt, charge_a, swing_a, withheld_a, q_a);
+            rectify(drawn(signal, -1.0, offset_b), dt, charge_b, swing_b, withheld_b, q_b);
             q_rect = on_pwron ? q_a + q_b : 0.0;
             q_out = on_pwron ? pedestal * dt + mirror_gain * q_rect : 0.0;
 
@@ -207,6 +259,10 @@ module gb_detector_model #(
         read_params();
         charge_a = 0.0;
         charge_b = 0.0;
+        swing_a  = 0.0;
+        swing_b  = 0.0;
+        withheld_a = dead_charge;
+        withheld_b = dead_charge;
         v_out    = 0.0;
         t_last   = 0.0;
         vin_last = 0.0;
@@ -220,6 +276,13 @@ module gb_detector_model #(
     // Close the interval on every control edge, so the window is exact
     always @(pwron or conn or reset or integ or bank) begin
         advance();
+
+        // Add the hand-over's charge as the window closes.
+        if (on_integ && !integ && on_pwron && pwron && !on_reset) begin
+            v_out = v_out + closing(v_out) / cint(on_bank);
+            if (v_out > ceiling)
+                v_out = ceiling;
+        end
         take_controls();
     end
 

@@ -13,9 +13,18 @@ from gbmeasure import MeasureError
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 PERIOD = 1.0 / 12e6
 FULL_SCALE_VPP = 2.0
+CLOAD = 1e-12
 PARAM_NAMES = ("gm_a_per_v", "compression_per_v2", "offset_a_a", "offset_b_a", "dead_charge_c",
                "mirror_gain", "pedestal_a", "cint_fixed_f", "cint_bank_f", "ceiling_v",
-               "reset_ohm", "leakage_a")
+               "reset_ohm", "leakage_a", "dead_charge_log_c", "dead_peak_a", "close_charge_c",
+               "close_charge_c_per_v", "close_charge_c_per_v2", "close_charge_c_per_v3",
+               "cint_cross_4_f", "cint_cross_5_f", "cint_cross_6_f", "cint_cross_7_f")
+
+# counts of the block runs at each corner
+RECT_RUNS = 4
+CROSS_COUNTS = (4, 5, 6, 7)
+CLOSE_RUNS = 8
+CLOSE_NAMES = ("close_charge_c", "close_charge_c_per_v", "close_charge_c_per_v2", "close_charge_c_per_v3")
 
 
 # block runs
@@ -129,6 +138,44 @@ def dead_charge(peak, rectified_avg, period=PERIOD):
     return (2 / math.pi * peak - rectified_avg) * period / 2
 
 
+def fit_dead_law(peaks, rectified_avgs, period=PERIOD):
+    """Dead charge q = q0 + k * ln(Ipk / Ipk0) from rectifier runs at several peaks,
+    where Ipk0 is the largest peak; returns q0, k, Ipk0 and the worst residual."""
+    peaks = np.asarray(peaks, dtype=float)
+    rectified_avgs = np.asarray(rectified_avgs, dtype=float)
+    if peaks.shape != rectified_avgs.shape or len(peaks) < 3:
+        raise MeasureError("dead-charge law needs at least 3 rectifier runs")
+    if not np.all(np.isfinite(peaks)) or not np.all(np.isfinite(rectified_avgs)):
+        raise MeasureError("rectifier runs are not finite")
+    if len(np.unique(peaks)) != len(peaks):
+        raise MeasureError("rectifier runs repeat a peak")
+    charges = np.array([dead_charge(peak, average, period) for peak, average in zip(peaks, rectified_avgs)])
+    reference = float(peaks.max())
+    logs = np.log(peaks / reference)
+    (slope, at_reference), *_ = np.linalg.lstsq(np.column_stack([logs, np.ones_like(logs)]), charges, rcond=None)
+    residual = float(np.max(np.abs(charges - (at_reference + slope * logs))))
+    return float(at_reference), float(slope), reference, residual
+
+
+def fit_close_charge(levels, steps, capacitance):
+    """Charge that the window's close puts on VOUT, as a cubic in VOUT, from the
+    steps of VOUT at several levels on a known capacitance; returns the four
+    coefficients from the constant up and the worst residual in volts."""
+    levels = np.asarray(levels, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    if levels.shape != steps.shape or len(levels) < 5:
+        raise MeasureError("window-close fit needs at least 5 levels")
+    if not np.all(np.isfinite(levels)) or not np.all(np.isfinite(steps)):
+        raise MeasureError("window-close runs are not finite")
+    if len(np.unique(np.round(levels, 6))) != len(levels):
+        raise MeasureError("window-close runs repeat a level")
+    if not capacitance > 0:
+        raise MeasureError("window-close fit needs a positive capacitance")
+    cubic = np.polyfit(levels, steps, 3)
+    residual = float(np.max(np.abs(steps - np.polyval(cubic, levels))))
+    return [float(c * capacitance) for c in cubic[::-1]], residual
+
+
 def fit_mirror(current_in, current_out):
     """Gain and pedestal of the mirror: a straight line of output on input."""
     if len(current_in) < 3:
@@ -166,6 +213,18 @@ def bank_capacitance(c_all, c_none, banks=8):
     return c_none, (c_all - c_none) / banks
 
 
+def cross_capacitance(c_all, c_none, c_on, c_off):
+    """Coupling between the bottom plates of selected and deselected banks, from
+    one pattern of banks and its complement. The sum of the two does not depend
+    on how the units are split between the banks."""
+    cross = (c_on + c_off - c_all - c_none) / 2
+    if not c_all > c_on > c_none or not c_all > c_off > c_none:
+        raise MeasureError(f"capacitances out of order: {c_on} and {c_off} between {c_none} and {c_all}")
+    if not -0.01 * c_all < cross < 0.01 * c_all:
+        raise MeasureError(f"coupling between banks of {cross} F is not small against {c_all} F")
+    return cross
+
+
 def write_params(path, params, note):
     missing = [name for name in PARAM_NAMES if name not in params]
     if missing:
@@ -191,18 +250,31 @@ def block_params(corner):
     print(f"model: static gm {gain_a * 1e6:.2f} and {gain_b * 1e6:.2f} uA/V, "
           f"at 12 MHz {small['gm_12mhz_a'] * 1e6:.2f} and {small['gm_12mhz_b'] * 1e6:.2f} uA/V")
 
-    cx_ota = figures(out, ("cout_f",))["cout_f"]
+    output = figures(out, ("cout_f", "gout_s"))
+    cx_ota, gout_ota = output["cout_f"], output["gout_s"]
+    if not gout_ota > 0:
+        raise MeasureError(f"transconductor output conductance {gout_ota} S is not positive")
 
-    # rectifier pair at the full-scale peak
+    # rectifier pair from an eighth of the full-scale peak to the whole
     peak = params["gm_a_per_v"] * 1.0 * (1 - params["compression_per_v2"])
-    out = corner.run("benches/model/rect_dead.sp", {"ipk": peak, "cx_ota": cx_ota})
-    rectified = figures(out, ("rectified_avg_a",))["rectified_avg_a"]
+    out = corner.run("benches/model/rect_dead.sp", {"ipk": peak, "cx_ota": cx_ota, "gout_ota": gout_ota})
+    names = [f"{kind}_{k}" for k in range(1, RECT_RUNS + 1) for kind in ("rect_scale", "rectified_avg")]
+    found = figures(out, names)
+    peaks = [peak * found[f"rect_scale_{k}"] for k in range(1, RECT_RUNS + 1)]
+    averages = [found[f"rectified_avg_{k}"] for k in range(1, RECT_RUNS + 1)]
+    at_peak, slope, reference, residual = fit_dead_law(peaks, averages)
     # The model has no negative dead charge, so a pair that delivers more than the ideal keeps 0.
-    params["dead_charge_c"] = max(dead_charge(peak, rectified), 0.0)
-    if dead_charge(peak, rectified) < 0:
+    params["dead_charge_c"] = max(at_peak, 0.0)
+    params["dead_charge_log_c"] = slope
+    params["dead_peak_a"] = reference
+    if at_peak < 0:
         print("model: the pair delivers more than the ideal rectifier, dead charge set to 0")
-    print(f"model: X carries {cx_ota * 1e15:.1f} fF of transconductor output, "
-          f"rectified {rectified * 1e6:.3f} uA of ideal {2 / math.pi * peak * 1e6:.3f} uA")
+    print(f"model: X carries {cx_ota * 1e15:.1f} fF and {gout_ota * 1e9:.1f} nS of transconductor output")
+    for ipk, average in zip(peaks, averages):
+        print(f"model: at {ipk * 1e6:.2f} uA peak rectified {average * 1e6:.4f} uA of ideal "
+              f"{2 / math.pi * ipk * 1e6:.4f} uA, dead charge {dead_charge(ipk, average) * 1e15:.2f} fC")
+    print(f"model: dead charge {at_peak * 1e15:.2f} fC at {reference * 1e6:.2f} uA, "
+          f"{slope * 1e15:.3f} fC per natural log, worst residual {residual * 1e15:.3f} fC")
 
     # residual offset after calibration
     out = corner.run("benches/model/cal_offset.sp")
@@ -217,10 +289,39 @@ def block_params(corner):
 
     # integrator
     out = corner.run("benches/model/integrator.sp")
-    capacitance = figures(out, ("c_all_f", "c_none_f"))
+    names = ["c_all_f", "c_none_f"] + [f"c_{side}_f_{count}" for count in CROSS_COUNTS for side in ("on", "off")]
+    capacitance = figures(out, names)
     params["cint_fixed_f"], params["cint_bank_f"] = bank_capacitance(capacitance["c_all_f"], capacitance["c_none_f"])
+    for count in CROSS_COUNTS:
+        params[f"cint_cross_{count}_f"] = cross_capacitance(capacitance["c_all_f"], capacitance["c_none_f"],
+                                                            capacitance[f"c_on_f_{count}"], capacitance[f"c_off_f_{count}"])
+    print("model: coupling between selected and deselected banks " + ", ".join(
+        f"{params[f'cint_cross_{count}_f'] * 1e15:.1f} fF at {count}" for count in CROSS_COUNTS))
+    hold_capacitance = params["cint_fixed_f"] + 4 * params["cint_bank_f"] + params["cint_cross_4_f"] + CLOAD
+
+    # mirror's output capacitance, which rides on VOUT through the window
+    out = corner.run("benches/model/mirror_cout.sp")
+    cd_mirror = figures(out, ("cd_mirror_f",))["cd_mirror_f"]
+    if not 0 <= cd_mirror < params["cint_bank_f"]:
+        raise MeasureError(f"mirror output capacitance {cd_mirror} F out of range")
+    params["cint_fixed_f"] += cd_mirror
+    print(f"model: {capacitance['c_none_f'] * 1e15:.1f} fF at VOUT with every bank off, "
+          f"{cd_mirror * 1e15:.1f} fF at D from the mirror")
     out = corner.run("benches/model/integrator_dc.sp")
     params.update(figures(out, ("reset_ohm", "leakage_a")))
+
+    # window close through the level shifter, on four banks and the ADC's capacitor
+    out = corner.run("benches/model/steer_close.sp")
+    names = [f"{kind}_{k}" for k in range(1, CLOSE_RUNS + 1) for kind in ("close_level", "close_step")]
+    found = figures(out, names)
+    levels = [found[f"close_level_{k}"] for k in range(1, CLOSE_RUNS + 1)]
+    steps = [found[f"close_step_{k}"] for k in range(1, CLOSE_RUNS + 1)]
+    coefficients, residual = fit_close_charge(levels, steps, hold_capacitance)
+    for name, value in zip(CLOSE_NAMES, coefficients):
+        params[name] = value
+    print("model: VOUT step at the close " + ", ".join(f"{step * 1e3:.3f} mV at {level:.3f} V"
+                                                     for level, step in zip(levels, steps))
+          + f", worst residual of the cubic {residual * 1e6:.1f} uV")
     return params
 
 

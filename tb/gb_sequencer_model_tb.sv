@@ -109,12 +109,17 @@ module gb_sequencer_model_tb;
                 cint_bank = value;
             else if (name == "leakage_a")
                 leakage = value;
-            else if (name != "ceiling_v" && name != "reset_ohm")
+            else if (name == "dead_charge_log_c" || name.substr(0, 11) == "close_charge" ||
+                     name.substr(0, 9) == "cint_cross") begin
+                // The closed form below has none of these terms, so the file must hold them at zero.
+                if (value != 0.0)
+                    $fatal(1, "sequencer model tb: %s must be 0 in %s", name, path);
+            end else if (name != "ceiling_v" && name != "reset_ohm" && name != "dead_peak_a")
                 $fatal(1, "sequencer model tb: unknown parameter %s in %s", name, path);
         end
         $fclose(handle);
-        if (seen != 12)
-            $fatal(1, "sequencer model tb: %0d parameters in %s, 12 expected", seen, path);
+        if (seen != 22)
+            $fatal(1, "sequencer model tb: %0d parameters in %s, 22 expected", seen, path);
     endtask
 
     // Charge that one half-wave rectifier passes in one burst period

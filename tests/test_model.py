@@ -91,6 +91,58 @@ def test_dead_charge_and_offset(tmp_path):
     assert within(change, expected(offset=3e-6, dead=20e-15)), (change, expected(offset=3e-6, dead=20e-15))
 
 
+def test_dead_charge_follows_the_peak(tmp_path):
+    # 20 fC at 100 uA and 5 fC a natural log give 13.07 fC at 0.5 Vpp (25 uA peak)
+    law = dict(dead_charge_c=20e-15, dead_charge_log_c=5e-15, dead_peak_a=100e-6)
+    small = run_conversion(str(tmp_path), params_file(str(tmp_path), **law), vpp=0.5)
+    dead = 20e-15 + 5e-15 * math.log(0.25)
+    assert within(small, expected(vpp=0.5, dead=dead)), (small, expected(vpp=0.5, dead=dead))
+    assert not within(small, expected(vpp=0.5, dead=20e-15))
+    full = run_conversion(str(tmp_path), params_file(str(tmp_path), **law))
+    assert within(full, expected(dead=20e-15)), full
+
+
+def test_dead_charge_slope_sign(tmp_path):
+    law = dict(dead_charge_c=20e-15, dead_charge_log_c=-5e-15, dead_peak_a=100e-6)
+    change = run_conversion(str(tmp_path), params_file(str(tmp_path), **law), vpp=0.5)
+    assert within(change, expected(vpp=0.5, dead=20e-15 - 5e-15 * math.log(0.25)))
+
+
+def test_close_charge_at_eight_periods(tmp_path):
+    # -0.5 pF a volt on the eight banks and the ADC (49 pF) lowers VOUT by 1.02 %, and -20 fC
+    # adds 0.41 mV below it
+    params = params_file(str(tmp_path), close_charge_c=-20e-15, close_charge_c_per_v=-0.5e-12)
+    change = run_conversion(str(tmp_path), params, periods=8)
+    plain = expected(periods=8)
+    capacitance = 8 * 6.0e-12 + 1e-12
+    target = plain + (-20e-15 - 0.5e-12 * plain) / capacitance
+    assert within(change, target), (change, target)
+    assert not within(change, plain)
+
+
+def test_close_charge_is_a_cubic_in_vout(tmp_path):
+    terms = dict(close_charge_c_per_v2=-0.2e-12, close_charge_c_per_v3=0.1e-12)
+    change = run_conversion(str(tmp_path), params_file(str(tmp_path), **terms), vpp=1.0)
+    plain = expected(vpp=1.0)
+    target = plain + (-0.2e-12 * plain ** 2 + 0.1e-12 * plain ** 3) / (4 * 6.0e-12 + 1e-12)
+    assert within(change, target, 2e-5), (change, target)
+
+
+def test_cross_coupling_joins_cint_below_eight_periods(tmp_path):
+    # 250 fF more at four periods lowers the output by 1 % of 25 pF, and none at eight
+    params = params_file(str(tmp_path), cint_cross_4_f=0.25e-12, cint_cross_7_f=1e-12)
+    four = run_conversion(str(tmp_path), params)
+    assert within(four, expected() * 25e-12 / 25.25e-12), four
+    eight = run_conversion(str(tmp_path), params, periods=8)
+    assert within(eight, expected(periods=8)), eight
+
+
+def test_cross_coupling_by_bank_count(tmp_path):
+    params = params_file(str(tmp_path), cint_cross_4_f=1e-12, cint_cross_7_f=0.49e-12)
+    change = run_conversion(str(tmp_path), params, periods=7)
+    assert within(change, expected(periods=7) * 43e-12 / 43.49e-12), change
+
+
 def test_offset_into_x_lowers_the_output(tmp_path):
     low = run_conversion(str(tmp_path), params_file(str(tmp_path), offset_a_a=3e-6, offset_b_a=3e-6))
     high = run_conversion(str(tmp_path), params_file(str(tmp_path), offset_a_a=-3e-6, offset_b_a=-3e-6))
@@ -114,6 +166,21 @@ def test_known_answer_catches_doubled_cint(tmp_path):
     model = mutated_model(str(tmp_path), "cint_bank * (4 +", "2.0 * cint_bank * (4 +")
     change = run_conversion(str(tmp_path), IDEAL, model=model)
     assert not within(change, expected())
+
+
+def test_known_answer_catches_close_charge_taken_twice(tmp_path):
+    model = mutated_model(str(tmp_path), "v_out = v_out + closing(v_out) / cint(on_bank);",
+                          "v_out = v_out + 2.0 * closing(v_out) / cint(on_bank);")
+    change = run_conversion(str(tmp_path), params_file(str(tmp_path), close_charge_c_per_v=-0.5e-12), model=model)
+    plain = expected()
+    assert not within(change, plain * (1 - 0.5e-12 / 25e-12))
+
+
+def test_known_answer_catches_a_fixed_dead_charge(tmp_path):
+    model = mutated_model(str(tmp_path), "withheld = dead_at(swing);", "withheld = dead_charge;")
+    law = dict(dead_charge_c=20e-15, dead_charge_log_c=5e-15, dead_peak_a=100e-6)
+    change = run_conversion(str(tmp_path), params_file(str(tmp_path), **law), vpp=0.5, model=model)
+    assert not within(change, expected(vpp=0.5, dead=20e-15 + 5e-15 * math.log(0.25)))
 
 
 def test_known_answer_catches_swapped_offset_sign(tmp_path):
@@ -141,6 +208,52 @@ def test_missing_parameter_fails(tmp_path):
         handle.writelines(line for line in source if not line.startswith("dead_charge_c"))
     with pytest.raises(MeasureError, match="dead_charge_c missing"):
         run_conversion(str(tmp_path), path)
+
+
+@pytest.mark.parametrize("name", ["dead_charge_log_c", "dead_peak_a", "close_charge_c", "close_charge_c_per_v3",
+                                  "cint_cross_4_f", "cint_cross_7_f"])
+def test_missing_new_parameter_fails(tmp_path, name):
+    path = os.path.join(str(tmp_path), "params.txt")
+    with open(IDEAL) as source, open(path, "w") as handle:
+        handle.writelines(line for line in source if line.split("=")[0].strip() != name)
+    with pytest.raises(MeasureError, match=f"{name} missing"):
+        run_conversion(str(tmp_path), path)
+
+
+def test_garbled_new_parameter_fails(tmp_path):
+    with pytest.raises(MeasureError, match="garbled"):
+        run_conversion(str(tmp_path), params_file(str(tmp_path), close_charge_c_per_v="-3.2e-13 C"))
+
+
+def test_nonpositive_dead_peak_fails(tmp_path):
+    with pytest.raises(MeasureError, match="physical range"):
+        run_conversion(str(tmp_path), params_file(str(tmp_path), dead_peak_a="0"))
+
+
+def test_parameter_files_hold_every_name_once():
+    for path in (IDEAL, os.path.join(CASES, "seqbench_params.txt")):
+        with open(path) as handle:
+            names = [line.split("=")[0].strip() for line in handle if line.strip() and not line.startswith("#")]
+        assert sorted(names) == sorted(gbmodel.PARAM_NAMES), path
+
+
+@pytest.mark.parametrize("name", ["dead_charge_log_c", "close_charge_c_per_v", "cint_cross_5_f"])
+def test_sequencer_bench_refuses_terms_of_its_closed_form(tmp_path, name):
+    lines = []
+    with open(os.path.join(CASES, "seqbench_params.txt")) as handle:
+        for line in handle:
+            lines.append(f"{name} = 1e-15\n" if line.split("=")[0].strip() == name else line)
+    params = os.path.join(str(tmp_path), "params.txt")
+    with open(params, "w") as handle:
+        handle.writelines(lines)
+    binary = os.path.join(str(tmp_path), "seq_tb.vvp")
+    print("compiling the sequencer bench on RTL")
+    subprocess.run(["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "tb", "gb_sequencer_model_tb.sv"),
+                    os.path.join(ROOT, "model", "gb_detector_model.sv"), os.path.join(ROOT, "rtl", "gb_sequencer.sv")],
+                   check=True)
+    print(f"running it with {name} set")
+    result = subprocess.run(["vvp", "-n", binary, f"+gb_params={params}"], capture_output=True, text=True, timeout=300)
+    assert f"{name} must be 0" in result.stdout + result.stderr
 
 
 def test_unknown_parameter_fails(tmp_path):
@@ -178,6 +291,91 @@ def test_dead_charge():
         gbmodel.dead_charge(peak, 0.0)
 
 
+def rectified_from_law(peaks, at_reference, slope, reference):
+    """Full-wave averages that a pair with the given dead-charge law delivers."""
+    return [2 / math.pi * peak - 2 * (at_reference + slope * math.log(peak / reference)) / PERIOD
+            for peak in peaks]
+
+
+def test_dead_law_fit():
+    peaks = [13.1e-6, 26.2e-6, 52.4e-6, 104.9e-6]
+    averages = rectified_from_law(peaks, 19.8e-15, 4.6e-15, 104.9e-6)
+    at_peak, slope, reference, residual = gbmodel.fit_dead_law(peaks, averages)
+    assert at_peak == pytest.approx(19.8e-15, rel=1e-6)
+    assert slope == pytest.approx(4.6e-15, rel=1e-6)
+    assert reference == 104.9e-6
+    assert residual < 1e-20
+
+
+def test_dead_law_fit_in_any_order():
+    peaks = [104.9e-6, 13.1e-6, 52.4e-6, 26.2e-6]
+    averages = rectified_from_law(peaks, 19.8e-15, -3.0e-15, 104.9e-6)
+    at_peak, slope, reference, _ = gbmodel.fit_dead_law(peaks, averages)
+    assert (at_peak, slope, reference) == (pytest.approx(19.8e-15, rel=1e-6), pytest.approx(-3.0e-15, rel=1e-6), 104.9e-6)
+    at_peak, slope, reference, _ = gbmodel.fit_dead_law(peaks[::-1], averages[::-1])
+    assert slope == pytest.approx(-3.0e-15, rel=1e-6)
+
+
+def test_dead_law_fit_reports_a_bend():
+    peaks = [13.1e-6, 26.2e-6, 52.4e-6, 104.9e-6]
+    averages = rectified_from_law(peaks, 19.8e-15, 4.6e-15, 104.9e-6)
+    averages[1] -= 2 * 1e-15 / PERIOD
+    *_, residual = gbmodel.fit_dead_law(peaks, averages)
+    assert 0.5e-15 < residual < 1e-15
+
+
+def test_dead_law_fit_refuses_bad_runs():
+    peaks = [13.1e-6, 26.2e-6, 52.4e-6, 104.9e-6]
+    averages = rectified_from_law(peaks, 19.8e-15, 4.6e-15, 104.9e-6)
+    with pytest.raises(MeasureError, match="at least 3"):
+        gbmodel.fit_dead_law(peaks[:2], averages[:2])
+    with pytest.raises(MeasureError, match="at least 3"):
+        gbmodel.fit_dead_law(peaks, averages[:3])
+    with pytest.raises(MeasureError, match="repeat"):
+        gbmodel.fit_dead_law([13.1e-6, 13.1e-6, 52.4e-6, 104.9e-6], averages)
+    with pytest.raises(MeasureError, match="not finite"):
+        gbmodel.fit_dead_law(peaks, averages[:3] + [float("nan")])
+    with pytest.raises(MeasureError, match="no current"):
+        gbmodel.fit_dead_law(peaks, averages[:3] + [0.0])
+
+
+def close_steps(levels, coefficients, capacitance):
+    return [sum(c * level ** k for k, c in enumerate(coefficients)) / capacitance for level in levels]
+
+
+def test_close_charge_fit():
+    levels = [0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5]
+    truth = [-1.5e-14, -3.2e-13, 1.8e-13, -2.5e-14]
+    coefficients, residual = gbmodel.fit_close_charge(levels, close_steps(levels, truth, 25.8e-12), 25.8e-12)
+    for got, want in zip(coefficients, truth):
+        assert got == pytest.approx(want, rel=1e-6)
+    assert residual < 1e-12
+
+
+def test_close_charge_fit_in_any_order():
+    levels = [1.5, 0.1, 0.9, 0.3, 1.3, 0.5, 1.1, 0.7]
+    truth = [2e-14, -1e-13, 0.0, 0.0]
+    coefficients, _ = gbmodel.fit_close_charge(levels, close_steps(levels, truth, 25.8e-12), 25.8e-12)
+    assert coefficients[0] == pytest.approx(2e-14, rel=1e-6)
+    assert coefficients[1] == pytest.approx(-1e-13, rel=1e-6)
+    assert abs(coefficients[2]) < 1e-20 and abs(coefficients[3]) < 1e-20
+
+
+def test_close_charge_fit_refuses_bad_runs():
+    levels = [0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5]
+    steps = close_steps(levels, [-1.5e-14, -3.2e-13, 1.8e-13, -2.5e-14], 25.8e-12)
+    with pytest.raises(MeasureError, match="at least 5"):
+        gbmodel.fit_close_charge(levels[:4], steps[:4], 25.8e-12)
+    with pytest.raises(MeasureError, match="at least 5"):
+        gbmodel.fit_close_charge(levels, steps[:7], 25.8e-12)
+    with pytest.raises(MeasureError, match="not finite"):
+        gbmodel.fit_close_charge(levels, steps[:7] + [float("nan")], 25.8e-12)
+    with pytest.raises(MeasureError, match="repeat"):
+        gbmodel.fit_close_charge(levels[:7] + [0.1], steps, 25.8e-12)
+    with pytest.raises(MeasureError, match="capacitance"):
+        gbmodel.fit_close_charge(levels, steps, 0.0)
+
+
 def test_mirror_fit():
     current_in = np.arange(0, 131e-6, 10e-6)
     gain, pedestal = gbmodel.fit_mirror(current_in, 10.6e-6 + 0.9996 * current_in)
@@ -203,6 +401,23 @@ def test_bank_capacitance_in_both_orders():
     assert bank == pytest.approx(6.15e-12)
     with pytest.raises(MeasureError):
         gbmodel.bank_capacitance(0.2e-12, 49.4e-12)
+
+
+def test_cross_capacitance():
+    # complements of 22.8692 and 22.8623 pF with 44.8454 and 0.7764 pF all on and all off
+    assert gbmodel.cross_capacitance(44.8454e-12, 0.7764e-12, 22.8692e-12, 22.8623e-12) == pytest.approx(54.85e-15, rel=1e-3)
+    assert gbmodel.cross_capacitance(44.8454e-12, 0.7764e-12, 22.8623e-12, 22.8692e-12) == pytest.approx(54.85e-15, rel=1e-3)
+    # moving a unit from one half to the other leaves the coupling alone
+    assert gbmodel.cross_capacitance(44.8454e-12, 0.7764e-12, 21.3442e-12, 24.3873e-12) == pytest.approx(54.85e-15, rel=1e-3)
+
+
+def test_cross_capacitance_refuses_bad_runs():
+    with pytest.raises(MeasureError, match="out of order"):
+        gbmodel.cross_capacitance(0.7764e-12, 44.8454e-12, 22.8692e-12, 22.8623e-12)
+    with pytest.raises(MeasureError, match="out of order"):
+        gbmodel.cross_capacitance(44.8454e-12, 0.7764e-12, 50e-12, 22.8623e-12)
+    with pytest.raises(MeasureError, match="not small"):
+        gbmodel.cross_capacitance(44.8454e-12, 0.7764e-12, 23.5e-12, 23.5e-12)
 
 
 def test_figures():

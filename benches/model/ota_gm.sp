@@ -38,12 +38,14 @@ let gm_12mhz_b = abs(i(vyb))
 echo "gm_12mhz_a = $&gm_12mhz_a"
 echo "gm_12mhz_b = $&gm_12mhz_b"
 
-* output capacitance of one side at 12 MHz, the other held
+* output capacitance and conductance of one side at 12 MHz, the other held
 alterparam acin=0
 alterparam acy=1
 reset
 ac lin 1 12e6 12e6
 let cout = -imag(i(vya))/(2*pi*12e6)
+let gout = -real(i(vya))
 echo "cout_f = $&cout"
+echo "gout_s = $&gout"
 .endc
 .end
