@@ -1,13 +1,5 @@
 gopburst transconductor accuracy, eight amplitudes each after calibration
 
-* The drawn transconductor alone: driven from the pins through 200 Ohm per side and
-* the input switch, biased by gb_bias, its outputs loaded by the rectifier pair and the
-* calibration loops, so that X swings as in the macro. The rectified current is read
-* at the mirror's input level and integrated by an ideal element over the four-period
-* window. Each conversion is calibrated first, with the calibration timing of the
-* accuracy bench: CAL 8 (input open, loops closed), ARM 1 (input connected, loops
-* held), INTEGRATE 4, HOLD 2.
-
 * gear: trapezoidal integration rings from step to step on the output currents
 .option reltol=1e-4 method=gear
 .include spice/gb_input_switch.spice
