@@ -20,7 +20,7 @@ The output after n periods is
 
    VOUT = (2/π · n · T · Ipk · G + n · T · Iped − 2 · n · Qdead · G) / (Cfixed + (4 + b) · Cbank + Cadc)
 
-where Ipk is the peak transconductor current (105 µA at 2 Vpp at tt, from the model check's block run in the CI run of commit 6cb5af9, schematic), G the mirror gain, Iped the mirror's standing-current pedestal, Qdead the charge that each rectifier takes from each turn-on, and b the number of banks that BANK selects (n − 4), with the small residual offsets left out. The full scale, the change of VOUT at 2 Vpp, is therefore close to 1 V at every period count.
+where Ipk is the peak transconductor current (105 µA at 2 Vpp at tt, from the model check's block run in the CI run of commit e246fcf, extracted transconductor), G the mirror gain, Iped the mirror's standing-current pedestal, Qdead the charge that each rectifier takes from each turn-on, and b the number of banks that BANK selects (n − 4), with the small residual offsets, the step of the steering pair as the window closes and the coupling between banks left out. The full scale, the change of VOUT at 2 Vpp, is therefore close to 1 V at every period count.
 
 Operating conditions
 --------------------
@@ -176,7 +176,7 @@ PD and RST_N put the macro in OFF at once, without a clock, and clear VALID. Aft
 Performance
 -----------
 
-Every figure below comes from the CI run of commit 6cb5af9 (``.ci/run`` on a clean clone, ``signoff run`` of each configuration). The macro's rows simulate the drawn core (rectifier pair, mirror opamp and resistor ratio) as extracted by Magic with its wiring capacitance, and every other block as its schematic, on transistors in ngspice. The drawn cells' own rows simulate those cells as extracted. The model rows come from the detector model, with parameters from block runs at the same corner.
+Every figure below comes from the CI run of commit e246fcf (``.ci/run`` on a clean clone, ``signoff run`` of each configuration). The macro's rows simulate the five drawn cells (transconductor, rectifier pair, mirror opamp, resistor ratio and integrator) as extracted by Magic with their wiring capacitance, and the bias, input switch, calibration loops, level shifters and VCCD sense as their schematics, on transistors in ngspice. signoff still marks these rows as met on the schematic, because those five blocks are not drawn. The drawn cells' own rows simulate those cells as extracted. The model rows come from the detector model, with parameters from block runs at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -190,46 +190,46 @@ Every figure below comes from the CI run of commit 6cb5af9 (``.ci/run`` on a cle
      - Source
    * - Accuracy, 0.25 to 2 Vpp, four periods, after calibration
      - 0.4 % max (0.2 % stretch)
-     - 0.106 %
      - 0.105 %
-     - 0.124 %
-     - extracted core (accuracy)
+     - 0.104 %
+     - 0.123 %
+     - drawn cells extracted (accuracy)
    * - Full scale, change of VOUT at 2 Vpp, four periods
      - 0.9 to 1.1 V at tt, 0.6 to 1.6 V
-     - 0.986 V
-     - 0.803 V
-     - 1.217 V
-     - extracted core, whole macro (sim)
+     - 0.953 V
+     - 0.779 V
+     - 1.171 V
+     - drawn cells extracted, whole macro (sim)
    * - Residual offset at rectifier input A, mean and 3 sigma of 30 samples
      - within ±1 µA
-     - −0.62 to 0.43 µA
+     - −0.56 to 0.37 µA
      -
      -
-     - extracted core (offset)
+     - drawn cells extracted (offset)
    * - Residual offset at rectifier input B, mean and 3 sigma of 30 samples
      - within ±1 µA
-     - −0.50 to 0.38 µA
+     - −0.64 to 0.42 µA
      -
      -
-     - extracted core (offset)
+     - drawn cells extracted (offset)
    * - Wake, PD release to READY and both offsets within 1 µA
      - 2 µs max
      - 1.70 µs
      - 1.70 µs
      - 1.70 µs
-     - extracted core, whole macro (wake)
+     - drawn cells extracted, whole macro (wake)
    * - Power-down current, VDDA, VCCD and IREF, worst of 0 C and 85 C
      - 5 µA max
      - 0.59 µA
      - 0.46 µA
      - 0.77 µA
-     - extracted core, whole macro (powerdown)
+     - drawn cells extracted, whole macro (powerdown)
    * - Active power, both supplies, 3.3 V and 27 C
      - 10 mW max
      - 5.99 mW
      -
      -
-     - extracted core, whole macro (sim)
+     - drawn cells extracted, whole macro (sim)
    * - Mirror loop phase margin, loaded by MO and CINT, worst of three currents
      - 55 deg min
      - 64.0 deg
@@ -238,25 +238,25 @@ Every figure below comes from the CI run of commit 6cb5af9 (``.ci/run`` on a cle
      - extracted opamp and ratio (mirror_loop)
    * - Calibration loop phase margin
      - 45 deg min
-     - 80.7 deg
-     - 55.2 deg
-     - 83.6 deg
-     - extracted core (cal_loop)
+     - 79.8 deg
+     - 53.5 deg
+     - 82.9 deg
+     - drawn cells extracted (cal_loop)
    * - Bias start-up from all nodes at zero
      - 1 µs max
      - 0.22 µs
-     - 0.38 µs
+     - 0.41 µs
      - 0.18 µs
-     - extracted core (startup)
+     - drawn cells extracted (startup)
    * - Model full scale against transistors
      - within ±2 %
-     - +0.81 %
-     - +0.99 %
-     - +1.00 %
-     - model and extracted core (model_check)
+     - 0.00 %
+     - −0.02 %
+     - +0.14 %
+     - model and drawn cells extracted (model_check)
    * - Accuracy for every period count from 4 to 8
      - 0.4 % max (stretch)
-     - 0.040 %
+     - 0.136 %
      -
      -
      - model (period_sweep)
@@ -292,43 +292,55 @@ Every figure below comes from the CI run of commit 6cb5af9 (``.ci/run`` on a cle
      - routed sequencer (flow)
    * - Accuracy of the rectifier pair alone
      - 0.4 % max
-     - 0.102 %
+     - 0.103 %
      - 0.082 %
-     - 0.131 %
+     - 0.132 %
      - extracted rectifier pair (gopburst_rect, rect_accuracy)
+   * - Accuracy of the transconductor alone
+     - 0.4 % max
+     - 0.053 %
+     - 0.057 %
+     - 0.071 %
+     - extracted transconductor (gopburst_ota, ota_accuracy)
+   * - Accuracy of the integrator alone, worse of four and eight periods
+     - 0.4 % max
+     - 0.012 %
+     - 0.007 %
+     - 0.015 %
+     - extracted integrator (gopburst_integ, integ_accuracy)
    * - VALID after the steering switch opens
      - 40 ns min
      - 82.5 ns
-     - 82.0 ns
+     - 81.9 ns
      - 82.7 ns
-     - extracted core, whole macro (sim)
+     - drawn cells extracted, whole macro (sim)
    * - VOUT as the window opens after one IDLE period, against the first window
      - within ±0.5 mV
-     - 0.0018 mV
-     - 0.0029 mV
+     - 0.0023 mV
+     - −0.0037 mV
      - 0.0001 mV
-     - extracted core, whole macro (b2b)
+     - drawn cells extracted, whole macro (b2b)
    * - Offset current at the end of the one IDLE period
      - within ±1 µA
      - −0.075 µA
      - −0.016 µA
-     - −0.189 µA
-     - extracted core, whole macro (b2b)
+     - −0.190 µA
+     - drawn cells extracted, whole macro (b2b)
 
-The last three rows are the project's own. The power-down figure is the worst of four cases: after a first power-up and after PD in HOLD at the end of a 2 Vpp conversion, each with CLK running and stopped. At 0 C it is 0.57, 0.42 and 0.76 µA at tt, ss and ff. The back-to-back bench runs its conversions at eight periods, so it also gives the full scale at eight periods: 1.013 V at tt, 0.824 V at ss and 1.253 V at ff. VOUT starts each window 1.4 to 2.3 mV below VSS, which is the reset switch's charge injection. It is the same for every conversion and drops out of the line fit.
+The last three rows are the project's own. The power-down figure is the worst of four cases: after a first power-up and after PD in HOLD at the end of a 2 Vpp conversion, each with CLK running and stopped. At 0 C it is 0.57, 0.42 and 0.76 µA at tt, ss and ff. The back-to-back bench runs its conversions at eight periods, so it also gives the full scale at eight periods: 0.991 V at tt, 0.808 V at ss and 1.222 V at ff. VOUT starts each window 1.5 to 2.4 mV below VSS, which is the reset switch's charge injection. It is the same for every conversion and drops out of the line fit.
 
-The full scale moves with the resistor and capacitor corners, because the transconductance follows the degeneration resistor and the integrator follows the MIM capacitance. The servo loop uses only the ratio of amplitudes, so the whole range from 0.80 to 1.22 V is usable. The accuracy at the crossings of the specification's ranges is in ``doc/crossings.rst`` (0.139 % at ss and 85 C, the worst of them), and five fixed-seed mismatch samples of the accuracy bench at tt gave 0.092 to 0.108 % (``doc/records.rst``).
+The full scale moves with the resistor and capacitor corners, because the transconductance follows the degeneration resistor and the integrator follows the MIM capacitance. The servo loop uses only the ratio of amplitudes, so the whole range from 0.78 to 1.17 V is usable. The drawn integrator lowered the full scale by about 3.4 % at every corner against the schematic (0.986 V at tt in the CI run of commit 6cb5af9), because Magic extracts about 143 fF between each bank's bottom plate and VOUT, which adds to every bank alike. The accuracy at the crossings of the specification's ranges is in ``doc/crossings.rst`` (0.139 % at ss and 85 C, the worst of them), and five fixed-seed mismatch samples of the accuracy bench at tt gave 0.092 to 0.108 % (``doc/records.rst``).
 
-The noise of the clocked circuit is not given. ngspice has no periodic noise analysis, and no ``.noise`` estimate was made.
+The output noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis. ``make noise`` runs ``.noise`` of the signal path at 12 points over one burst period and weights the averaged density with the four-period window. The rms of VOUT's change is 0.137 % of full scale at 0.25 Vpp and 0.138 % at 2 Vpp, counting noise from 1 kHz, and 0.029 % counting it from 1 MHz (run at tt with the netlists of commit 8139633, drawn cells extracted). The mirror opamp's flicker noise, which the calibration does not remove, is most of it. ``doc/records.rst`` gives the method and the terms left out.
 
-The four planted faults of the specification were each caught in the same CI run. A rectifier pair whose XA riser lands on an XB strip is refused by LVS. A Miller capacitor of 4 µm by 4 µm in the mirror opamp takes mirror_pm to 11 to 18 deg. Bank 4's switch wired to bank 3's select line puts the model 24.9 to 25.1 % off the transistors. An inverted START edge detector gives 214 failures in the sequencer bench.
+Six planted faults were each caught in the same CI run. A rectifier pair whose XA riser lands on an XB strip is refused by LVS, and so are a transconductor whose degeneration unit B2 lands on the srca line and an integrator whose VOUT line stops one column short. A Miller capacitor of 4 µm by 4 µm in the mirror opamp takes mirror_pm to 11.0 to 17.7 deg. One unit of bank 3 drawn and entered on bank 4, in the layout and the schematic alike, puts the model 5.7 to 5.9 % off the transistors. An inverted START edge detector gives 214 failures in the sequencer bench.
 
 Detector model
 --------------
 
-The detector model, ``model/gb_detector_model.sv``, is a timed real-number model in SystemVerilog. It takes the burst as a real input and the sequencer's PWRON, CONN, RESET, INTEG and BANK, and it integrates the charge of each step exactly, so the window is as long as INTEG is high. Each side draws ±gm·v·(1 − k·v²) less its residual offset from its rectifier, each rectifier passes the positive part after it has taken its dead charge at the turn-on, the mirror scales the sum and adds its pedestal, and CINT integrates it, is reset through the reset switch or droops by its leakage in hold. VOUT never exceeds the output ceiling.
+The detector model, ``model/gb_detector_model.sv``, is a timed real-number model in SystemVerilog. It takes the burst as a real input and the sequencer's PWRON, CONN, RESET, INTEG and BANK, and it integrates the charge of each step exactly, so the window is as long as INTEG is high. Each side draws ±gm·v·(1 − k·v²) less its residual offset from its rectifier. Each rectifier passes the positive part after it has taken its dead charge at the turn-on, q0 + kq·ln(Ipk/Ipk0), where Ipk is the peak of the lobe that the same side dumped just before. The mirror scales the sum and adds its pedestal, and CINT integrates it, is reset through the reset switch or droops by its leakage in hold. As INTEG falls, VOUT takes the step of the steering pair's hand-over, a cubic in VOUT. CINT counts the selected banks from BANK, and adds the coupling between the selected and deselected banks' bottom plates. VOUT never exceeds the output ceiling.
 
-Every parameter comes from block runs that the ``model_check`` bench makes at the same corner on the cells as CI simulates them (the drawn core extracted). The bench then runs one conversion at 2 Vpp and four periods on the model with the sequencer's RTL in Icarus, and one on the transistors of the analog path, and compares the two full scales. The figures below come from the CI run of commit 6cb5af9.
+Every parameter comes from block runs that the ``model_check`` bench makes at the same corner on the cells as CI simulates them (the five drawn cells extracted). The bench then runs one conversion at 2 Vpp and four periods on the model with the sequencer's RTL in Icarus, and one on the transistors of the analog path, and compares the two full scales. It also runs the model at eight amplitudes and prints its accuracy. The figures below come from the CI run of commit e246fcf.
 
 .. list-table::
    :header-rows: 1
@@ -340,24 +352,29 @@ Every parameter comes from block runs that the ``model_check`` bench makes at th
      - ff
    * - gm, per output (µA/V)
      - transconductor from the pins through the input switch, AC at 12 MHz with its outputs held
-     - 105.1
-     - 95.0
-     - 116.5
+     - 105.3
+     - 95.2
+     - 116.8
    * - Compression k (1/V²)
      - the same, static sweep of ±1 V
-     - 0.00197
-     - 0.00114
-     - 0.00288
+     - 0.00198
+     - 0.00115
+     - 0.00291
    * - Residual offset into X (nA)
      - transconductor, rectifier and both loops through 12 periods of CAL, then held
-     - −74.2
-     - −15.9
-     - −186.7
-   * - Dead charge a turn-on (fC)
-     - rectifier pair with its error amplifiers, driven by sine currents at the full-scale peak with the transconductor's output capacitance
-     - 19.8
-     - 23.0
-     - 22.5
+     - −74.0
+     - −15.7
+     - −187.3
+   * - Dead charge q0 at the full-scale peak Ipk0 (fC)
+     - rectifier pair with its error amplifiers, driven by sine currents at an eighth, a quarter, a half and all of the full-scale peak, with the transconductor's output capacitance and conductance
+     - 23.4
+     - 26.9
+     - 28.3
+   * - Dead charge growth kq (fC per natural log of Ipk)
+     - the same, fitted over the four peaks
+     - 5.32
+     - 4.66
+     - 7.04
    * - Mirror gain
      - mirror through the steering switch, VOUT held at 0.5 V
      - 0.99961
@@ -370,14 +387,24 @@ Every parameter comes from block runs that the ``model_check`` bench makes at th
      - 11.03
    * - CINT bank (pF)
      - integrator, AC at VOUT with every bank on and every bank off
-     - 6.146
-     - 6.901
-     - 5.432
-   * - CINT fixed (pF)
-     - the same
-     - 0.214
-     - 0.221
-     - 0.201
+     - 6.225
+     - 6.980
+     - 5.509
+   * - CINT fixed, the mirror's output included (pF)
+     - the same, and the mirror's capacitance at D
+     - 0.799
+     - 0.805
+     - 0.809
+   * - Coupling of selected to deselected banks at four banks (fF)
+     - integrator, AC at VOUT with each count's banks and their complement
+     - 55.1
+     - 55.2
+     - 54.9
+   * - Closing step at VOUT = 1 V (fC)
+     - INTEG shifter, mirror and integrator, the window closed at eight levels of VOUT from 0.1 to 1.5 V, fitted with a cubic
+     - −185
+     - −199
+     - −176
    * - Output ceiling (V)
      - mirror through the steering switch at 80 µA, where the output falls by 1 %
      - 1.948
@@ -385,14 +412,14 @@ Every parameter comes from block runs that the ``model_check`` bench makes at th
      - 2.305
    * - Reset switch (Ω)
      - integrator at 0.1 V
-     - 56.1
-     - 57.1
-     - 61.1
+     - 55.1
+     - 56.6
+     - 59.5
    * - Hold leakage (pA)
      - integrator at 1 V
-     - 14.7
-     - 2.6
-     - 901
+     - 21.3
+     - 5.7
+     - 1124
 
 .. list-table::
    :header-rows: 1
@@ -402,28 +429,30 @@ Every parameter comes from block runs that the ``model_check`` bench makes at th
      - ss
      - ff
    * - Model
-     - 0.9954 V
-     - 0.8133 V
-     - 1.2311 V
-   * - Transistors (analog path, extracted core)
-     - 0.9873 V
-     - 0.8053 V
-     - 1.2188 V
+     - 0.9534 V
+     - 0.7810 V
+     - 1.1738 V
+   * - Transistors (analog path, drawn cells extracted)
+     - 0.9534 V
+     - 0.7812 V
+     - 1.1722 V
    * - Model against transistors (within ±2 %)
-     - +0.81 %
-     - +0.99 %
-     - +1.00 %
+     - 0.00 %
+     - −0.02 %
+     - +0.14 %
 
-The model reads 0.8 to 1.0 % high at every corner. It leaves out the mirror's opamp slewing at the rectified cusp, the steering switch's charge and the transconductor's compression under the rectifier's load, which its block runs do not see.
+Before the closing step, the mirror's capacitance at D and the bank coupling were taken in, the model read 0.81 to 1.00 % high at every corner (CI run of commit 6cb5af9). The closing step is the largest of the three. The INTEG shifter's complementary output rises about 0.18 ns before the true output falls, so for that moment the dump device pulls D to VSS while the steering device still joins it to VOUT, and VOUT loses 1.9 mV at 0.11 V and 7.1 mV at 1.1 V (steer_close block run at tt).
 
-``make sweep-periods`` runs the model at every period count from 4 to 8 and at 15 amplitudes from 0.25 to 2 Vpp, with the parameters of each corner, and writes the record to ``build/sweep_periods.txt``. In the run of commit 081f557 the accuracy was 0.040 % at tt, 0.023 % at ss and 0.059 % at ff for every period count, against the 0.4 % stretch row, and the full scale rose from 0.995 V at four periods to 1.019 V at eight at tt (0.813 to 0.831 V at ss, 1.231 to 1.264 V at ff), because the fixed capacitance and the ADC's capacitor do not scale with the banks. The model's dead charge is the same at every amplitude, so its linearity shows the compression alone. The transistors also rise by about 0.07 % of full scale at 0.25 Vpp (accuracy bench in the CI run of commit 6cb5af9, extracted core), which the model does not show. Read the period sweep for the change with the period count, and the accuracy row for linearity.
+The model's accuracy at four periods and eight amplitudes is 0.131 % at tt, 0.141 % at ss and 0.138 % at ff, against 0.105, 0.104 and 0.123 % on the transistors' accuracy bench in the same CI run. Like the transistors, the model rises at 0.25 Vpp (+0.083 % of full scale at tt, against +0.068 %). It reads about 0.02 % high at every corner, because the rectifier's amplitude dependence in the whole path also depends on how long the input has been connected, which no block run reproduces yet.
+
+``make sweep-periods`` runs the model at every period count from 4 to 8 and at 15 amplitudes from 0.25 to 2 Vpp, with the parameters of each corner, and writes the record to ``build/sweep_periods.txt``. In its run on commit e246fcf the worst accuracy was 0.136 % at tt, 0.145 % at ss and 0.144 % at ff, each at four periods, falling to 0.103, 0.111 and 0.112 % at eight, against the 0.4 % stretch row. The ``period_sweep`` bench of the CI run of the same commit gave the same 0.136 % at tt. The full scale rose from 0.953 V at four periods to 0.992 V at eight at tt (0.781 to 0.810 V at ss, 1.174 to 1.227 V at ff), because the fixed capacitance and the ADC's capacitor do not scale with the banks.
 
 Sequencer
 ---------
 
 The sequencer, ``rtl/gb_sequencer.sv``, is synthesised by Yosys onto sky130_fd_sc_hd. Its netlist is simulated on the kit's cell transistors in every macro bench, with the analog blocks.
 
-The ``sequencer`` bench runs the sequencer with the detector model on its outputs in Icarus, once on the RTL and once on the synthesised gates with unit delays. It checks every phase and its length, the START latency from IDLE and from HOLD, START ignored while READY is low and in ARM and INTEGRATE, PERIODS clamped and latched on the edge that takes START, PD and RST_N in every phase (mid-integration included) with CLK running and stopped, back-to-back conversions at the shortest START spacing, and the model's VOUT of 13 conversions against the closed form above within 0.01 %. Its reset test counts every output that is unknown at any check after RST_N is asserted. In the CI run of commit 6cb5af9 it passed 261 checks on RTL and 261 on gates, with no failure and no unknown output.
+The ``sequencer`` bench runs the sequencer with the detector model on its outputs in Icarus, once on the RTL and once on the synthesised gates with unit delays. It checks every phase and its length, the START latency from IDLE and from HOLD, START ignored while READY is low and in ARM and INTEGRATE, PERIODS clamped and latched on the edge that takes START, PD and RST_N in every phase (mid-integration included) with CLK running and stopped, back-to-back conversions at the shortest START spacing, and the model's VOUT of 13 conversions against the closed form above within 0.01 %. Its reset test counts every output that is unknown at any check after RST_N is asserted. In the CI run of commit e246fcf it passed 261 checks on RTL and 261 on gates, with no failure and no unknown output.
 
 The kit's stock OpenROAD flow (sky130hd) takes the sequencer from its RTL to a routed block with ``make flow``. The routed block is timed at the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) libraries, one at a time, with its extracted parasitics and a 5 % derate. These figures come from the same CI run.
 
@@ -452,7 +481,7 @@ The routed block has 155 cells without fill and taps, 1707 µm² of cells, on a 
 Area
 ----
 
-The drawn cells are measured from their layouts in the CI run of commit 6cb5af9. The rest of the macro is not drawn yet, so its area is an estimate by ``scripts/area_estimate.py`` from the netlists of the same commit, run with the three drawn areas and the sequencer's die from that CI run. For the undrawn blocks, the sum of every transistor's and resistor's W·L (7,910 µm² over all instances) is multiplied by 4.87, the mean ratio of drawn area to device area in the three drawn cells (4.51 to 5.18), and the MIM capacitors (29,727 µm², CINT's eight banks being 24,376 µm² of it) by 1.2 for their spacing. The sequencer takes the die of its routed block. 30 % is then added for the routing and guard rings between blocks.
+The drawn cells are measured from their layouts in the CI run of commit e246fcf. The bias, input switch, calibration loops, level shifters and VCCD sense are not drawn yet, so the macro's area is an estimate by ``scripts/area_estimate.py`` from the netlists of the same commit, run with the five drawn areas and the sequencer's die. For the undrawn blocks, the sum of every transistor's and resistor's W·L (2,864 µm² over all instances) is multiplied by 4.04, the mean ratio of drawn area to device area in the five drawn cells (2.74 for the integrator to 5.18), and their MIM capacitors (3,596 µm²) by 1.2 for their spacing. The sequencer takes the die of its routed block. 30 % is then added for the routing and guard rings between blocks.
 
 .. list-table::
    :header-rows: 1
@@ -460,6 +489,9 @@ The drawn cells are measured from their layouts in the CI run of commit 6cb5af9.
    * - Part
      - Area
      - Source
+   * - gb_ota
+     - 19,055 µm² (2,514 fF of wiring)
+     - drawn, CI run
    * - gb_rect_pair
      - 197 µm² (19.1 fF of wiring)
      - drawn, CI run
@@ -469,29 +501,34 @@ The drawn cells are measured from their layouts in the CI run of commit 6cb5af9.
    * - gb_mirror_opamp
      - 2,632 µm² (314.5 fF of wiring)
      - drawn, CI run
+   * - gb_integrator
+     - 67,082 µm² (2,107 fF of wiring)
+     - drawn, CI run
    * - Transistors and resistors of the other blocks
-     - about 38,500 µm²
+     - about 11,600 µm²
      - estimate
    * - MIM capacitors of the other blocks
-     - about 35,700 µm²
+     - about 4,300 µm²
      - estimate
    * - Sequencer
      - 4,965 µm² (70.5 µm by 70.5 µm)
      - routed by the stock flow, CI run
    * - Whole macro, with 30 % for routing
-     - about 0.107 mm²
+     - about 0.143 mm²
      - estimate
+
+The estimate rose from 0.107 mm² (CI run of commit 6cb5af9) mostly because the drawn integrator, with its ring of 28 dummy units, is 2.3 times the 29,000 µm² that its bare MIM area gave.
 
 Plots
 -----
 
 .. figure:: accuracy_linearity.png
 
-   Linearity of the whole analog path at tt, ss and ff, from the accuracy bench of the CI run of commit 6cb5af9 (extracted core).
+   Linearity of the whole analog path at tt, ss and ff, from the accuracy bench of the CI run of commit e246fcf (drawn cells extracted).
 
 .. figure:: sim_waveform.png
 
-   One conversion of the whole macro at 2 Vpp and tt: wake, calibration, four periods and hold, from the sim bench of the same CI run (extracted core, sequencer on its cell transistors).
+   One conversion of the whole macro at 2 Vpp and tt: wake, calibration, four periods and hold, from the sim bench of the same CI run (drawn cells extracted, sequencer on its cell transistors).
 
 .. figure:: mirror_loop_bode.png
 
@@ -499,10 +536,10 @@ Plots
 
 .. figure:: period_sweep.png
 
-   Linearity of the detector model at every period count and corner, from ``make sweep-periods`` on commit 081f557 (model, parameters from block runs on the extracted core).
+   Linearity of the detector model at every period count and corner, from ``make sweep-periods`` on commit e246fcf (model, parameters from block runs on the drawn cells extracted).
 
 .. figure:: drawn_core.png
 
-   The drawn core, written by ``make core-plot`` from ``layout/gb_core.py``: the rectifier pair, the resistor ratio and the mirror opamp.
+   The drawn cells, written by ``make core-plot`` from ``layout/gb_core.py``: from the left, the rectifier pair, the resistor ratio, the mirror opamp, the transconductor and the integrator.
 
 The plots are written by ``scripts/plot_results.py`` from the run folders of CI and the record of ``make sweep-periods``, and by ``layout/plot_core.py``.

@@ -141,9 +141,44 @@ The plan was reviewed again with the first circuit's figures in hand, by reading
      - A model whose CINT is measured at the same PERIODS as the transistor run agrees with it even when a bank switch is wired to the wrong select line.
      - Serious
      - The integrator's block run measures VOUT with every bank on and with every bank off, and the model counts the selected banks from BANK.
-     - ``model_check`` at every corner, and the planted fault that drives bank 4's switch from bank 3's select line (24.9 to 25.1 % off over the corners in the CI run of commit 6cb5af9, model against the extracted core).
+     - ``model_check`` at every corner, and the planted fault that puts one unit of bank 3 on bank 4 in the drawn integrator and its schematic (5.7 to 5.9 % off over the corners in the CI run of commit e246fcf, model against the drawn cells extracted). It replaced a fault that drove bank 4's switch from bank 3's select line (24.9 to 25.1 % off in the CI run of commit 6cb5af9), which changed the schematic alone and no longer reaches the macro's benches once the integrator is drawn.
    * - DR-24
      - The model withholds a fixed dead charge at each turn-on, so it cannot show the rise of the transistors' linearity at 0.25 Vpp (0.07 % of full scale at tt, accuracy bench in the CI run of commit 6cb5af9, extracted core), and its period sweep reads lower than the accuracy row.
      - Minor
      - None in the model. The period sweep is read for the change with the period count, and the accuracy row on transistors stands for linearity. The datasheet says so.
      - ``accuracy`` on the extracted core at every corner, ``period_sweep``.
+
+Third round
+-----------
+
+The landed macro and the plan's sections on the drawn signal path and the peak-detect mode were reviewed by reading the netlists, benches, model and datasheet, and by hand calculation. The findings on the peak-detect mode (DR-28 to DR-31) wait for that mode, which is not built yet and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-25
+     - The model read 0.81 to 1.00 % above the transistors at every corner, and no cause was named.
+     - Serious
+     - A copy of the analog path with ammeters between the stages found the cause: the INTEG shifter's outputs overlap by about 0.18 ns as the window closes, and VOUT steps by -1.9 to -7.1 mV, depending on VOUT, into the dump (steer_close block run at tt). The model now takes that step from the steer_close block run, the mirror's capacitance at D from mirror_cout, and the coupling between selected and deselected banks from the integrator's block run. model_check reads 0.00, −0.02 and +0.14 % at tt, ss and ff (CI run of commit e246fcf, model against the analog path with all five drawn cells extracted).
+     - ``model_check`` at every corner in CI.
+   * - DR-26
+     - The model kept a fixed dead charge, so its linearity showed the compression alone (0.040 % at tt against 0.106 % on transistors).
+     - Serious
+     - The dead charge is q0 + k ln(Ipk/Ipk0), fitted to rect_dead at four peaks from an eighth of full scale to full scale, and each turn-on takes the peak of the lobe that its side dumped before. The model's eight-amplitude accuracy at four periods is 0.131, 0.141 and 0.138 % at tt, ss and ff against 0.105, 0.104 and 0.123 % on transistors (CI run of commit e246fcf). The model reads about 0.02 % high, because the rectifier's amplitude dependence in the whole path also depends on how long the input has been connected, which no block run reproduces yet.
+     - ``model_check`` prints the model's linearity at every corner; ``period_sweep``; ``doc/records.rst``.
+   * - DR-27
+     - The datasheet gave no noise.
+     - Minor
+     - ``.noise`` of the signal path at 12 points of the burst, weighted by the four-period window: 0.137 % of full scale rms at 0.25 Vpp and 0.138 % at 2 Vpp counted from 1 kHz, 0.029 % from 1 MHz (``make noise`` at tt, netlists of commit 8139633, drawn cells extracted). Two thirds of the power at 10 kHz is the mirror opamp's flicker noise, which the calibration does not remove.
+     - ``make noise``, recorded in ``doc/records.rst``.
+   * - DR-32
+     - ota_accuracy as first written held X fixed with ideal rectifiers, so it missed X's swing on the cascodes and the drawn transconductor's capacitance at X.
+     - Minor
+     - The bench loads the drawn transconductor with the rectifier pair and both calibration loops, which are closed in the calibration phase before each conversion as in the macro. X swings from 0.88 to 1.51 V at 2 Vpp at tt. The drawn transconductor adds 5.1 fF at X (cx bench at tt, netlists of commit 8139633).
+     - ``ota_accuracy`` (gopburst_ota) at every corner, ``cx``.

@@ -78,3 +78,24 @@ Noise counted from       0.25 Vpp        2 Vpp
 Each figure is the rms of VOUT's change over a four-period window, in % of the 2 Vpp full scale (26.1 pC at these operating points). The output noise density is 25 pA/rtHz at 10 MHz and rises as flicker noise below about 1 MHz. A run with the contribution of each device, at the crest of a 2 Vpp burst, puts two thirds of the output noise power at 10 kHz in the mirror opamp, whose input noise sits across the resistor ratio and is not removed by the calibration loops, and most of the rest in the transconductor. The noise is nearly the same at both amplitudes because the mirror's standing current and the transconductor's bias set it.
 
 The lower bound of 1 kHz is a choice: flicker noise below it changes slower than a servo sector. Each further decade would add about 530 fC² of variance, which raises the 1 kHz figure by about 0.03 %. Three smaller terms are left out of the table: the reset noise of CINT (kT/C on about 25 pF, 13 uV or 0.0013 %), the noise sampled on the 2 pF hold capacitors (about 0.5 nA of trim current, 0.0006 %), and the error amplifiers' noise sampled at the end of IDLE, which the analysis does not include because the loops are held in preset. The calibration also removes the transconductor's noise below about its loop bandwidth from one conversion to the next, which this estimate does not credit, so the 1 kHz figure is high for that part.
+
+Model linearity against the transistors
+---------------------------------------
+
+The ``model_check`` bench runs the detector model at four periods and eight amplitudes with the parameters of its corner, and writes each amplitude's residual from the line fit to ``model_linearity.txt``. The table sets it beside the accuracy bench on transistors, both from the CI run of commit e246fcf (model parameters from block runs on the drawn cells extracted, and the whole analog path with the drawn cells extracted). Each residual is in % of the 2 Vpp output.
+
+========== =========== =========== =========== =========== =========== ===========
+Amplitude  Model tt    Transistors Model ss    Transistors Model ff    Transistors
+========== =========== =========== =========== =========== =========== ===========
+0.25 Vpp   +0.083      +0.068      +0.088      +0.067      +0.089      +0.079
+0.50 Vpp   -0.009      -0.014      -0.007      -0.014      -0.013      -0.021
+0.75 Vpp   -0.043      -0.037      -0.044      -0.035      -0.047      -0.045
+1.00 Vpp   -0.048      -0.038      -0.053      -0.037      -0.050      -0.039
+1.25 Vpp   -0.037      -0.023      -0.042      -0.025      -0.035      -0.022
+1.50 Vpp   -0.014      -0.002      -0.018      -0.002      -0.010      -0.001
+1.75 Vpp   +0.017      +0.016      +0.017      +0.016      +0.019      +0.020
+2.00 Vpp   +0.051      +0.029      +0.059      +0.031      +0.048      +0.029
+Accuracy   0.131 %     0.105 %     0.141 %     0.104 %     0.138 %     0.123 %
+========== =========== =========== =========== =========== =========== ===========
+
+The model's dead charge now grows with the peak current, so it shows the rise at 0.25 Vpp that the transistors show. Its curve has the transistors' shape at every corner but reads about 0.02 % deeper, most of it at 2 Vpp. Probes of the whole path at tt put the excess in the rectifier stage: against the model's rectified current the transistors read 0.13 % low at 0.5 Vpp and 0.09 % high at 2 Vpp. Neither the rect_dead block run nor a run of the transconductor and the pair with stepped amplitudes reproduces it, and the transistors' full scale moves by 0.09 % when calibration runs 60 periods instead of 8, so the rectifier's amplitude dependence also depends on the time since the input was connected. These probes were development runs at tt with the transconductor as its schematic.

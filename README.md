@@ -16,75 +16,100 @@ The integrated output is Vout = (2/π)·n·T·Ipk/CINT plus the mirror's standin
 
 ## Results
 
-The macro's rows are judged by `signoff run signoff/gopburst.toml` on the drawn core as extracted by Magic (capacitance only) with every other block as its schematic, simulated in ngspice on the kit's models. The figures below come from `.ci/run` on a clean clone of commit 6cb5af9, at tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C, VCCD 1.6 V) and ff (3.6 V, 85 C, low R and C, VCCD 1.95 V).
+The macro's rows are judged by `signoff run signoff/gopburst.toml` on the five drawn cells (transconductor, rectifier pair, mirror opamp, resistor ratio and integrator) as extracted by Magic (capacitance only), with the bias, input switch, calibration loops, level shifters and VCCD sense as their schematics, simulated in ngspice on the kit's models. signoff still marks these rows as met on the schematic, because those five blocks are not drawn. The figures below come from `.ci/run` on a clean clone of commit e246fcf, at tt (3.3 V, 27 C), ss (3.0 V, 0 C, high R and C, VCCD 1.6 V) and ff (3.6 V, 85 C, low R and C, VCCD 1.95 V).
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Accuracy, 0.25 to 2 Vpp, four periods | 0.4 % max (0.2 % stretch) | 0.106 % | 0.105 % | 0.124 % | accuracy |
-| Full scale, change of VOUT at 2 Vpp | 0.9 to 1.1 V at tt, 0.6 to 1.6 V | 0.986 V | 0.803 V | 1.217 V | sim |
-| Residual offset at rectifier input A, mean and 3 sigma of 30 samples | within 1 uA | -0.62 to 0.43 uA | | | offset |
-| Residual offset at rectifier input B, mean and 3 sigma of 30 samples | within 1 uA | -0.50 to 0.38 uA | | | offset |
+| Accuracy, 0.25 to 2 Vpp, four periods | 0.4 % max (0.2 % stretch) | 0.105 % | 0.104 % | 0.123 % | accuracy |
+| Full scale, change of VOUT at 2 Vpp | 0.9 to 1.1 V at tt, 0.6 to 1.6 V | 0.953 V | 0.779 V | 1.171 V | sim |
+| Residual offset at rectifier input A, mean and 3 sigma of 30 samples | within 1 uA | -0.56 to 0.37 uA | | | offset |
+| Residual offset at rectifier input B, mean and 3 sigma of 30 samples | within 1 uA | -0.64 to 0.42 uA | | | offset |
 | Wake, PD release to READY and both offsets within 1 uA | 2 us max | 1.70 us | 1.70 us | 1.70 us | wake |
 | Power-down current, VDDA, VCCD and IREF | 5 uA max | 0.59 uA at 85 C | 0.46 uA at 85 C | 0.77 uA at 85 C | powerdown |
 | Active power, both supplies | 10 mW max | 5.99 mW | | | sim |
 | Mirror loop phase margin, worst of 0, 50 and 110 uA | 55 deg min | 64.0 deg | 67.9 deg | 61.3 deg | mirror_loop |
-| Calibration loop phase margin | 45 deg min | 80.7 deg | 55.2 deg | 83.6 deg | cal_loop |
-| Bias start-up from all nodes at zero, every branch and VB1 within 5 % | 1 us max | 0.22 us | 0.38 us | 0.18 us | startup |
-| Model full scale against transistors, 2 Vpp, four periods (model and extracted core) | within 2 % | +0.81 % | +0.99 % | +1.00 % | model_check |
-| Accuracy for every period count from 4 to 8, on the model | 0.4 % max (stretch) | 0.040 % | | | period_sweep |
+| Calibration loop phase margin | 45 deg min | 79.8 deg | 53.5 deg | 82.9 deg | cal_loop |
+| Bias start-up from all nodes at zero, every branch and VB1 within 5 % | 1 us max | 0.22 us | 0.41 us | 0.18 us | startup |
+| Model full scale against transistors, 2 Vpp, four periods (model and drawn cells extracted) | within 2 % | 0.00 % | -0.02 % | +0.14 % | model_check |
+| Accuracy for every period count from 4 to 8, on the model | 0.4 % max (stretch) | 0.136 % | | | period_sweep |
 | Sequencer bench failures and outputs unknown after reset, RTL and gates | 0 | 0 and 0 | | | sequencer |
 | Routed sequencer: worst setup and hold slack at the slow and fast libraries with a 5 % derate, routing violations | 0 ns min, 0 ns min, 0 | 3.885 ns, 0.095 ns, 0 | | | flow |
-| VALID after the steering switch opens | 40 ns min | 82.5 ns | 82.0 ns | 82.7 ns | sim |
-| VOUT as the window opens after one IDLE period, against the first window | within 0.5 mV | 0.0018 mV | 0.0029 mV | 0.0001 mV | b2b |
-| Offset current at the end of the one IDLE period | within 1 uA | -0.075 uA | -0.016 uA | -0.189 uA | b2b |
+| VALID after the steering switch opens | 40 ns min | 82.5 ns | 81.9 ns | 82.7 ns | sim |
+| VOUT as the window opens after one IDLE period, against the first window | within 0.5 mV | 0.0023 mV | -0.0037 mV | 0.0001 mV | b2b |
+| Offset current at the end of the one IDLE period | within 1 uA | -0.075 uA | -0.016 uA | -0.190 uA | b2b |
 
-The back-to-back bench runs its conversions at eight periods, so it also gives the full scale at eight periods at 2 Vpp: 1.013 V at tt, 0.824 V at ss and 1.253 V at ff, against 0.986, 0.803 and 1.217 V at four periods. VOUT starts each window 1.4 to 2.3 mV below VSS, the reset switch's charge injection, which is the same for every conversion and drops out of the line fit.
+The full scale is 3.0 to 3.8 % lower than in the CI run of commit 6cb5af9 (0.986 V at tt), mostly because Magic extracts about 143 fF between each bank's bottom plate and VOUT in the drawn integrator, which adds to every bank alike. The back-to-back bench runs its conversions at eight periods, so it also gives the full scale at eight periods at 2 Vpp: 0.991 V at tt, 0.808 V at ss and 1.222 V at ff. VOUT starts each window 1.5 to 2.4 mV below VSS, the reset switch's charge injection, which is the same for every conversion and drops out of the line fit.
+
+The model read 0.81 to 1.00 % above the transistors before this run. The largest cause is a step of VOUT as the window closes: the INTEG shifter's complementary output rises about 0.18 ns before the true output falls, so the dump device briefly pulls D to VSS while the steering device still joins it to VOUT (-7.1 mV at 1.1 V, steer_close block run at tt). The model now takes that step from a block run, and so it follows the transistors within 0.14 %.
 
 The power-down figure is the worst of four cases (first power-up and after a 2 Vpp conversion, each with CLK running and stopped) and of 0 C and 85 C at each corner. The start-up is counted from PWRON rising, with every node at zero when the supplies ramp. The back-to-back rows are the project's own: the first is VOUT as the window opens after the one IDLE period, against the first window after a long reset, and the second is the offset current at the end of that IDLE period. The sequencer and flow rows run once, since no corner bears on logic in Icarus and the flow times the slow and fast libraries itself.
 
-`doc/datasheet.rst` is the macro's datasheet: ports and timing, every row with its source, the detector model's parameters at each corner, the sequencer's flow, the area and the plots. Every planted fault of the specification was caught in the same CI run (see the datasheet).
+`doc/datasheet.rst` is the macro's datasheet: ports and timing, every row with its source, the output noise, the detector model's parameters at each corner, the sequencer's flow, the area and the plots. Every planted fault was caught in the same CI run (see the datasheet). The macro's own two are an inverted START edge detector, which the sequencer bench catches with 214 failures, and one unit of bank 3 drawn and entered on bank 4 in the integrator, which puts the model 5.7 to 5.9 % off the transistors.
 
-## Drawn core
+## Drawn cells
 
-The rectifier pair, the mirror opamp and its resistor ratio are drawn by `layout/gb_core.py`, which draws every device's layers and routes every net itself. The rectifier pair is one row of eight 10 um fingers, M2A M1A M1B M2B M2B M1B M1A M2A, with a dummy at each end, so A and B share one centroid, and each X is one diffusion strip shared by its M1 source and M2 drain. XA and XB run on met2 lines of equal length. The resistor ratio is six equal units in one row, a dummy, R1 R2 R2 R1 and a dummy. The mirror opamp has its input pair, first-stage loads and folding sources in common-centroid rows with dummies, and the Miller capacitor and zero resistor beside the second stage.
+Five cells are drawn: the transconductor, the rectifier pair, the mirror opamp and its resistor ratio, and the integrator. `layout/gb_core.py` draws them, with the transconductor and the integrator in files of their own (`gb_ota.py`, `gb_integrator.py`) and the device and wiring primitives in `gb_devices.py`, and it draws every device's layers and routes every net itself. The bias, the input switch, the calibration loops, the level shifters and the VCCD sense are still schematics with estimated wire loads.
 
-The two configurations of kind analog judge the drawn cells alone, with DRC, LVS and extraction. Their figures come from the same CI run, on the extracted cells.
+| Cell | Matching |
+|---|---|
+| gb_ota | input devices as eight 25 um fingers a side, A B B A B A A B in one row with dummies; each degeneration half as two equal res_high_po units, A1 B1 B2 A2 with a dummy unit at each end; tail, sink, reference and cascode units in rows of islands in A B and B A order, one row for each bias line, so that a linear gradient cancels in the A to B balance; each output's nMOS cascode right under its pMOS cascode |
+| gb_rect_pair | one row of eight 10 um fingers, M2A M1A M1B M2B M2B M1B M1A M2A, with a dummy at each end; each X is one diffusion strip shared by its M1 source and M2 drain; XA and XB on met2 lines of equal length |
+| gb_mirror_opamp | input pair, first-stage loads and folding sources in common-centroid rows with dummies; Miller capacitor and zero resistor beside the second stage |
+| gb_mirror_res | six equal units in one row: a dummy, R1 R2 R2 R1, a dummy |
+| gb_integrator | 32 MIM units of 27.6 um in four rows of eight, ringed by 28 dummy units; each bank has one unit in every row, as two pairs placed point-symmetrically, so all eight banks share the grid's centre; the reset switch and the steering pair in one row beside VOUT, sharing D's strip; the bank switches beside their tracks |
+
+Every macro bench simulates the five cells as extracted by Magic (capacitance only). Four configurations of kind analog judge the drawn cells alone, with DRC, LVS and extraction and one row each. Their figures come from the CI run of commit e246fcf, on the extracted cells.
 
 | Figure | Limit | tt | ss | ff | Configuration |
 |---|---|---|---|---|---|
-| Accuracy of the rectifier pair alone, fed with the transconductor's output currents | 0.4 % max | 0.102 % | 0.082 % | 0.131 % | gopburst_rect (rect_accuracy) |
+| Accuracy of the transconductor alone, from the pins through 200 Ω and the input switch, loaded by the rectifier pair and the error amplifiers, integrated ideally | 0.4 % max | 0.053 % | 0.057 % | 0.071 % | gopburst_ota (ota_accuracy) |
+| Accuracy of the rectifier pair alone, fed with the transconductor's output currents | 0.4 % max | 0.103 % | 0.082 % | 0.132 % | gopburst_rect (rect_accuracy) |
 | Mirror loop phase margin, drawn opamp and ratio | 55 deg min | 64.0 deg | 67.9 deg | 61.3 deg | gopburst_mirror (mirror_loop) |
+| Accuracy of the integrator alone, fed with ideal full-wave currents and the pedestal, worse of four and eight periods | 0.4 % max | 0.012 % | 0.007 % | 0.015 % | gopburst_integ (integ_accuracy) |
 
 | Cell | Area | Wiring capacitance | DRC | LVS |
 |---|---|---|---|---|
+| gb_ota | 19055 um2 | 2514 fF | clean | match |
 | gb_rect_pair | 197 um2 | 19.1 fF | clean | match |
 | gb_mirror_res | 455 um2 | 8.2 fF | clean | match |
 | gb_mirror_opamp | 2632 um2 | 314.5 fF | clean | match |
+| gb_integrator | 67082 um2 | 2107 fF | clean | match |
 
-Each analog configuration also plants one fault in a copy of the project: an XA riser drawn on an XB strip in the rectifier pair, which LVS refuses, and a Miller capacitor of 4 um by 4 um in both the schematic and the drawn opamp, which drops the mirror loop's margin to between 11 and 18 deg over the corners. Both are caught in the CI run.
+Most of the transconductor's wiring capacitance sits on its long in-row tracks and bias lines. Each output carries 5.4 fF of wiring. Most of the integrator's sits between each bank's bottom plate and VOUT (about 143 fF a bank), which adds to CINT alike for every amplitude.
 
-![Drawn core: rectifier pair, resistor ratio and mirror opamp](doc/drawn_core.png)
+The capacitance on VOUT, without the ADC's 1 pF, is 7.00 pF with bank 0 alone selected and 0.743 pF with every bank open on the extracted integrator, against 6.29 and 0.147 pF on its schematic (`integ_cvout` bench at tt, netlists of commit aa7f50a). The later peak-detect mode holds its result on bank 0.
+
+Each analog configuration plants one fault in a copy of the project, and each was caught in the CI run of commit e246fcf:
+
+| Fault | Caught by |
+|---|---|
+| degeneration unit B2's lower head on the srca line in the drawn transconductor | LVS |
+| an XA riser drawn on an XB strip in the rectifier pair | LVS |
+| a Miller capacitor of 4 um by 4 um in both the schematic and the drawn opamp | mirror_pm, 11.0 to 17.7 deg over the corners |
+| the integrator's VOUT line stopping one column short, which leaves four units off VOUT | LVS |
+
+![Drawn cells: rectifier pair, resistor ratio, mirror opamp, transconductor and integrator](doc/drawn_core.png)
 
 The picture is written by `make core-plot` (`layout/plot_core.py`) from the drawn cells.
 
 ## Block figures
 
-These come from `signoff sim` at tt with the netlists of commit 4bb31dc, with the drawn rectifier pair as extracted (cx, rect) and, beside it, as its schematic without wire loads (`--schematic`).
+These come from `signoff sim` at tt with the netlists of commit 8139633, with the drawn cells as extracted (cx, rect) and, beside them, every cell as its schematic (`--schematic`).
 
 | Figure | Extracted | Schematic | Bench |
 |---|---|---|---|
 | Rectifier dead time after the zero crossing, 0.25 Vpp (12.5 uA peak) | 4.23 ns | 4.26 ns | rect |
 | Rectifier dead time after the zero crossing, 2 Vpp (100 uA peak) | 1.75 ns | 1.76 ns | rect |
 | Capacitance at X on the rectifier side, error amplifier included | 53.4 fF | 52.1 fF | cx |
-| Capacitance at X with the transconductor's output | 88.7 fF | 87.4 fF | cx |
+| Capacitance at X with the transconductor's output | 93.8 fF | 87.4 fF | cx |
 
-The drawn pair adds 1.3 fF at X over its bare schematic, well within the 20 fF that the plan allows, and stays under the 90.4 fF that the schematic gave with its estimated wire loads (CI run of commit 49ed3c9). Its shared X strips have half the junction area of the schematic's separate devices. The rectifier bench drives the pair with ideal sine currents and loads each X with the 43 fF that the cx bench gives for the transconductor and the error amplifier. The dead time is the delay of the rectified output, at 5 % of the peak current, behind an ideal rectifier.
+The drawn rectifier pair adds 1.3 fF at X over its bare schematic and the drawn transconductor 5.1 fF, 6.4 fF together against the 20 fF that the plan allows. The pair's shared X strips have half the junction area of the schematic's separate devices. The rectifier bench drives the pair with ideal sine currents and loads each X with the 43 fF that the cx bench gave for the transconductor and the error amplifier on the schematic, so it does not see the drawn transconductor's 5.1 fF. The dead time is the delay of the rectified output, at 5 % of the peak current, behind an ideal rectifier.
 
 ![Whole macro, one conversion at 2 Vpp](doc/sim_waveform.png)
 
 ![Linearity at tt, ss and ff](doc/accuracy_linearity.png)
 
-The plots are written by `scripts/plot_results.py` from the run folders of the sim and accuracy benches of the CI run of commit 6cb5af9. The crossings of the specification's ranges are in `doc/crossings.rst`, and the runs recorded outside CI (accuracy under mismatch, trim at the ends of its range, VCCD ramping after VDDA, and an ADC capacitor connected at VALID) are in `doc/records.rst`.
+The plots are written by `scripts/plot_results.py` from the run folders of the sim and accuracy benches of the CI run of commit e246fcf. The crossings of the specification's ranges are in `doc/crossings.rst`, and the runs recorded outside CI (accuracy under mismatch, trim at the ends of its range, VCCD ramping after VDDA, an ADC capacitor connected at VALID, the output noise and the model's linearity) are in `doc/records.rst`. The crossings and the first four records were made before the transconductor and the integrator were drawn.
 
 ## Setup
 
@@ -110,13 +135,13 @@ Pass the project's own tests (the measurement scripts, the detector model's know
 make test
 ```
 
-`.ci/run` does both set-up steps, builds the sequencer netlist and the drawn core, runs `make test`, prints `signoff/pending` and then runs `signoff run` on every configuration in `signoff/`.
+`.ci/run` does both set-up steps, builds the sequencer netlist and the drawn cells, runs `make test`, prints `signoff/pending` and then runs `signoff run` on every configuration in `signoff/`, the macro's beside the four drawn cells' own, and prints each run's output when all have finished. It fails when any of them fails.
 
 ## Make targets
 
 | Target | What it runs |
 |---|---|
-| `make layout` | draws the core (gb_rect_pair, gb_mirror_opamp, gb_mirror_res) with `layout/gb_core.py` into `build/layout/` |
+| `make layout` | draws the five cells (gb_ota, gb_rect_pair, gb_mirror_opamp, gb_mirror_res, gb_integrator) with `layout/gb_core.py` into `build/layout/` |
 | `make pex` | signoff's DRC, LVS and extraction of the drawn cells; stops with an error when any fails |
 | `make sim CORNER=tt` | whole macro with the sequencer on kit cells, one conversion at 2 Vpp |
 | `make accuracy CORNER=ss` | analog top through its level shifters, eight amplitudes from 0.25 to 2 Vpp, each after calibration |
@@ -124,9 +149,11 @@ make test
 | `make offset`, `make wake`, `make powerdown`, `make startup` | the residual offset, wake, power-down and bias start-up benches |
 | `make mirror-loop`, `make cal-loop` | loop gain and phase margin of the mirror and calibration loops |
 | `make rect-accuracy` | the rectifier pair alone, fed with the transconductor's output currents, through the mirror onto CINT |
-| `make rect`, `make ota`, `make mirror`, `make cx`, `make seq-cells` | block benches; `cx` measures the capacitance at the rectifier inputs |
+| `make ota-accuracy` | the transconductor alone from the pins, loaded by the rectifier pair and the calibration loops, its rectified current integrated ideally |
+| `make integ-accuracy` | the integrator alone, fed with ideal full-wave currents at four and at eight periods |
+| `make rect`, `make ota`, `make mirror`, `make cx`, `make seq-cells` | block benches; `cx` measures the capacitance at the rectifier inputs; `ota` reads its devices by name and so runs on the schematic |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, written to `doc/crossings.rst` |
-| `make accuracy-mismatch`, `make trim-ends`, `make vccd-ramp`, `make adc-precharge` | recorded runs outside CI (see `doc/records.rst`) |
+| `make accuracy-mismatch`, `make trim-ends`, `make vccd-ramp`, `make adc-precharge`, `make noise` | recorded runs outside CI (see `doc/records.rst`) |
 | `make core-plot` | writes `doc/drawn_core.png` from the drawn cells |
 | `make seq-netlist` | synthesises the sequencer with Yosys and writes its SPICE netlist on kit cells to `build/seq/` |
 | `make test` | the project's own tests, the detector model's included |
@@ -182,17 +209,19 @@ Between two conversions the single IDLE period resets CINT with every bank and t
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block: `gb_ota`, `gb_rect_pair`, `gb_mirror_opamp`, `gb_mirror_res`, `gb_mirror`, `gb_integrator`, `gb_cal_loop`, `gb_input_switch`, `gb_bias`, `gb_level_shifter`, `gb_vccd_sense`, and the parents `gb_analog` and `gopburst` |
-| `layout/` | `gb_core.py`, the klayout.db script that draws the core, and `plot_core.py`, which writes its picture |
+| `layout/` | `gb_core.py`, the klayout.db script that draws the cells, with `gb_ota.py` and `gb_integrator.py` for the two largest and `gb_devices.py` for the device and wiring primitives, and `plot_core.py`, which writes their picture |
 | `rtl/` | `gb_sequencer.sv` |
 | `model/` | `gb_detector_model.sv`, the timed real-number detector model |
 | `tb/` | the sequencer's self-checking Icarus testbenches (alone, and around the detector model) and the model's conversion drivers |
 | `benches/` | ngspice decks, one a bench, `benches/model/` with the model's block runs, and `records.toml` with the crossing corners and the mismatch run |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and timing script for the sequencer |
-| `scripts/` | sequencer synthesis and netlist writer, the measurement scripts that benches run after ngspice, the crossings runner, the model check and period sweep, the sequencer bench runner, the flow script and its report reader, and the plot writer |
-| `signoff/` | the configurations (`gopburst.toml` for the macro, `gopburst_rect.toml` and `gopburst_mirror.toml` for the drawn cells), the locked limits, and `pending` |
+| `scripts/` | sequencer synthesis and netlist writer, the measurement scripts that benches run after ngspice, the crossings runner, the noise estimate, the model check and period sweep, the sequencer bench runner, the flow script and its report reader, and the plot writer |
+| `signoff/` | the configurations (`gopburst.toml` for the macro, and `gopburst_ota.toml`, `gopburst_rect.toml`, `gopburst_mirror.toml` and `gopburst_integ.toml` for the drawn cells), the locked limits, and `pending` |
 | `tests/` | the project's own tests; `tests/cases/` holds their hand-made inputs and `tests/faults/` the planted faults |
 | `doc/` | `datasheet.rst`, `design_review.rst`, `design_notes.rst`, `crossings.rst`, `records.rst` and the plots |
 
 ## Open items
 
-`signoff/pending` lists every row of the specification that is not met yet, with its figure and reason, and every part that is not built yet. Every part of the specification is now built and every row is met, so the list holds no row. The transconductor alone compresses 0.18 % at 2 Vpp against its 0.03 % line in the accuracy budget (ota bench at tt, schematic, see `doc/design_notes.rst`), which is a line of the plan's budget and not a row, and the whole macro's accuracy row is met with it.
+`signoff/pending` lists every row of the specification that is not met yet, with its figure and reason, and every part that is not built yet. Every row of the specification is met, and the only entry is the peak-detect mode, which the specification names as later work. The transconductor alone compresses 0.18 % at 2 Vpp against its 0.03 % line in the accuracy budget (ota bench at tt, schematic, see `doc/design_notes.rst`), which is a line of the plan's budget and not a row, and the whole macro's accuracy row is met with it.
+
+The steering pair's hand-over at the window's close overlaps by about 0.18 ns and takes a step of 1.9 to 7.1 mV from VOUT that depends on VOUT (steer_close block run at tt). The model follows it, and the accuracy row is met with it, but a break-before-make hand-over would remove a VOUT-dependent error from the accuracy. It is the next change to the integrator's control. The output noise is 0.14 % of full scale rms counted from 1 kHz, mostly the mirror opamp's flicker noise (see `doc/records.rst`).
