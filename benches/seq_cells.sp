@@ -25,14 +25,15 @@ rrst rst_source rst_n 50
 rpd pd_source pd 50
 rstart start_source start 50
 
-* four periods
+* four periods, integrate mode
 vp0 periods0 0 pwl(0 0)
 vp1 periods1 0 pwl(0 0)
 vp2 periods2 0 pwl(0 {vccd})
 vp3 periods3 0 pwl(0 0)
+vmode mode 0 pwl(0 0)
 
-xseq vccd 0 clk rst_n pd start periods0 periods1 periods2 periods3
-+ ready valid pwron preset sample conn reset integ bank0 bank1 bank2 bank3 gb_sequencer
+xseq vccd 0 clk rst_n pd start periods0 periods1 periods2 periods3 mode
++ ready valid pwron preset sample conn reset integ bank0 bank1 bank2 bank3 peak track gb_sequencer
 
 * level shifter inputs and wiring
 cready ready 0 15f
@@ -47,6 +48,8 @@ cbank0 bank0 0 15f
 cbank1 bank1 0 15f
 cbank2 bank2 0 15f
 cbank3 bank3 0 15f
+cpeak peak 0 15f
+ctrack track 0 15f
 
 .control
 set num_threads=1

@@ -19,14 +19,14 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.030 [all_outputs]
 
-# Period count
-set_input_delay -clock clk -max [expr {$period / 2}] [get_ports {PERIODS[*]}]
-set_input_delay -clock clk -min 0.0 [get_ports {PERIODS[*]}]
+# Period count and mode
+set_input_delay -clock clk -max [expr {$period / 2}] [get_ports {PERIODS[*] MODE}]
+set_input_delay -clock clk -min 0.0 [get_ports {PERIODS[*] MODE}]
 
-# PERIODS is held from the START edge until START is taken, at least two CLK edges later,
-# and may change only after that edge, so setup gets two periods and hold stays at the taking edge.
-set_multicycle_path -setup 2 -from [get_ports {PERIODS[*]}]
-set_multicycle_path -hold 1 -from [get_ports {PERIODS[*]}]
+# PERIODS and MODE are held from the START edge until START is taken, at least two CLK edges
+# later, and may change only after that edge, so setup gets two periods and hold stays at the taking edge.
+set_multicycle_path -setup 2 -from [get_ports {PERIODS[*] MODE}]
+set_multicycle_path -hold 1 -from [get_ports {PERIODS[*] MODE}]
 
 # Power-down and reset
 # RST_N and PD clear the sequencer and gate CLK without a clock, and only their release

@@ -13,6 +13,8 @@ module gb_detector_model #(
     input  logic       reset,
     input  logic       integ,
     input  logic [3:0] bank,
+    input  logic       peak,
+    input  logic       track,
     output real        vout
 );
 
@@ -33,6 +35,9 @@ module gb_detector_model #(
     real leakage;         // A drawn from VOUT in hold
     real close_charge[4]; // C put on VOUT as the window closes, a cubic in VOUT
     real cint_cross[4];   // F between selected and deselected bottom plates, at 4 to 7 banks
+    real peak_gain;       // V at PR per A of the mirror's output
+    real peak_offset;     // V that the amplifier's offset and the one-way device add
+    real peak_tau;        // s, time constant with which VOUT tracks a rising target
 
     // State
     real  charge_a;       // charge delivered since XA's current turned positive
@@ -48,12 +53,14 @@ module gb_detector_model #(
     logic on_reset;
     logic on_integ;
     logic on_pwron;
+    logic on_peak;
+    logic on_track;
     logic [3:0] on_bank;
 
     assign vout = v_out;
 
     // Read the parameter file
-    localparam int COUNT = 22;
+    localparam int COUNT = 25;
 
     function automatic string param_name(int index);
         case (index)
@@ -78,7 +85,10 @@ module gb_detector_model #(
             18: return "cint_cross_4_f";
             19: return "cint_cross_5_f";
             20: return "cint_cross_6_f";
-            default: return "cint_cross_7_f";
+            21: return "cint_cross_7_f";
+            22: return "peak_gain_ohm";
+            23: return "peak_offset_v";
+            default: return "peak_tau_s";
         endcase
     endfunction
 
@@ -142,8 +152,12 @@ module gb_detector_model #(
             close_charge[i] = values[14 + i];
             cint_cross[i]   = values[18 + i];
         end
+        peak_gain   = values[22];
+        peak_offset = values[23];
+        peak_tau    = values[24];
         if (gm <= 0.0 || mirror_gain <= 0.0 || cint_bank <= 0.0 || cint_fixed < 0.0 ||
-            reset_ohm <= 0.0 || dead_charge < 0.0 || dead_peak <= 0.0 || ceiling <= 0.0)
+            reset_ohm <= 0.0 || dead_charge < 0.0 || dead_peak <= 0.0 || ceiling <= 0.0 ||
+            peak_gain <= 0.0 || peak_tau <= 0.0)
             $fatal(1, "gb_detector_model: a parameter in %s is out of its physical range", path);
         $display("gb_detector_model: read %0d parameters from %s", COUNT, path);
     endtask
@@ -189,8 +203,12 @@ module gb_detector_model #(
         return close_charge[0] + v * (close_charge[1] + v * (close_charge[2] + v * close_charge[3]));
     endfunction
 
-    function automatic real cint(logic [3:0] selected);
+    // Capacitance at VOUT
+    // PEAK leaves bank 0 alone on VOUT, with no deselected bank beside it in the cross term.
+    function automatic real cint(logic [3:0] selected, logic peak_mode);
         int count;
+        if (peak_mode)
+            return cint_fixed + cint_bank + CLOAD;
         count = $countones(selected);
         return cint_fixed + cint_bank * (4 + count) + ((count < 4) ? cint_cross[count] : 0.0) + CLOAD;
     endfunction
@@ -208,6 +226,7 @@ module gb_detector_model #(
         real q_b;
         real q_out;
         real c;
+        real target;
         int  steps;
 
         t_now   = $realtime * 1.0e-9;
@@ -218,7 +237,7 @@ module gb_detector_model #(
         end
         steps = $rtoi((t_now - t_last) / (STEP_NS * 1.0e-9)) + 1;
         dt = (t_now - t_last) / steps;
-        c = cint(on_bank);
+        c = cint(on_bank, on_peak);
 
         for (int k = 0; k < steps; k++) begin
             t = t_last + (k + 0.5) * dt;
@@ -231,10 +250,14 @@ module gb_detector_model #(
             q_rect = on_pwron ? q_a + q_b : 0.0;
             q_out = on_pwron ? pedestal * dt + mirror_gain * q_rect : 0.0;
 
-            // integrator: reset, integrate or hold
+            // integrator: reset, track the peak, integrate or hold
+            // PEAK steers the mirror's output to the peak detector, so CINT never integrates then.
+            target = peak_offset + peak_gain * q_out / dt;
             if (on_reset || !on_pwron)
                 v_out = v_out * $exp(-dt / (reset_ohm * c));
-            else if (on_integ)
+            else if (on_peak && on_track && target > v_out)
+                v_out = v_out + (target - v_out) * (1.0 - $exp(-dt / peak_tau));
+            else if (on_integ && !on_peak)
                 v_out = v_out + q_out / c;
             else
                 v_out = v_out - leakage * dt / c;
@@ -253,6 +276,8 @@ module gb_detector_model #(
         on_reset = reset;
         on_integ = integ;
         on_bank  = bank;
+        on_peak  = peak;
+        on_track = track;
     endtask
 
     initial begin
@@ -274,12 +299,13 @@ module gb_detector_model #(
     end
 
     // Close the interval on every control edge, so the window is exact
-    always @(pwron or conn or reset or integ or bank) begin
+    always @(pwron or conn or reset or integ or bank or peak or track) begin
         advance();
 
         // Add the hand-over's charge as the window closes.
-        if (on_integ && !integ && on_pwron && pwron && !on_reset) begin
-            v_out = v_out + closing(v_out) / cint(on_bank);
+        // Peak mode hands nothing over, since the integrator's input stays with the peak detector.
+        if (on_integ && !integ && on_pwron && pwron && !on_reset && !on_peak) begin
+            v_out = v_out + closing(v_out) / cint(on_bank, on_peak);
             if (v_out > ceiling)
                 v_out = ceiling;
         end

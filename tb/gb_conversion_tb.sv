@@ -12,6 +12,7 @@ module gb_conversion_tb;
     logic       pd;
     logic       start;
     logic [3:0] periods;
+    logic       mode;
     logic       ready;
     logic       valid;
     logic       pwron;
@@ -21,23 +22,29 @@ module gb_conversion_tb;
     logic       reset;
     logic       integ;
     logic [3:0] bank;
+    logic       peak;
+    logic       track;
     real        amplitude;
     real        vin;
     real        vout;
     real        v_before;
     string      list;
+    string      line;
+    string      rest;
     int         count;
     int         handle;
     int         code;
     int         wanted_periods;
     real        wanted_vpp;
+    int         wanted_mode;
 
     gb_sequencer sequencer (.CLK(clk), .RST_N(rst_n), .PD(pd), .START(start), .PERIODS(periods),
-                            .READY(ready), .VALID(valid), .PWRON(pwron), .PRESET(preset),
-                            .SAMPLE(sample), .CONN(conn), .RESET(reset), .INTEG(integ), .BANK(bank));
+                            .MODE(mode), .READY(ready), .VALID(valid), .PWRON(pwron), .PRESET(preset),
+                            .SAMPLE(sample), .CONN(conn), .RESET(reset), .INTEG(integ), .BANK(bank),
+                            .PEAK(peak), .TRACK(track));
 
     gb_detector_model model (.vin(vin), .pwron(pwron), .conn(conn), .reset(reset), .integ(integ),
-                             .bank(bank), .vout(vout));
+                             .bank(bank), .peak(peak), .track(track), .vout(vout));
 
     // Burst clock, rising at each upward zero crossing of the burst
     initial begin
@@ -58,7 +65,8 @@ module gb_conversion_tb;
     end
 
     // Measure each conversion from the window's opening to VALID
-    always @(posedge integ)
+    // The window is INTEG in integrate mode and TRACK in peak mode.
+    always @(posedge integ or posedge track)
         v_before = vout;
 
     initial begin
@@ -73,25 +81,28 @@ module gb_conversion_tb;
         pd = 1'b0;
         start = 1'b0;
         periods = 4'd4;
+        mode = 1'b0;
         #(3 * PERIOD_NS + 10.0);
         rst_n = 1'b1;
         wait (ready);
         $display("conversion tb: ready at %.1f ns", $realtime);
 
-        // one conversion a line: periods and differential peak-to-peak volts
+        // one conversion a line: periods, differential peak-to-peak volts and mode (0 integrate, 1 peak)
         count = 0;
-        while (!$feof(handle)) begin
-            code = $fscanf(handle, "%d %f\n", wanted_periods, wanted_vpp);
-            if (code != 2)
-                $fatal(1, "conversion tb: garbled line %0d in %s", count + 1, list);
+        while ($fgets(line, handle)) begin
+            code = $sscanf(line, "%d %f %d %s", wanted_periods, wanted_vpp, wanted_mode, rest);
+            if (code != 3 || wanted_mode < 0 || wanted_mode > 1)
+                $fatal(1, "conversion tb: garbled line %0d: %s", count + 1, line);
             @(posedge clk);
             #1;
             periods = wanted_periods[3:0];
+            mode = wanted_mode[0];
             amplitude = wanted_vpp / 2.0;
             start = 1'b1;
             @(posedge valid);
             #1;
-            $display("conversion periods = %0d vpp = %.6f change = %.9f", wanted_periods, wanted_vpp, vout - v_before);
+            $display("conversion periods = %0d vpp = %.6f mode = %0d change = %.9f", wanted_periods, wanted_vpp,
+                     wanted_mode, vout - v_before);
             start = 1'b0;
             count++;
             repeat (2) @(posedge clk);

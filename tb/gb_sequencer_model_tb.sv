@@ -11,6 +11,11 @@ module gb_sequencer_model_tb;
     localparam int  EDGE_LIMIT = 1200;
     localparam real TOLERANCE = 1.0e-4;
     localparam real RESET_LIMIT = 0.5e-3;
+    localparam real TAU_LIMIT = 0.1e-9;
+
+    // The held peak's closed form leaves out at most 2.8e-5 of tracking lag, 7e-6 for the
+    // model's step at the crest and 1e-6 of droop, so 1e-4 still catches an offset of the wrong sign.
+    localparam real PEAK_TOLERANCE = 1.0e-4;
 
     // Sample late enough for the netlist with unit cell delays too
     localparam real SETTLE_NS = 5.0;
@@ -22,8 +27,10 @@ module gb_sequencer_model_tb;
     logic       PD = 1'b0;
     logic       START = 1'bx;
     logic [3:0] PERIODS = 4'bx;
+    logic       MODE = 1'bx;
     logic       READY, VALID, PWRON, PRESET, SAMPLE, CONN, RESET, INTEG;
     logic [3:0] BANK;
+    logic       PEAK, TRACK;
 
     real        amplitude = 0.0;
     real        vin;
@@ -32,13 +39,14 @@ module gb_sequencer_model_tb;
     logic       clock_enable = 1'b1;
     int         passed = 0;
     int         failed = 0;
-    logic [11:0] unknown_seen = '0;
+    logic [13:0] unknown_seen = '0;
     logic       reset_watch = 1'b0;
 
     gb_sequencer dut (.*);
 
     gb_detector_model #(.CLOAD(CLOAD), .STEP_NS(STEP)) model (
-        .vin(vin), .pwron(PWRON), .conn(CONN), .reset(RESET), .integ(INTEG), .bank(BANK), .vout(vout));
+        .vin(vin), .pwron(PWRON), .conn(CONN), .reset(RESET), .integ(INTEG), .bank(BANK), .peak(PEAK),
+        .track(TRACK), .vout(vout));
 
     // Run the burst clock on a fixed grid
     // Edges are placed at whole multiples of PERIOD from zero, so a clock that stops
@@ -69,6 +77,7 @@ module gb_sequencer_model_tb;
     // Read the detector parameters
     real gm, compression, offset_a, offset_b, dead_charge, mirror_gain;
     real pedestal, cint_fixed, cint_bank, leakage;
+    real peak_gain, peak_offset, peak_tau;
 
     task automatic read_params();
         string path;
@@ -109,6 +118,17 @@ module gb_sequencer_model_tb;
                 cint_bank = value;
             else if (name == "leakage_a")
                 leakage = value;
+            else if (name == "peak_gain_ohm")
+                peak_gain = value;
+            else if (name == "peak_offset_v")
+                peak_offset = value;
+            else if (name == "peak_tau_s") begin
+                // The held peak below leaves out the tracking lag, which stays below
+                // (omega*tau)^2/2 = 2.8e-5 of the crest at this limit.
+                if (value > TAU_LIMIT)
+                    $fatal(1, "sequencer model tb: peak_tau_s must be at most %0.1e in %s", TAU_LIMIT, path);
+                peak_tau = value;
+            end
             else if (name == "dead_charge_log_c" || name.substr(0, 11) == "close_charge" ||
                      name.substr(0, 9) == "cint_cross") begin
                 // The closed form below has none of these terms, so the file must hold them at zero.
@@ -118,8 +138,8 @@ module gb_sequencer_model_tb;
                 $fatal(1, "sequencer model tb: unknown parameter %s in %s", name, path);
         end
         $fclose(handle);
-        if (seen != 22)
-            $fatal(1, "sequencer model tb: %0d parameters in %s, 22 expected", seen, path);
+        if (seen != 25)
+            $fatal(1, "sequencer model tb: %0d parameters in %s, 25 expected", seen, path);
     endtask
 
     // Charge that one half-wave rectifier passes in one burst period
@@ -160,18 +180,38 @@ module gb_sequencer_model_tb;
         return charge / capacitance;
     endfunction
 
+    // Held peak of a peak conversion
+    // VOUT follows the target peak_offset + R*(pedestal + G*Irect) up and holds its crest.
+    // Each side's rectified current crests at gm*Vp*(1 - k*Vp^2) less its offset, long after
+    // its dead charge is taken. The tracking lag and the droop to the read are left out.
+    function automatic real expected_peak(input real vpp);
+        real crest;
+        real side_a;
+        real side_b;
+        crest = gm * vpp / 2.0 * (1.0 - compression * vpp * vpp / 4.0);
+        side_a = crest - offset_a;
+        side_b = crest - offset_b;
+        return peak_offset + peak_gain * (pedestal + mirror_gain * (side_a > side_b ? side_a : side_b));
+    endfunction
+
     // Decode the output code
+    // The window raises INTEG in integrate mode and TRACK in peak mode, and PEAK is
+    // high only from ARM to the end of HOLD, so every other mix is illegal.
     function automatic phase_t decode();
-        case ({READY, VALID, PWRON, PRESET, SAMPLE, CONN, RESET, INTEG})
-            8'b0001_0010: return OFF;
-            8'b0011_0010: return WAKE;
-            8'b0010_1010: return CAL;
-            8'b1010_1010: return IDLE;
-            8'b0010_0100: return ARM;
-            8'b0010_0101: return INTEGRATE;
-            8'b1010_0000: return SETTLE;
-            8'b1110_0000: return HOLD;
-            default:      return ILLEGAL;
+        case ({READY, VALID, PWRON, PRESET, SAMPLE, CONN, RESET, INTEG, TRACK, PEAK})
+            10'b0001_0010_00: return OFF;
+            10'b0011_0010_00: return WAKE;
+            10'b0010_1010_00: return CAL;
+            10'b1010_1010_00: return IDLE;
+            10'b0010_0100_00: return ARM;
+            10'b0010_0100_01: return ARM;
+            10'b0010_0101_00: return INTEGRATE;
+            10'b0010_0100_11: return INTEGRATE;
+            10'b1010_0000_00: return SETTLE;
+            10'b1010_0000_01: return SETTLE;
+            10'b1110_0000_00: return HOLD;
+            10'b1110_0000_01: return HOLD;
+            default:          return ILLEGAL;
         endcase
     endfunction
 
@@ -179,7 +219,9 @@ module gb_sequencer_model_tb;
         return phase == ARM || phase == INTEGRATE || phase == SETTLE || phase == HOLD;
     endfunction
 
-    function automatic int clamp(int periods);
+    function automatic int clamp(int periods, bit peak = 1'b0);
+        if (peak)
+            return periods < 2 ? 1 : 2;
         return periods < 4 ? 4 : periods > 8 ? 8 : periods;
     endfunction
 
@@ -188,16 +230,27 @@ module gb_sequencer_model_tb;
             thermometer[i] = periods >= 5 + i;
     endfunction
 
+    // Banks of a conversion, bank 0 alone in peak mode
+    function automatic logic [3:0] held_bank(int periods, bit peak);
+        return peak ? 4'b0000 : thermometer(periods);
+    endfunction
+
+    function automatic string mode_name(bit peak);
+        return peak ? "peak" : "integrate";
+    endfunction
+
     // A count that clamps elsewhere, to show that only the latched count acts
-    function automatic logic [3:0] scrambled(int periods);
+    function automatic logic [3:0] scrambled(int periods, bit peak);
+        if (peak)
+            return clamp(periods, 1'b1) == 1 ? 4'd15 : 4'd0;
         return clamp(periods) == 4 ? 4'd15 : 4'd0;
     endfunction
 
     task automatic note_unknowns();
-        logic [11:0] outputs;
-        outputs = {READY, VALID, PWRON, PRESET, SAMPLE, CONN, RESET, INTEG, BANK};
+        logic [13:0] outputs;
+        outputs = {READY, VALID, PWRON, PRESET, SAMPLE, CONN, RESET, INTEG, BANK, PEAK, TRACK};
         if (reset_watch)
-            for (int i = 0; i < 12; i++)
+            for (int i = 0; i < 14; i++)
                 if ($isunknown(outputs[i]))
                     unknown_seen[i] = 1'b1;
     endtask
@@ -234,7 +287,9 @@ module gb_sequencer_model_tb;
     int     bank_changes = 0;
     int     bank_released = 0;
     int     settle_wrong = 0;
+    int     peak_moves = 0;
     logic [3:0] bank_seen;
+    logic   peak_seen = 1'b0;
 
     always @(posedge CLK) begin
         phase_t now;
@@ -248,6 +303,10 @@ module gb_sequencer_model_tb;
             bank_changes++;
         if (reset_watch && !converting(now) && BANK !== 4'b1111)
             bank_released++;
+        if (reset_watch && PEAK !== peak_seen && (BANK === bank_seen || !(now == ARM && phase_seen == IDLE
+                || now == IDLE && (phase_seen == SETTLE || phase_seen == HOLD) || now == OFF)))
+            peak_moves++;
+        peak_seen = PEAK;
         if (now == phase_seen)
             run_length++;
         else begin
@@ -266,15 +325,15 @@ module gb_sequencer_model_tb;
     end
 
     // Time the window and read VOUT at its opening and at VALID
-    // VALID is read 0.2 ns late, after the model's next step, and the droop of those
-    // 0.2 ns is in the expected change.
+    // The window is INTEG in integrate mode and TRACK in peak mode. VALID is read 0.2 ns
+    // late, after the model's next step, and the droop of those 0.2 ns is in the expected change.
     realtime integ_rise, integ_fall, integ_width, valid_rise;
     real     vout_open, vout_valid;
-    always @(posedge INTEG) begin
+    always @(posedge INTEG or posedge TRACK) begin
         integ_rise = $realtime;
         vout_open = vout;
     end
-    always @(negedge INTEG) begin
+    always @(negedge INTEG or negedge TRACK) begin
         integ_fall = $realtime;
         integ_width = integ_fall - integ_rise;
     end
@@ -310,7 +369,8 @@ module gb_sequencer_model_tb;
     endtask
 
     task automatic check_off(input string when);
-        check(decode() == OFF && !READY && !VALID && !PWRON && BANK === 4'b1111, {"outputs at OFF ", when});
+        check(decode() == OFF && !READY && !VALID && !PWRON && BANK === 4'b1111 && PEAK === 1'b0 && TRACK === 1'b0,
+              {"outputs at OFF ", when});
     endtask
 
     // Check a wake from its first WAKE edge to IDLE
@@ -324,12 +384,13 @@ module gb_sequencer_model_tb;
     endtask
 
     // Run up to three conversions, START pins spacing periods apart
-    // Each START pin rises just after an edge, its PERIODS is changed right after the edge
-    // that takes it, and START stays high for start_high periods. With pulses, START
+    // Each START pin rises just after an edge, its PERIODS and MODE are changed right after
+    // the edge that takes it, and START stays high for start_high periods. With pulses, START
     // toggles every period after the first pin edge, so that edges are taken in ARM and
     // in INTEGRATE as well; they must be ignored.
     int     plan_periods [3];
     real    plan_vpp [3];
+    bit     plan_peak [3];
 
     task automatic convert(input int count, input int spacing, input int start_high, input bit pulses,
                            input string label);
@@ -353,6 +414,9 @@ module gb_sequencer_model_tb;
         bit     from_hold;
         bit     valid_before;
         logic [3:0] bank_before;
+        logic       peak_before;
+        logic [3:0] bank_expected;
+        logic       peak_expected;
         phase_t now;
         phase_t previous;
         string  name;
@@ -360,7 +424,7 @@ module gb_sequencer_model_tb;
         real    change;
 
         for (int k = 0; k < 3; k++) begin
-            periods[k] = clamp(plan_periods[k]);
+            periods[k] = clamp(plan_periods[k], plan_peak[k]);
             pin[k] = k * spacing;
             taken[k] = -1;
             arm[k] = -1;
@@ -386,10 +450,12 @@ module gb_sequencer_model_tb;
         from_hold = previous == HOLD;
         valid_before = VALID;
         bank_before = BANK;
+        peak_before = PEAK;
         arms = 0;
         bank_wrong = 0;
         amplitude = plan_vpp[0] / 2.0;
         PERIODS = 4'(plan_periods[0]);
+        MODE = plan_peak[0];
         START = 1'b1;
 
         for (int step = 1; step <= last; step++) begin
@@ -421,10 +487,16 @@ module gb_sequencer_model_tb;
                 v_valid[index] = vout_valid;
                 droop[index] = valid_rise + 0.2 - integ_fall;
             end
-            // the held count of the last conversion stays until the next ARM
-            if (BANK !== (!converting(now) ? 4'b1111 : arms == 0 ? bank_before : thermometer(periods[index]))) begin
+            // the held count and mode of the last conversion stay until the next ARM
+            bank_expected = 4'b1111;
+            peak_expected = 1'b0;
+            if (converting(now)) begin
+                bank_expected = arms == 0 ? bank_before : held_bank(periods[index], plan_peak[index]);
+                peak_expected = arms == 0 ? peak_before : plan_peak[index];
+            end
+            if (BANK !== bank_expected || PEAK !== peak_expected) begin
                 bank_wrong++;
-                $display("  BANK %b in %s at edge %0d", BANK, now.name(), step);
+                $display("  BANK %b and PEAK %b in %s at edge %0d", BANK, PEAK, now.name(), step);
             end
             previous = now;
             valid_before = VALID;
@@ -437,10 +509,13 @@ module gb_sequencer_model_tb;
             for (int k = 0; k < count; k++) begin
                 if (step == pin[k] && k > 0) begin
                     PERIODS = 4'(plan_periods[k]);
+                    MODE = plan_peak[k];
                     START = 1'b1;
                 end
-                if (step == pin[k] + 3)
-                    PERIODS = scrambled(plan_periods[k]);
+                if (step == pin[k] + 3) begin
+                    PERIODS = scrambled(plan_periods[k], plan_peak[k]);
+                    MODE = !plan_peak[k];
+                end
                 if (step == pin[k] + start_high)
                     START = 1'b0;
             end
@@ -450,7 +525,8 @@ module gb_sequencer_model_tb;
         START = 1'b0;
 
         for (int k = 0; k < count; k++) begin
-            name = $sformatf("%s, conversion %0d (PERIODS %0d, %.3f Vpp)", label, k + 1, plan_periods[k], plan_vpp[k]);
+            name = $sformatf("%s, conversion %0d (%s, PERIODS %0d, %.3f Vpp)", label, k + 1,
+                             mode_name(plan_peak[k]), plan_periods[k], plan_vpp[k]);
             if (k > 0 || from_hold) begin
                 check(taken[k] - pin[k] == 3,
                       $sformatf("%s: START taken in HOLD %0d edges after its first sample, 2 expected",
@@ -462,37 +538,46 @@ module gb_sequencer_model_tb;
                   $sformatf("%s: ARM entered %0d edges after the first START sample, 3 expected",
                             name, arm[k] - pin[k] - 1));
             check(open[k] - pin[k] == 5,
-                  $sformatf("%s: INTEG rises %0d edges after the first START sample, 4 expected",
+                  $sformatf("%s: window opens %0d edges after the first START sample, 4 expected",
                             name, open[k] - pin[k] - 1));
             check(close[k] - open[k] == periods[k],
                   $sformatf("%s: INTEGRATE lasts %0d periods, %0d expected", name, close[k] - open[k], periods[k]));
             check(width[k] > periods[k] * PERIOD - 0.01 && width[k] < periods[k] * PERIOD + 0.01,
-                  $sformatf("%s: INTEG width %0.3f ns, %0.3f ns expected", name, width[k], periods[k] * PERIOD));
+                  $sformatf("%s: %s width %0.3f ns, %0.3f ns expected", name, plan_peak[k] ? "TRACK" : "INTEG",
+                            width[k], periods[k] * PERIOD));
             check(settled[k] && valid[k] - close[k] == 1,
                   $sformatf("%s: SETTLE with VALID low, VALID %0d edges after the window closes, 1 expected",
                             name, valid[k] - close[k]));
             check(valid_delay[k] > PERIOD - 2.0 && valid_delay[k] < PERIOD + 2.0,
-                  $sformatf("%s: VALID rises %0.3f ns after the INTEG fall, %0.3f ns expected",
+                  $sformatf("%s: VALID rises %0.3f ns after the window closes, %0.3f ns expected",
                             name, valid_delay[k], PERIOD));
             if (k > 0)
                 check(taken[k] - valid[k - 1] >= 1,
                       $sformatf("%s: previous VALID high %0d periods before START is taken, 1 at least",
                                 name, taken[k] - valid[k - 1]));
 
-            // VOUT against the closed form
-            expected = expected_change(periods[k], plan_vpp[k], droop[k]);
-            change = v_valid[k] - v_open[k];
+            // VOUT against the closed form, its change in integrate mode and its level in peak mode
             check(v_open[k] > -RESET_LIMIT && v_open[k] < RESET_LIMIT,
                   $sformatf("%s: VOUT %0.6f mV as the window opens, within %0.1f mV", name, v_open[k] * 1.0e3,
                             RESET_LIMIT * 1.0e3));
-            check(change > expected * (1.0 - TOLERANCE) && change < expected * (1.0 + TOLERANCE),
-                  $sformatf("%s: VOUT change %0.6f V, %0.6f V expected, error %0.4f %%", name, change, expected,
-                            (change - expected) / expected * 100.0));
+            if (plan_peak[k]) begin
+                expected = expected_peak(plan_vpp[k]);
+                check(v_valid[k] > expected * (1.0 - PEAK_TOLERANCE) && v_valid[k] < expected * (1.0 + PEAK_TOLERANCE),
+                      $sformatf("%s: VOUT %0.6f V held, %0.6f V expected, error %0.4f %%", name, v_valid[k], expected,
+                                (v_valid[k] - expected) / expected * 100.0));
+            end else begin
+                expected = expected_change(periods[k], plan_vpp[k], droop[k]);
+                change = v_valid[k] - v_open[k];
+                check(change > expected * (1.0 - TOLERANCE) && change < expected * (1.0 + TOLERANCE),
+                      $sformatf("%s: VOUT change %0.6f V, %0.6f V expected, error %0.4f %%", name, change, expected,
+                                (change - expected) / expected * 100.0));
+            end
         end
         check(arms == count, $sformatf("%s: %0d conversions armed, %0d expected", label, arms, count));
-        check(bank_wrong == 0, $sformatf("%s: BANK wrong on %0d of %0d edges", label, bank_wrong, last));
-        check(decode() == HOLD && VALID && BANK === thermometer(periods[count - 1]),
-              $sformatf("%s: ends in HOLD with VALID and the held BANK", label));
+        check(bank_wrong == 0, $sformatf("%s: BANK or PEAK wrong on %0d of %0d edges", label, bank_wrong, last));
+        check(decode() == HOLD && VALID && BANK === held_bank(periods[count - 1], plan_peak[count - 1])
+              && PEAK === plan_peak[count - 1],
+              $sformatf("%s: ends in HOLD with VALID and the held BANK and PEAK", label));
         edges(3);
     endtask
 
@@ -501,6 +586,12 @@ module gb_sequencer_model_tb;
                         input int third_periods = 4, input real third_vpp = 0.0);
         plan_periods = '{first_periods, second_periods, third_periods};
         plan_vpp = '{first_vpp, second_vpp, third_vpp};
+        plan_peak = '{1'b0, 1'b0, 1'b0};
+    endtask
+
+    // Put conversions of the plan in peak mode
+    task automatic peak_modes(input bit first, input bit second = 1'b0, input bit third = 1'b0);
+        plan_peak = '{first, second, third};
     endtask
 
     // Release OFF and count the edges to WAKE
@@ -529,25 +620,32 @@ module gb_sequencer_model_tb;
     // SETTLE_NS later, long before the next edge. With the clock stopped, CLK stops
     // at the given level before the control is asserted and restarts only after release.
     task automatic force_off(input phase_t target, input bit stop_clock, input bit stop_level,
-                             input bit use_reset);
+                             input bit use_reset, input bit peak = 1'b0);
         string how;
-        how = $sformatf("%s in %s, clock %s", use_reset ? "RST_N" : "PD", target.name(),
-                        !stop_clock ? "running" : stop_level ? "stopped high" : "stopped low");
+        how = use_reset ? "RST_N" : "PD";
+        how = {how, " in ", target.name()};
+        if (peak)
+            how = {how, " of a peak conversion"};
+        if (!stop_clock)
+            how = {how, ", clock running"};
+        else
+            how = {how, stop_level ? ", clock stopped high" : ", clock stopped low"};
         $display("%s", how);
 
-        // reach the phase
+        // reach the phase, INTEGRATE in a later period of the window
         if (target == ARM || target == INTEGRATE || target == SETTLE) begin
             after_edge();
-            PERIODS = 4'd8;
+            PERIODS = peak ? 4'd2 : 4'd8;
+            MODE = peak;
             amplitude = 0.75;
             START = 1'b1;
         end
         if (decode() != target)
             expect_phase(target, 20);
         if (target == INTEGRATE)
-            edges(4);
+            edges(peak ? 1 : 4);
         START = 1'b0;
-        check(decode() == target, {"in the phase before ", how});
+        check(decode() == target && PEAK === (peak && converting(target)), {"in the phase before ", how});
         #(PERIOD / 3.0 - SETTLE_NS - 1.0);
 
         if (stop_clock) begin
@@ -670,11 +768,47 @@ module gb_sequencer_model_tb;
         plan(4, 0.25, 4, 2.0);
         convert(2, 8, 4, 1'b0, "back to back, PERIODS 4, START pins 8 periods apart");
 
+        // peak mode, clamped counts at 2, 0.25, 1 and 0.5 Vpp
+        plan(0, 2.0);
+        peak_modes(1'b1);
+        convert(1, 0, 12, 1'b0, "peak, PERIODS 0 from HOLD, START held into HOLD");
+        plan(2, 0.25);
+        peak_modes(1'b1);
+        convert(1, 0, 4, 1'b0, "peak, PERIODS 2 from HOLD");
+        plan(15, 1.0);
+        peak_modes(1'b1);
+        convert(1, 0, 4, 1'b0, "peak, PERIODS 15 from HOLD");
+        plan(1, 0.5);
+        peak_modes(1'b1);
+        convert(1, 0, 4, 1'b0, "peak, PERIODS 1 from HOLD");
+
+        // integrate after peak, then mode changes back to back at the shortest spacing
+        plan(4, 2.0);
+        convert(1, 0, 4, 1'b0, "integrate, PERIODS 4 after a peak conversion");
+        plan(8, 2.0, 2, 1.5, 4, 0.25);
+        peak_modes(1'b0, 1'b1, 1'b0);
+        convert(3, 12, 4, 1'b0, "integrate, peak, integrate, START pins 12 periods apart");
+        plan(1, 2.0, 6, 0.25, 2, 0.75);
+        peak_modes(1'b1, 1'b0, 1'b1);
+        convert(3, 10, 4, 1'b0, "peak, integrate, peak, START pins 10 periods apart");
+
+        // OFF in a peak conversion, then integrate
+        force_off(INTEGRATE, 1'b0, 1'b0, 1'b0, 1'b1);
+        check_wake("wake after PD in a peak window");
+        plan(5, 1.0);
+        convert(1, 0, 4, 1'b0, "integrate, PERIODS 5 after PD in a peak window");
+        force_off(SETTLE, 1'b1, 1'b1, 1'b1, 1'b1);
+        check_wake("wake after RST_N in SETTLE of a peak conversion");
+        plan(7, 0.5);
+        convert(1, 0, 4, 1'b0, "integrate, PERIODS 7 after RST_N in SETTLE of a peak conversion");
+
         $display("whole run");
         check(illegal_codes == 0, $sformatf("%0d illegal output codes", illegal_codes));
         check(bank_changes == 0, $sformatf("%0d BANK changes in ARM, INTEGRATE, SETTLE or HOLD", bank_changes));
         check(bank_released == 0, $sformatf("%0d edges with a bank released outside a conversion", bank_released));
         check(settle_wrong == 0, $sformatf("%0d SETTLE phases not one period long", settle_wrong));
+        check(peak_moves == 0, $sformatf("%0d PEAK changes apart from BANK or off the edges into ARM and out of HOLD",
+                                         peak_moves));
         report();
     end
 
