@@ -30,18 +30,18 @@ def gb_mirror_opamp(layout):
     load = nmos(sheet, 0, b3, 3000, 2000,
                 ["vss", "vss", "y", "vss", "x", "vss", "x", "vss", "y", "vss", "vss"],
                 [None] + ["y"] * 8 + [None], "vss", ["x"])
-    m7 = nmos(sheet, 24700, b3, 3000, 2000, ["vss", "out"] * 4 + ["vss"], ["x"] * 8, "vss", ["out"])
+    m7 = nmos(sheet, 28500, b3, 3000, 500, ["vss", "out"] * 2 + ["vss"], ["x"] * 4, "vss", ["out"])
     clamp = nmos(sheet, 44800, b3, 1000, 500, ["x", "vss", "en"], ["pdb"] * 2, "vss", ["x", "en"])
 
     # Place the input pair in common centroid, and the tail cascode
     b5 = load["top"] + 3000
-    pair = nmos(sheet, 5000, b5, 500, 1000,
+    pair = nmos(sheet, 5000, b5, 4000, 1000,
                 ["tail", "tail", "fb", "tail", "fa", "tail", "fa", "tail", "fb", "tail", "tail"],
                 [None, "inp", "inp", "inn", "inn", "inn", "inn", "inp", "inp", None], "tail", ["fb", "fa"])
     m5c = nmos(sheet, 19200, b5, 2000, 500, ["tail", "tsrc", "tail"], ["vcn"] * 2, "tail", ["tsrc"])
 
     # Place the cascodes
-    well_bottom = m5c["top"] + 1100
+    well_bottom = pair["top"] + 1100
     tap_low = well_bottom + 900
     b8 = tap_low + 1100
     m11 = pmos(sheet, 5650, b8, 5000, 1000, ["fa", "y", "fa", "y", "fa"], ["vcp"] * 4, "fa", ["y"])
@@ -53,7 +53,7 @@ def gb_mirror_opamp(layout):
     sources = pmos(sheet, 0, b9, 12500, 2000,
                    ["vdda", "vdda", "fa", "vdda", "fb", "vdda", "fb", "vdda", "fa", "vdda", "vdda"],
                    [None] + ["vbp"] * 8 + [None], "vdda", ["fa", "fb"])
-    m6 = pmos(sheet, 24700, b9, 12500, 2000, ["vdda", "out"] * 2 + ["vdda"], ["vbp"] * 4, "vdda", ["out"])
+    m6 = pmos(sheet, 28000, b9, 12500, 1000, ["vdda", "out"] * 2 + ["vdda"], ["vbp"] * 4, "vdda", ["out"])
 
     # Place the pMOS bias and the power-down logic
     b10 = sources["top"] + 3000
@@ -67,7 +67,7 @@ def gb_mirror_opamp(layout):
 
     # Place the Miller capacitor and the zero resistor
     cap_top, cap_bottom = cap_mim_m3_1(sheet, 36000, 20000, 9000, 9000)
-    rz_low, rz_high = res_high_po(sheet, 48500, 16080, 1000, 8000)
+    rz_low, rz_high = res_high_po(sheet, 48500, 10080, 1000, 14000)
 
     # Draw the taps
     ground = [tap(sheet, "p", left, right, y) for y in (0, bias["top"] + 1500, load["top"] + 1500)]
@@ -79,7 +79,7 @@ def gb_mirror_opamp(layout):
         "fa": first_x(pair["tracks"]["fa"]), "vbp": 11300, "vcp": 12500,
         "fb": last_x(sources["tracks"]["fb"]), "vcn": 14800, "x": last_x(m12["tracks"]["x"]),
         "tsrc": first_x(m5c["tracks"]["tsrc"]), "pdb": first_x(pull["tracks"]["pdb"]),
-        "out": last_x(m6["tracks"]["out"]), "pdb_clamp": clamp["x0"] + 700, "en": 50500,
+        "out": last_x(m7["tracks"]["out"]), "pdb_clamp": clamp["x0"] + 700, "en": 50500,
     }
 
     # Route vss

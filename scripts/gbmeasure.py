@@ -286,3 +286,32 @@ def window_charge_noise(frequency, density, window, points=40):
         coarse = np.geomspace(split, high, 2000)
         total += np.trapezoid(psd(coarse) / (2 * np.pi ** 2 * coarse ** 2), coarse)
     return math.sqrt(total)
+
+
+# closed-loop bandwidth
+
+def bandwidth_3db(frequency, gain_real, gain_imag):
+    """Frequency where |H| first falls 3 dB under its value at the lowest
+    frequency, and that low-frequency gain; H must start near 0 degrees."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain_real, dtype=float) + 1j * np.asarray(gain_imag, dtype=float)
+    if len(frequency) < 10:
+        raise MeasureError("fewer than 10 frequency points")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not positive and rising")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 0:
+        raise MeasureError("gain is zero at the lowest frequency")
+    if abs(np.degrees(np.angle(gain[0]))) > 45.0:
+        raise MeasureError(f"gain phase is {np.degrees(np.angle(gain[0])):.0f} degrees at the lowest frequency: a swapped sign")
+    level = magnitude[0] / math.sqrt(2.0)
+    below = np.nonzero(magnitude < level)[0]
+    if len(below) == 0:
+        raise MeasureError("gain never falls 3 dB")
+    k = below[0]
+
+    # interpolate in log frequency and log magnitude
+    x0, x1 = math.log10(frequency[k - 1]), math.log10(frequency[k])
+    y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
+    share = (y0 - math.log10(level)) / (y0 - y1)
+    return 10 ** (x0 + share * (x1 - x0)), magnitude[0]

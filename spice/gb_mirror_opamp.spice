@@ -21,8 +21,8 @@ xm5 tsrc ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58
 xm5c tail vcn tsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, to keep junction capacitance off the tail node, which follows the input common mode
 
 * input pair
-xm1 fb inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.35 V overdrive gives a wide linear range for the cusp
-xm2 fa inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches M1
+xm1 fb inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, near weak inversion for the most gm from 20 uA, which the peak-mode bandwidth needs
+xm2 fa inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches M1
 
 * folding sources
 xm9 fa vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ ten units, about 45 uA, above the tail so no cascode cuts off while slewing
@@ -37,12 +37,12 @@ xm13 y y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 
 xm14 x y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches M13
 
 * second stage
-xm7 out x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ twice M14, matching the 50 uA of M6 for no systematic offset
-xm6 out vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ ten units, about 50 uA
+xm7 out x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ shortest length, for a high second-stage pole with little load on X
+xm6 out vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ ten units at half length, 110 to 140 uA for the second stage's gm
 
 * Miller compensation
 xcc out cc sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 0.16 pF sets the crossover with the input gm; top plate on out
-xrz x cc vss sky130_fd_pr__res_high_po w=1 l=8 $ about 3 kOhm cancels the right-half-plane zero
+xrz x cc vss sky130_fd_pr__res_high_po w=1 l=14 $ about 5 kOhm, above 1/gm of M7, puts the zero in the left half-plane under the output pole
 
 * Sense the bias line so that a clamped IB turns the output device off. The
 * weak pull-up draws under 1 uA while the opamp runs.

@@ -107,6 +107,75 @@ def test_phase_margin_script_prints_worst(tmp_path):
     assert float(figure[0].split("=")[1]) == pytest.approx(two_pole_margin(1e4, 1e3, 5e6)[0], abs=0.3)
 
 
+
+# closed-loop bandwidth
+
+def one_pole_gain(dc_gain, pole, frequency):
+    return dc_gain / (1 + 1j * frequency / pole)
+
+
+def run_bandwidth(folder, prefix="peakgain_"):
+    return subprocess.run([sys.executable, os.path.join(SCRIPTS, "closed_loop_bandwidth.py"), prefix, "peak_bandwidth_mhz"],
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
+
+
+def test_bandwidth_known_single_pole():
+    gain = one_pole_gain(0.9995, 120e6, FREQUENCY)
+    bandwidth, low = gbmeasure.bandwidth_3db(FREQUENCY, gain.real, gain.imag)
+    assert bandwidth == pytest.approx(120e6, rel=0.005)
+    assert low == pytest.approx(0.9995, rel=1e-6)
+
+
+def test_bandwidth_is_relative_to_own_gain():
+    # a gain of 0.5 already sits 6 dB under unity, yet its -3 dB point is still the pole
+    gain = one_pole_gain(0.5, 60e6, FREQUENCY)
+    bandwidth, _ = gbmeasure.bandwidth_3db(FREQUENCY, gain.real, gain.imag)
+    assert bandwidth == pytest.approx(60e6, rel=0.005)
+
+
+def test_bandwidth_rejects_swapped_sign():
+    gain = -one_pole_gain(1.0, 120e6, FREQUENCY)
+    with pytest.raises(gbmeasure.MeasureError):
+        gbmeasure.bandwidth_3db(FREQUENCY, gain.real, gain.imag)
+
+
+def test_bandwidth_rejects_gain_that_never_drops():
+    gain = one_pole_gain(1.0, 1e12, FREQUENCY)
+    with pytest.raises(gbmeasure.MeasureError):
+        gbmeasure.bandwidth_3db(FREQUENCY, gain.real, gain.imag)
+
+
+def test_bandwidth_script_prints_lower_in_both_orders(tmp_path):
+    for first, second in ((80e6, 150e6), (150e6, 80e6)):
+        write_loop(tmp_path / "peakgain_23u.dat", FREQUENCY, one_pole_gain(0.9995, first, FREQUENCY))
+        write_loop(tmp_path / "peakgain_115u.dat", FREQUENCY, one_pole_gain(0.9997, second, FREQUENCY))
+        result = run_bandwidth(tmp_path)
+        assert result.returncode == 0, result.stderr
+        figure = [line for line in result.stdout.splitlines() if line.startswith("peak_bandwidth_mhz")]
+        assert len(figure) == 1
+        assert float(figure[0].split("=")[1]) == pytest.approx(80.0, rel=0.005)
+
+
+def test_bandwidth_script_fails_when_a_case_never_drops(tmp_path):
+    write_loop(tmp_path / "peakgain_23u.dat", FREQUENCY, one_pole_gain(1.0, 80e6, FREQUENCY))
+    write_loop(tmp_path / "peakgain_115u.dat", FREQUENCY, one_pole_gain(1.0, 1e12, FREQUENCY))
+    result = run_bandwidth(tmp_path)
+    assert result.returncode != 0
+    assert "peak_bandwidth_mhz" not in result.stdout
+
+
+def test_bandwidth_script_fails_without_files(tmp_path):
+    result = run_bandwidth(tmp_path)
+    assert result.returncode != 0
+    assert "peak_bandwidth_mhz" not in result.stdout
+
+
+def test_bandwidth_script_fails_on_garbled_file():
+    result = run_bandwidth(CASES, "peakgain_garbled")
+    assert result.returncode != 0
+    assert "peak_bandwidth_mhz" not in result.stdout
+
+
 # accuracy
 
 def test_accuracy_of_a_straight_line_is_zero():
