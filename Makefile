@@ -11,6 +11,7 @@ CORE_GDS := $(CORE_CELLS:%=build/layout/%.gds)
 
 .PHONY: all seq-netlist sim accuracy offset wake powerdown startup mirror-loop cal-loop rect ota mirror cx seq-cells \
         b2b rect-accuracy ota-accuracy integ-accuracy adc-precharge vccd-ramp trim-ends crossings accuracy-mismatch noise \
+        peak peak-sim peak-accuracy mode-memory \
         test signoff layout pex core-plot model-check sweep-periods flow clean
 
 all: seq-netlist layout
@@ -60,6 +61,16 @@ b2b: $(SEQ_NETLIST) $(CORE_GDS)
 
 rect-accuracy: $(CORE_GDS)
 	signoff sim signoff/gopburst_rect.toml rect_accuracy --corner $(CORNER)
+
+# peak-detect mode
+peak:
+	signoff sim $(CONFIG) peak --corner $(CORNER)
+
+peak-sim mode-memory: $(SEQ_NETLIST) $(CORE_GDS)
+	signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER)
+
+peak-accuracy: $(CORE_GDS)
+	signoff sim $(CONFIG) peak_accuracy --corner $(CORNER)
 
 # runs recorded outside CI
 adc-precharge: $(SEQ_NETLIST) $(CORE_GDS)

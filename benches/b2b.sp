@@ -31,6 +31,7 @@ vp0 periods0 0 0
 vp1 periods1 0 0
 vp2 periods2 0 0
 vp3 periods3 0 {vccd}
+vmode mode 0 0
 
 .tran 1n {tstop}
 .save v(vout) v(valid) v(xdut.integ) v(vccd) v.xdut.xana.vprobea#branch v.xdut.xana.vprobeb#branch

@@ -19,4 +19,4 @@ vrst rst_n 0 pwl(0 0 {trstn} 0 {trstn+0.1n} {vccd})
 vpd pd 0 pwl(0 {vccd} {trelease} {vccd} {trelease+0.1n} 0)
 
 * macro
-xdut vdda vccd 0 inp inn iref clk rst_n pd start periods0 periods1 periods2 periods3 ready valid vout gopburst
+xdut vdda vccd 0 inp inn iref clk rst_n pd start periods0 periods1 periods2 periods3 mode ready valid vout gopburst

@@ -15,5 +15,9 @@ vp1 periods1 0 0
 vp2 periods2 0 {vccd}
 vp3 periods3 0 0
 
+* integrate mode unless a deck asks for a peak conversion
+.param peakmode=0
+vmode mode 0 {peakmode*vccd}
+
 * ADC sample capacitor, connected throughout
 cadc vout 0 1p

@@ -22,7 +22,11 @@ vint integ 0 pulse(0 {vdd} {4*tper} {edge} {edge} {nper*tper-edge} {tcycle})
 vintb integb 0 pulse({vdd} 0 {4*tper} {edge} {edge} {nper*tper-edge} {tcycle})
 vlower lower_banks 0 {vdd}
 vupper upper_banks 0 pulse({vdd} {bsel*vdd} {3*tper} {edge} {edge} {(nper+2)*tper-edge} {tcycle})
-xint d vout integ integb rst lower_banks lower_banks lower_banks lower_banks upper_banks upper_banks upper_banks upper_banks 0 gb_integrator
+
+* peak mode off, PR to VSS through the peak detector's load
+vdda vdda 0 {vdd}
+rpk pr 0 5k
+xint d vout integ integb rst lower_banks lower_banks lower_banks lower_banks upper_banks upper_banks upper_banks upper_banks 0 pr 0 vdda gb_integrator
 cadc vout 0 1p
 
 .save v(vout)

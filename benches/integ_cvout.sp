@@ -10,7 +10,8 @@ vintegb integb 0 {vdd}
 vrst rst 0 0
 vbank bank0 0 {bank_on*vdd}
 vopen open 0 0
-xint d vout integ integb rst bank0 open open open open open open open 0 gb_integrator
+rpk pr 0 5k
+xint d vout integ integb rst bank0 open open open open open open open 0 pr 0 vdda gb_integrator
 
 * mirror side of D, and a weak DC path that sets VOUT's level
 rd d 0 1g

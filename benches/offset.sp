@@ -25,7 +25,9 @@ vb5 bank5 0 0
 vb6 bank6 0 0
 vb7 bank7 0 0
 
-xdut vdda vccd 0 inp inn iref vout pwron preset sample conn reset integ bank4 bank5 bank6 bank7 gb_analog
+vpeak peak 0 0
+vtrack track 0 0
+xdut vdda vccd 0 inp inn iref vout pwron preset sample conn reset integ bank4 bank5 bank6 bank7 peak track gb_analog
 cadc vout 0 1p
 
 .tran 0.5n {tstop}

@@ -156,6 +156,10 @@ foreach k 1 2
   meas tran mean_b avg i(vmb) from=$tm0 to=$tstop
   meas tran xmax max v(outa) from=$tm0 to=$tstop
   meas tran xmin min v(outa) from=$tm0 to=$tstop
+  meas tran lmean avg i(vya) from=$tm0 to=$tstop
+  let ldev = abs(i(vya) - lmean)
+  meas tran labs avg ldev from=$tm0 to=$tstop
+  set absl$k = "$&labs"
   let x = (amax-amin)/2
   set pka$k = "$&x"
   let x = (bmax-bmin)/2
@@ -289,6 +293,13 @@ echo "lin_b_pct = $&x"
 let x = 100*($pkl2/(8*$pkl1)-1)
 echo "lin_lowz_pct = $&x"
 echo "hd3_lowz_db = $hd3"
+* Compression of xlow's output at 2 Vpp against eight times 0.25 Vpp: at the
+* crest, which peak mode holds, and over the rectified period, which the
+* integrator sums (DR-28).
+let x = 100*(1 - $pkl2/(8*$pkl1))
+echo "compression_crest_pct = $&x"
+let x = 100*(1 - $absl2/(8*$absl1))
+echo "compression_integral_pct = $&x"
 let x = 1e6*$sha2
 echo "mean_shift_a_2vpp_ua = $&x"
 let x = 1e6*$shb2

@@ -1,4 +1,4 @@
-gopburst power-down current after a first power-up and after a conversion
+gopburst power-down current after a first power-up and after a conversion in each mode
 .param fburst=12e6 apk=0.5 vcm=2.1 tramp=10n trstn=50n
 .param trelease=1 tstart=1 tclkstop=1 tstop=2u
 .include benches/fixture_macro.sp
@@ -56,8 +56,11 @@ end
 unlet u_valid i_vdda i_vccd current_ua
 
 * Stop CLK in HOLD before PD so that the power-down cannot rely on a clock edge.
-echo "after a conversion, CLK stopped"
+* This case runs a peak conversion (PERIODS 4, clamped to 2), so that PD
+* finds the peak detector's branches on under PEAK in HOLD.
+echo "after a peak conversion, CLK stopped"
 alterparam tclkstop=3.3u
+alterparam peakmode=1
 reset
 alter @vpd[pwl] = [ 0 $logic 0.2u $logic 0.2001u 0 3.4u 0 3.4001u $logic ]
 run

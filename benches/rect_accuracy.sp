@@ -40,7 +40,8 @@ xmir vdda 0 irect d ib5 ib6 gb_mirror
 vrst rst 0 pulse({vdd} 0 {3*tper} {edge} {edge} {6*tper-edge} {tcycle})
 vint integ 0 pulse(0 {vdd} {4*tper} {edge} {edge} {4*tper-edge} {tcycle})
 vintb integb 0 pulse({vdd} 0 {4*tper} {edge} {edge} {4*tper-edge} {tcycle})
-xint d vout integ integb rst vdda vdda vdda vdda 0 0 0 0 0 gb_integrator
+rpk pr 0 5k
+xint d vout integ integb rst vdda vdda vdda vdda 0 0 0 0 0 pr 0 vdda gb_integrator
 cadc vout 0 1p
 
 .tran 0.1n {tstop}

@@ -1,13 +1,13 @@
 # gopburst integrator layout
 
-from gb_devices import Sheet, finish, label, nmos, strip_y, tap, via, wire
+from gb_devices import SD, Sheet, finish, label, nmos, strip_y, tap, via, wire
 
 UNIT = 27600
 PITCH_X = UNIT + 2000
 GAP_EDGE, GAP_CHANNEL, GAP_CENTRE = 2000, 11000, 3000
 TRACK_PITCH = 900
 SPINE_PITCH = 1200
-SWITCH_PITCH = 5500
+SWITCH_PITCH = 13500
 
 # Banks by column in the four active rows, bottom to top. Each bank has one unit
 # in every row, as two pairs placed point-symmetrically about the grid's centre.
@@ -130,15 +130,21 @@ def gb_integrator(layout):
             via(sheet, x_spine, track_y, 2, 3)
         wire(sheet, "m3", x_spine, track_a[bank], x_spine, track_b[bank], 500)
 
-    # Place the bank switches, eight 2.5 um fingers each, with a substrate tap under each
+    # Place the bank switches, four 10 um fingers at 1 um each, with a substrate tap under each
     first_switch = centre_y - 4 * SWITCH_PITCH
     for bank in range(8):
         y = first_switch + bank * SWITCH_PITCH
         net = "b%d" % bank
-        nets = ["vss", net] * 4 + ["vss"]
-        switch = nmos(sheet, switch_x, y, 2500, 500, nets, ["bank%d" % bank] * 8, "vss", [net])
+        nets = ["vss", net] * 2 + ["vss"]
+        switch = nmos(sheet, switch_x, y, 10000, 1000, nets, ["bank%d" % bank] * 4, "vss", [net])
         stub_y = strip_y(switch["tracks"][net])
         wire(sheet, "m2", spine_x[bank], stub_y, switch["tracks"][net].right - 185, stub_y, 320)
+
+        # Run the spine on to the stub where the switch lies beyond the bank's tracks
+        low, high = sorted((track_a[bank], track_b[bank]))
+        if not low <= stub_y <= high:
+            end = low if stub_y < low else high
+            wire(sheet, "m3", spine_x[bank], stub_y, spine_x[bank], end, 500)
         via(sheet, spine_x[bank], stub_y, 2, 3)
         tap_y = y - 1100
         tap(sheet, "p", switch_x - 500, switch["x1"] + 500, tap_y)
@@ -149,27 +155,38 @@ def gb_integrator(layout):
         label(sheet, "m1", (gate.left + gate.right) // 2, strip_y(gate), "bank%d" % bank)
     switch_right = switch["x1"]
 
-    # Place the reset switch and the steering pair in one row beside VOUT, sharing D's strip
+    # Place the reset switch, MSI and MSP in one row beside VOUT, MSI and MSP sharing D's strip
     steer_x, steer_w = outer[0] - 7860, 10000
     steer_y = centre_y + 10 - steer_w
-    steer = nmos(sheet, steer_x, steer_y, steer_w, 500, ["vout", "vss", "vout", "vss", "vout", "d", "vss"],
-                 ["rst"] * 4 + ["integ", "integb"], "vss", ["vout", "d"])
+    steer = nmos(sheet, steer_x, steer_y, steer_w, 500, ["pr", "d", "vout", "vss", "vout", "vss", "vout"],
+                 ["peak", "integ"] + ["rst"] * 4, "vss", ["vout", "d", "pr"])
     vout_x = steer["columns"][4][1]
     via(sheet, vout_x, centre_y, 2, 4)
     vout = wire(sheet, "m4", vout_x, centre_y, vout_bar[0], centre_y, 2000)
+
+    # Place the dump pair left of the row, MSDP's two fingers on the VSS side of MSD
+    dump_x = steer_x - 1000 - (3 * (500 + SD) + SD)
+    dump = nmos(sheet, dump_x, steer_y, steer_w, 500, ["ds", "vss", "ds", "d"], ["peakb", "peakb", "integb"],
+                "vss", ["ds", "d"])
+    d_y = strip_y(steer["tracks"]["d"])
+    wire(sheet, "m2", dump["tracks"]["d"].left, d_y, steer["tracks"]["d"].right, d_y, 320)
+
+    # Tie both rows' sources to a substrate tap and the ring
     tap_y = steer_y - 1100
-    tap(sheet, "p", steer_x - 500, steer["x1"] + 500, tap_y)
-    sheet.rect("m1", steer["x0"], tap_y, steer["x1"], steer["source"].top)
+    tap(sheet, "p", dump_x - 500, steer["x1"] + 500, tap_y)
+    for row in (dump, steer):
+        sheet.rect("m1", row["x0"], tap_y, row["x1"], row["source"].top)
     wire(sheet, "m1", steer["x1"], tap_y, ring_left, tap_y, 320)
     via(sheet, ring_left, tap_y, 1, 3)
 
     # Label the ports
     label(sheet, "m4", outer[0] - 1000, centre_y, "vout")
-    d_track = steer["tracks"]["d"]
-    label(sheet, "m2", (d_track.left + d_track.right) // 2, strip_y(d_track), "d")
-    for net, box in steer["gates"]:
+    for net in ("d", "pr"):
+        track = steer["tracks"][net]
+        label(sheet, "m2", (track.left + track.right) // 2, strip_y(track), net)
+    for net, box in steer["gates"] + dump["gates"]:
         label(sheet, "m1", (box.left + box.right) // 2, strip_y(box), net)
-    label(sheet, "m1", steer_x, tap_y, "vss")
+    label(sheet, "m1", dump_x, tap_y, "vss")
 
-    finish(sheet, (steer_x - 2000, outer[1] - 1000, switch_right + 2000, outer[3] + 1000))
+    finish(sheet, (dump_x - 2000, outer[1] - 1000, switch_right + 2000, outer[3] + 1000))
     return sheet.cell

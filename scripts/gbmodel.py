@@ -18,12 +18,14 @@ PARAM_NAMES = ("gm_a_per_v", "compression_per_v2", "offset_a_a", "offset_b_a", "
                "mirror_gain", "pedestal_a", "cint_fixed_f", "cint_bank_f", "ceiling_v",
                "reset_ohm", "leakage_a", "dead_charge_log_c", "dead_peak_a", "close_charge_c",
                "close_charge_c_per_v", "close_charge_c_per_v2", "close_charge_c_per_v3",
-               "cint_cross_4_f", "cint_cross_5_f", "cint_cross_6_f", "cint_cross_7_f")
+               "cint_cross_4_f", "cint_cross_5_f", "cint_cross_6_f", "cint_cross_7_f",
+               "peak_gain_ohm", "peak_offset_v", "peak_tau_s")
 
 # counts of the block runs at each corner
 RECT_RUNS = 4
 CROSS_COUNTS = (4, 5, 6, 7)
 CLOSE_RUNS = 8
+PEAK_LEVELS = 6
 CLOSE_NAMES = ("close_charge_c", "close_charge_c_per_v", "close_charge_c_per_v2", "close_charge_c_per_v3")
 
 
@@ -186,6 +188,29 @@ def fit_mirror(current_in, current_out):
     return gain, pedestal
 
 
+def fit_peak(current_in, held, mirror_gain, pedestal):
+    """Gain and offset of the peak detector, held = offset + gain * i_out, where
+    i_out = pedestal + mirror_gain * current_in is the mirror's output for the
+    input currents of the block run; returns the gain in ohm, the offset in volts
+    and the worst residual in volts."""
+    current_in = np.asarray(current_in, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if current_in.shape != held.shape or len(held) < 3:
+        raise MeasureError("peak fit needs at least 3 levels")
+    if not np.all(np.isfinite(current_in)) or not np.all(np.isfinite(held)):
+        raise MeasureError("peak runs are not finite")
+    if len(np.unique(current_in)) != len(current_in):
+        raise MeasureError("peak runs repeat an input current")
+    if not mirror_gain > 0:
+        raise MeasureError("peak fit needs a positive mirror gain")
+    current_out = pedestal + mirror_gain * current_in
+    gain, offset = np.polyfit(current_out, held, 1)
+    if not gain > 0:
+        raise MeasureError("held peak falls with the input")
+    residual = float(np.max(np.abs(held - (offset + gain * current_out))))
+    return float(gain), float(offset), residual
+
+
 def output_ceiling(volts, current, reference_volts, drop=0.01):
     """Highest output voltage up to which the current stays within `drop` of
     its value at `reference_volts`."""
@@ -322,6 +347,21 @@ def block_params(corner):
     print("model: VOUT step at the close " + ", ".join(f"{step * 1e3:.3f} mV at {level:.3f} V"
                                                      for level, step in zip(levels, steps))
           + f", worst residual of the cubic {residual * 1e6:.1f} uV")
+
+    # peak detector through the mirror, bank 0 alone under VOUT
+    out = corner.run("benches/model/peak_track.sp")
+    names = [f"{kind}_{k}" for k in range(1, PEAK_LEVELS + 1) for kind in ("peak_in", "peak_held")]
+    found = figures(out, names + ["peak_tau_s"])
+    current_in = [found[f"peak_in_{k}"] for k in range(1, PEAK_LEVELS + 1)]
+    held = [found[f"peak_held_{k}"] for k in range(1, PEAK_LEVELS + 1)]
+    gain, offset, residual = fit_peak(current_in, held, params["mirror_gain"], params["pedestal_a"])
+    if not 0 < found["peak_tau_s"] < PERIOD / 4:
+        raise MeasureError(f"peak tracking time constant {found['peak_tau_s']} s is out of range")
+    params["peak_gain_ohm"], params["peak_offset_v"], params["peak_tau_s"] = gain, offset, found["peak_tau_s"]
+    print("model: held peak " + ", ".join(f"{level:.4f} V at {current * 1e6:.1f} uA" for current, level
+                                          in zip(current_in, held))
+          + f"; {gain:.1f} ohm, offset {offset * 1e3:.2f} mV, worst residual {residual * 1e3:.2f} mV, "
+          f"time constant {found['peak_tau_s'] * 1e12:.1f} ps")
     return params
 
 
@@ -337,40 +377,58 @@ def corner_params():
 # model runs
 
 def run_model(folder, params_path, conversions):
-    """Run conversions of (periods, Vpp) on the model and the sequencer in
-    Icarus; return the change of VOUT of each."""
+    """Run conversions of (periods, Vpp) or (periods, Vpp, mode) on the model and the
+    sequencer in Icarus, mode 0 to integrate and 1 to hold the peak; return the change
+    of VOUT of each from the window's opening to VALID."""
     if not conversions:
         raise MeasureError("no conversion to run")
+    cases = [conversion_case(conversion) for conversion in conversions]
     listing = os.path.join(folder, "conversions.txt")
     with open(listing, "w") as handle:
-        for periods, vpp in conversions:
-            handle.write(f"{periods} {vpp:.6f}\n")
+        for periods, vpp, mode in cases:
+            handle.write(f"{periods} {vpp:.6f} {mode}\n")
     binary = os.path.join(folder, "conversion_tb.vvp")
     sources = [os.path.join(ROOT, path) for path in
                ("rtl/gb_sequencer.sv", "model/gb_detector_model.sv", "tb/gb_conversion_tb.sv")]
     print(f"model: compiling the model and the sequencer", flush=True)
     subprocess.run(["iverilog", "-g2012", "-o", binary, *sources], check=True, cwd=folder)
-    print(f"model: running {len(conversions)} conversions", flush=True)
+    print(f"model: running {len(cases)} conversions", flush=True)
     result = subprocess.run(["vvp", "-n", binary, f"+gb_params={params_path}", f"+conversions={listing}"],
                             cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "model.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout:
         raise MeasureError(f"model run failed, see model.log: {(result.stdout + result.stderr).strip()[-300:]}")
-    return parse_conversions(result.stdout, conversions)
+    return parse_conversions(result.stdout, cases)
+
+
+def conversion_case(conversion):
+    """One conversion as (periods, Vpp, mode), integrating unless a mode is given."""
+    if len(conversion) == 2:
+        periods, vpp = conversion
+        mode = 0
+    elif len(conversion) == 3:
+        periods, vpp, mode = conversion
+    else:
+        raise MeasureError(f"conversion {conversion!r} is not (periods, Vpp) or (periods, Vpp, mode)")
+    if mode not in (0, 1):
+        raise MeasureError(f"conversion mode {mode!r} is neither 0 (integrate) nor 1 (peak)")
+    return int(periods), float(vpp), int(mode)
 
 
 def parse_conversions(text, conversions):
+    cases = [conversion_case(conversion) for conversion in conversions]
     changes = []
     for line in text.splitlines():
-        match = re.match(r"^conversion periods = (\d+) vpp = (\S+) change = (\S+)$", line.strip())
+        match = re.match(r"^conversion periods = (\d+) vpp = (\S+) mode = (\d+) change = (\S+)$", line.strip())
         if match:
-            changes.append((int(match.group(1)), float(match.group(2)), float(match.group(3))))
-    if len(changes) != len(conversions):
-        raise MeasureError(f"model printed {len(changes)} conversions of {len(conversions)}")
-    for (periods, vpp), (got_periods, got_vpp, change) in zip(conversions, changes):
-        if periods != got_periods or abs(vpp - got_vpp) > 1e-6:
-            raise MeasureError(f"model ran {got_periods} periods at {got_vpp} Vpp in place of {periods} at {vpp}")
+            changes.append((int(match.group(1)), float(match.group(2)), int(match.group(3)), float(match.group(4))))
+    if len(changes) != len(cases):
+        raise MeasureError(f"model printed {len(changes)} conversions of {len(cases)}")
+    for (periods, vpp, mode), (got_periods, got_vpp, got_mode, change) in zip(cases, changes):
+        if periods != got_periods or abs(vpp - got_vpp) > 1e-6 or mode != got_mode:
+            raise MeasureError(f"model ran {got_periods} periods at {got_vpp} Vpp in mode {got_mode} "
+                               f"in place of {periods} at {vpp} in mode {mode}")
         if not math.isfinite(change):
             raise MeasureError("model output is not finite")
     return [change for *_, change in changes]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model check: the detector model's full scale against a transistor run."""
+"""Model check: the detector model's full scale in both modes against transistor runs."""
 
 import os
 import sys
@@ -16,7 +16,10 @@ def main():
     try:
         corner, params, params_path = gbmodel.corner_params()
 
-        changes = gbmodel.run_model(corner.folder, params_path, [(4, vpp) for vpp in AMPLITUDES_VPP])
+        # the integrate-mode amplitudes at four periods, then one peak conversion at one period
+        conversions = [(4, vpp, 0) for vpp in AMPLITUDES_VPP] + [(1, gbmodel.FULL_SCALE_VPP, 1)]
+        changes = gbmodel.run_model(corner.folder, params_path, conversions)
+        model_peak = changes.pop()
         model_fullscale = changes[AMPLITUDES_VPP.index(gbmodel.FULL_SCALE_VPP)]
         accuracy, residuals, *_ = gbmeasure.accuracy(AMPLITUDES_VPP, changes)
 
@@ -24,6 +27,11 @@ def main():
         transistor_fullscale = gbmodel.figures(out, ("transistor_fullscale_v",))["transistor_fullscale_v"]
         if transistor_fullscale <= 0:
             raise MeasureError("the transistor run gave no full scale")
+
+        out = corner.run("benches/model/peak_path.sp")
+        transistor_peak = gbmodel.figures(out, ("transistor_peak_fullscale_v",))["transistor_peak_fullscale_v"]
+        if transistor_peak <= 0:
+            raise MeasureError("the transistor run gave no peak-mode full scale")
     except (MeasureError, OSError) as error:
         print(f"model_check: {error}", file=sys.stderr)
         return 1
@@ -43,6 +51,9 @@ def main():
     print(f"model_fullscale_v = {model_fullscale:.5f}")
     print(f"transistor_fullscale_v = {transistor_fullscale:.5f}")
     print(f"fullscale_error_pct = {error_pct:.3f}")
+    print(f"model_peak_fullscale_v = {model_peak:.5f}")
+    print(f"transistor_peak_fullscale_v = {transistor_peak:.5f}")
+    print(f"peak_fullscale_error_pct = {100 * (model_peak / transistor_peak - 1):.3f}")
     return 0
 
 

@@ -44,6 +44,69 @@ def plot_linearity(plt, folders, out):
     print(f"plot: wrote {out}")
 
 
+# the peak_accuracy bench: first window 19 periods in, one conversion every 9 periods
+PEAK_FIRST_PERIODS = 19
+PEAK_CYCLE_PERIODS = 9
+PERIOD = 1 / 12e6
+
+
+def plot_peak_conversions(plt, folder, out):
+    """One peak conversion at 0.25 Vpp and one at 2 Vpp, PERIODS 1, from the
+    peak_accuracy bench's record."""
+    time, (vout, pr, track) = gbmeasure.wrdata_pairs(
+        gbmeasure.read_columns(os.path.join(folder, "peak_accuracy_wave.dat"), 10), 3)
+    figure, axes = plt.subplots(1, 2, sharey=True, figsize=(7.2, 3.2))
+    for axis, (index, name) in zip(axes, ((0, "0.25 Vpp"), (7, "2 Vpp"))):
+        opening = (PEAK_FIRST_PERIODS + index * PEAK_CYCLE_PERIODS) * PERIOD
+        keep = (time > opening - 1.5 * PERIOD) & (time < opening + 3 * PERIOD)
+        if keep.sum() < 10:
+            raise gbmeasure.MeasureError(f"{folder}: the record does not reach the conversion at {name}")
+        shown = (time[keep] - opening) * 1e9
+        axis.plot(shown, pr[keep], color="tab:orange", linewidth=0.8, label="PR")
+        axis.plot(shown, vout[keep], color="tab:blue", label="VOUT")
+        axis.fill_between(shown, 0, 1.2, where=track[keep] > 0.5 * track.max(), color="grey", alpha=0.15,
+                          label="TRACK")
+        axis.set_title(name, fontsize=9)
+        axis.set_xlabel("time from the window's opening (ns)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("V")
+    axes[0].legend(fontsize=7)
+    corner = os.path.basename(os.path.normpath(folder))
+    figure.suptitle(f"Peak mode, one period, analog path (drawn cells extracted, {corner})", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    print(f"plot: wrote {out}")
+
+
+def plot_both_modes(plt, integrate_folders, peak_folders, out):
+    """Linearity of integrate mode (four periods) and of peak mode (one and two
+    periods) at each corner, each folder named by its corner."""
+    if len(integrate_folders) != len(peak_folders):
+        raise gbmeasure.MeasureError("give one accuracy and one peak_accuracy folder a corner")
+    figure, axes = plt.subplots(1, len(peak_folders), sharey=True, figsize=(7.2, 3.2), squeeze=False)
+    for axis, integrate, peak in zip(axes[0], integrate_folders, peak_folders):
+        corner = os.path.basename(os.path.normpath(peak))
+        if os.path.basename(os.path.normpath(integrate)) != corner:
+            raise gbmeasure.MeasureError(f"{integrate} and {peak} are not of one corner")
+        cases = ((os.path.join(integrate, "accuracy.txt"), "integrate, 4"),
+                 (os.path.join(peak, "peak_accuracy_1.txt"), "peak, 1"),
+                 (os.path.join(peak, "peak_accuracy_2.txt"), "peak, 2"))
+        for path, name in cases:
+            table = gbmeasure.read_columns(path, 3)
+            spread, linearity, *_ = gbmeasure.accuracy(table[:, 0], table[:, 1])
+            axis.plot(table[:, 0], 100 * linearity, "o-", markersize=3, label=f"{name}: {spread:.3f} %")
+        axis.axhline(0, color="grey", linewidth=0.8)
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("Vpp")
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=6, title="mode, periods", title_fontsize=6)
+    axes[0][0].set_ylabel("linearity (% of full scale)")
+    figure.suptitle("Linearity in both modes, analog path (drawn cells extracted)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    print(f"plot: wrote {out}")
+
+
 # cases of the mirror_loop bench
 CASES = {"loopgain_1": "cusp", "loopgain_2": "mid-scale", "loopgain_3": "top of range"}
 
@@ -115,6 +178,8 @@ def main():
     parser.add_argument("--accuracy", nargs="+", help="run folders of the accuracy bench, one a corner")
     parser.add_argument("--mirror-loop", help="run folder of the mirror_loop bench")
     parser.add_argument("--sweep", help="record of make sweep-periods")
+    parser.add_argument("--peak", nargs="+", help="run folders of the peak_accuracy bench, one a corner; "
+                        "the first gives the conversion plot, and with --accuracy all give the plot of both modes")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     args = parser.parse_args()
 
@@ -129,6 +194,10 @@ def main():
             plot_linearity(plt, args.accuracy, os.path.join(args.out, "accuracy_linearity.png"))
         if args.mirror_loop:
             plot_bode(plt, args.mirror_loop, os.path.join(args.out, "mirror_loop_bode.png"))
+        if args.peak:
+            plot_peak_conversions(plt, args.peak[0], os.path.join(args.out, "peak_conversion.png"))
+            if args.accuracy:
+                plot_both_modes(plt, args.accuracy, args.peak, os.path.join(args.out, "linearity_both_modes.png"))
         if args.sweep:
             plot_sweep(plt, args.sweep, os.path.join(args.out, "period_sweep.png"))
     except gbmeasure.MeasureError as error:

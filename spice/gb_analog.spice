@@ -1,5 +1,5 @@
 * gopburst analog top
-.subckt gb_analog vdda vccd vss inp inn iref vout pwron preset sample conn reset integ bank4 bank5 bank6 bank7
+.subckt gb_analog vdda vccd vss inp inn iref vout pwron preset sample conn reset integ bank4 bank5 bank6 bank7 peak track
 
 * level shifters
 * Turn every shifter's leakers on while VCCD is absent, so each output falls to 0:
@@ -17,9 +17,11 @@ xlsb4 bank4 bank4_h bank4b_h vccd vdda vss absent absentb gb_level_shifter
 xlsb5 bank5 bank5_h bank5b_h vccd vdda vss absent absentb gb_level_shifter
 xlsb6 bank6 bank6_h bank6b_h vccd vdda vss absent absentb gb_level_shifter
 xlsb7 bank7 bank7_h bank7b_h vccd vdda vss absent absentb gb_level_shifter
+xlspk peak peak_h peakb_h vccd vdda vss absent absentb gb_level_shifter
+xlstr track track_h trackb_h vccd vdda vss absent absentb gb_level_shifter
 
 * bias
-xbias vdda vss iref pwron_h pwronb_h vb1 vlift vrefx ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 gb_bias
+xbias vdda vss iref pwron_h pwronb_h vb1 vlift vrefx ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 gb_bias
 
 * signal path
 xsw inp inn gp gn conn_h connb_h vdda vss gb_input_switch
@@ -30,7 +32,9 @@ vprobea xao xa 0
 vprobeb xbo xb 0
 xrect xa xb irect vb1 vlift vss gb_rect_pair
 xmir vdda vss irect d ib5 ib6 gb_mirror
-xint d vout integ_h integb_h reset_h vdda vdda vdda vdda bank4_h bank5_h bank6_h bank7_h vss gb_integrator
+* PEAK deselects banks 1 to 3 and steers D to PR through the whole peak conversion.
+xint d vout integ_h integb_h reset_h vdda peakb_h peakb_h peakb_h bank4_h bank5_h bank6_h bank7_h vss pr peak_h peakb_h gb_integrator
+xpeak vdda vss pr vout peak_h peakb_h track_h trackb_h ib11 pwron_h gb_peak
 
 * calibration loops
 xcala vdda vss xa vrefx trima sample_h sampleb_h preset_h presetb_h ib7 ib8 pwron_h gb_cal_loop
@@ -42,6 +46,9 @@ cwvl vlift vss 40f
 cwvr vrefx vss 30f
 cwpw pwron_h vss 60f
 cwsa sample_h vss 30f
+cwpk peak_h vss 30f
+cwpkb peakb_h vss 30f
+cwpr pr vss 20f
 cwab absent vss 20f
 cwabb absentb vss 20f
 .ends gb_analog

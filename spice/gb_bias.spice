@@ -1,5 +1,5 @@
 * gopburst bias
-.subckt gb_bias vdda vss iref pwron pwronb vb1 vlift vrefx ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10
+.subckt gb_bias vdda vss iref pwron pwronb vb1 vlift vrefx ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11
 
 * reference input
 xm0 iref nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ master at 10 uA, long for matching to MNP
@@ -33,6 +33,8 @@ xmp9 ib9 pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16
 xmcl9 ib9 pwronb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 xmp10 ib10 pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as MP1
 xmcl10 ib10 pwronb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+xmp11 ib11 pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as MP1, for the peak detector
+xmcl11 ib11 pwronb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 
 * rectifier replica at 50 times the rest current
 * Lift M1R's drain by 0.5 V through RSH so that its drain-source voltage is near

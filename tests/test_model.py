@@ -21,6 +21,7 @@ from gbmeasure import MeasureError  # noqa: E402
 
 PERIOD = 1.0 / 12e6
 IDEAL = os.path.join(CASES, "model_params_ideal.txt")
+PEAK_NAMES = ("peak_gain_ohm", "peak_offset_v", "peak_tau_s")
 
 
 def params_file(folder, **changes):
@@ -39,21 +40,41 @@ def params_file(folder, **changes):
     return path
 
 
-def run_conversion(folder, params, vpp=2.0, periods=4, model=None):
-    """One conversion of the model with ideal controls; returns the change of VOUT."""
+def run_model_tb(folder, params, vpp=2.0, periods=4, model=None, peak=False, dc=None, window_ns=None,
+                 with_integ=False):
+    """One conversion of the model with ideal controls; returns VOUT as the window
+    opens and its change to one period after the window. With dc the input is held
+    at that many volts, window_ns sets the window's length, and with_integ raises
+    INTEG beside TRACK in peak mode."""
     model = model or os.path.join(ROOT, "model", "gb_detector_model.sv")
     binary = os.path.join(folder, "model_tb.vvp")
     print(f"compiling {os.path.basename(model)}")
     subprocess.run(["iverilog", "-g2012", "-o", binary, model, os.path.join(ROOT, "tb", "gb_model_tb.sv")],
                    check=True)
-    print(f"running {periods} periods at {vpp} Vpp")
-    result = subprocess.run(["vvp", "-n", binary, f"+gb_params={params}", f"+amplitude={vpp / 2}",
-                             f"+periods={periods}"], capture_output=True, text=True)
+    arguments = [f"+gb_params={params}", f"+periods={periods}", f"+mode={int(peak)}"]
+    if dc is None:
+        arguments.append(f"+amplitude={vpp / 2}")
+    else:
+        arguments += [f"+amplitude={dc}", "+dc=1"]
+    if window_ns is not None:
+        arguments.append(f"+window_ns={window_ns}")
+    if with_integ:
+        arguments.append("+with_integ=1")
+    print(f"running {' '.join(arguments[1:])}")
+    result = subprocess.run(["vvp", "-n", binary, *arguments], capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout:
         raise MeasureError(result.stdout + result.stderr)
-    found = re.findall(r"^vout_change = (\S+)$", result.stdout, re.MULTILINE)
-    assert len(found) == 1, result.stdout
-    return float(found[0])
+    found = {}
+    for name in ("vout_before", "vout_change"):
+        values = re.findall(rf"^{name} = (\S+)$", result.stdout, re.MULTILINE)
+        assert len(values) == 1, result.stdout
+        found[name] = float(values[0])
+    return found["vout_before"], found["vout_change"]
+
+
+def run_conversion(folder, params, vpp=2.0, periods=4, model=None, **options):
+    """The change of VOUT of one conversion with ideal controls."""
+    return run_model_tb(folder, params, vpp, periods, model, **options)[1]
 
 
 def half_wave(peak, offset):
@@ -70,6 +91,41 @@ def expected(vpp=2.0, periods=4, gm=100e-6, offset=0.0, dead=0.0, bank=6.0e-12, 
 
 def within(value, target, tolerance=2e-4):
     return abs(value / target - 1) < tolerance
+
+
+def follower_crest(base, amplitude, tau, lobes, period=PERIOD):
+    """Crest that a one-way follower of time constant tau holds after the given number
+    of full-wave lobes base + amplitude*|sin|, starting from zero. Within a lobe the
+    tracking solution is the sine's steady-state response plus a decaying term, and
+    tracking stops where the target falls back to the follower."""
+    omega = 2 * math.pi / period
+    lag = math.atan(omega * tau)
+    gain = 1 / math.sqrt(1 + (omega * tau) ** 2)
+    held = 0.0
+    for _ in range(lobes):
+        if held >= base + amplitude:
+            continue
+        start = 0.0 if held <= base else math.asin((held - base) / amplitude) / omega
+        excess = held - (base + amplitude * gain * math.sin(omega * start - lag))
+
+        def gap(t):
+            follower = base + amplitude * gain * math.sin(omega * t - lag) + excess * math.exp(-(t - start) / tau)
+            return base + amplitude * math.sin(omega * t) - follower, follower
+
+        # Step to the end of tracking, then bisect.
+        step = tau / 50
+        t = start + step
+        while gap(t)[0] > 0 and t < period / 2:
+            t += step
+        low, high = t - step, t
+        for _ in range(60):
+            middle = (low + high) / 2
+            if gap(middle)[0] > 0:
+                low = middle
+            else:
+                high = middle
+        held = gap(low)[1]
+    return held
 
 
 # known answers
@@ -150,6 +206,54 @@ def test_offset_into_x_lowers_the_output(tmp_path):
     assert within(high, expected(offset=-3e-6))
 
 
+# peak mode known answers, ideal file: 10 kOhm, 20 mV offset, 1 ns
+
+PEAK_GAIN = 1e4
+PEAK_OFFSET = 0.02
+PEAK_TAU = 1e-9
+
+
+def test_peak_mode_reaches_the_target_of_a_constant_current(tmp_path):
+    # 4 uA of pedestal and 0.8 of 50 uA give 44 uA, so 0.46 V after 83 time constants
+    params = params_file(str(tmp_path), pedestal_a=4e-6, mirror_gain=0.8)
+    before, change = run_model_tb(str(tmp_path), params, peak=True, dc=0.5, periods=1)
+    assert abs(before) < 1e-9, before
+    assert change == pytest.approx(0.46, rel=1e-6)
+
+
+def test_peak_mode_tracks_with_its_time_constant(tmp_path):
+    target = PEAK_OFFSET + PEAK_GAIN * 50e-6
+    for window in (1.0, 2.0):
+        change = run_conversion(str(tmp_path), IDEAL, peak=True, dc=0.5, window_ns=window)
+        assert change == pytest.approx(target * (1 - math.exp(-window * 1e-9 / PEAK_TAU)), rel=1e-6), window
+
+
+def test_peak_mode_holds_the_crest_of_the_sine(tmp_path):
+    # The follower lags the 12 MHz crest by 0.10 % after two lobes and 0.03 % after four.
+    for periods in (1, 2):
+        change = run_conversion(str(tmp_path), IDEAL, vpp=2.0, periods=periods, peak=True)
+        crest = follower_crest(PEAK_OFFSET, PEAK_GAIN * 100e-6, PEAK_TAU, 2 * periods)
+        assert within(change, crest, 1e-5), (periods, change, crest)
+        assert not within(change, PEAK_OFFSET + PEAK_GAIN * 100e-6, 2e-4)
+
+
+def test_peak_mode_droops_on_bank_zero_alone(tmp_path):
+    # 0.1 uA for one period on 1 pF fixed, bank 0 and the ADC's 1 pF, 8 pF in all, is 1.042 mV
+    params = params_file(str(tmp_path), leakage_a=1e-7, cint_fixed_f=1e-12, cint_cross_4_f=1e-12)
+    before, change = run_model_tb(str(tmp_path), params, peak=True, dc=0.5, periods=1)
+    droop = 1e-7 * PERIOD / 8e-12
+    # The bench reads VOUT as the window opens up to one model step behind, 50 ps of droop.
+    assert before == pytest.approx(-droop, rel=1e-3)
+    assert before + change == pytest.approx(PEAK_OFFSET + PEAK_GAIN * 50e-6 - droop, rel=1e-6)
+
+
+def test_peak_mode_takes_no_closing_step(tmp_path):
+    params = params_file(str(tmp_path), close_charge_c=-20e-15, close_charge_c_per_v=-0.5e-12)
+    for with_integ in (False, True):
+        change = run_conversion(str(tmp_path), params, peak=True, dc=0.5, periods=1, with_integ=with_integ)
+        assert change == pytest.approx(PEAK_OFFSET + PEAK_GAIN * 50e-6, rel=1e-6), with_integ
+
+
 # slips that the known answers must catch
 
 def mutated_model(folder, old, new):
@@ -169,8 +273,8 @@ def test_known_answer_catches_doubled_cint(tmp_path):
 
 
 def test_known_answer_catches_close_charge_taken_twice(tmp_path):
-    model = mutated_model(str(tmp_path), "v_out = v_out + closing(v_out) / cint(on_bank);",
-                          "v_out = v_out + 2.0 * closing(v_out) / cint(on_bank);")
+    model = mutated_model(str(tmp_path), "v_out = v_out + closing(v_out) / cint(on_bank, on_peak);",
+                          "v_out = v_out + 2.0 * closing(v_out) / cint(on_bank, on_peak);")
     change = run_conversion(str(tmp_path), params_file(str(tmp_path), close_charge_c_per_v=-0.5e-12), model=model)
     plain = expected()
     assert not within(change, plain * (1 - 0.5e-12 / 25e-12))
@@ -188,6 +292,39 @@ def test_known_answer_catches_swapped_offset_sign(tmp_path):
     params = params_file(str(tmp_path), offset_a_a=3e-6, offset_b_a=3e-6)
     change = run_conversion(str(tmp_path), params, model=model)
     assert not within(change, expected(offset=3e-6))
+
+
+def test_known_answer_catches_a_doubled_time_constant(tmp_path):
+    model = mutated_model(str(tmp_path), "(1.0 - $exp(-dt / peak_tau))", "(1.0 - $exp(-dt / (2.0 * peak_tau)))")
+    change = run_conversion(str(tmp_path), IDEAL, model=model, peak=True, dc=0.5, window_ns=1.0)
+    assert change != pytest.approx(0.52 * (1 - math.exp(-1)), rel=1e-3)
+
+
+def test_known_answer_catches_a_reversed_tracking_test(tmp_path):
+    model = mutated_model(str(tmp_path), "on_track && target > v_out", "on_track && target < v_out")
+    change = run_conversion(str(tmp_path), IDEAL, model=model, peak=True, dc=0.5, periods=1)
+    assert change != pytest.approx(0.52, rel=1e-3)
+
+
+def test_known_answer_catches_every_bank_in_peak_mode(tmp_path):
+    model = mutated_model(str(tmp_path), "return cint_fixed + cint_bank + CLOAD;",
+                          "return cint_fixed + 4.0 * cint_bank + CLOAD;")
+    params = params_file(str(tmp_path), leakage_a=1e-7, cint_fixed_f=1e-12)
+    before, _ = run_model_tb(str(tmp_path), params, model=model, peak=True, dc=0.5, periods=1)
+    assert before != pytest.approx(-1e-7 * PERIOD / 8e-12, rel=1e-3)
+
+
+def test_known_answer_catches_a_closing_step_in_peak_mode(tmp_path):
+    model = mutated_model(str(tmp_path), "!on_reset && !on_peak) begin", "!on_reset) begin")
+    params = params_file(str(tmp_path), close_charge_c=-20e-15, close_charge_c_per_v=-0.5e-12)
+    change = run_conversion(str(tmp_path), params, model=model, peak=True, dc=0.5, periods=1, with_integ=True)
+    assert change != pytest.approx(0.52, rel=1e-4)
+
+
+def test_known_answer_catches_integration_in_peak_mode(tmp_path):
+    model = mutated_model(str(tmp_path), "else if (on_integ && !on_peak)", "else if (on_integ)")
+    change = run_conversion(str(tmp_path), IDEAL, model=model, peak=True, dc=0.5, periods=1, with_integ=True)
+    assert change != pytest.approx(0.52, rel=1e-4)
 
 
 # parameter files that must fail
@@ -211,7 +348,7 @@ def test_missing_parameter_fails(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["dead_charge_log_c", "dead_peak_a", "close_charge_c", "close_charge_c_per_v3",
-                                  "cint_cross_4_f", "cint_cross_7_f"])
+                                  "cint_cross_4_f", "cint_cross_7_f", *PEAK_NAMES])
 def test_missing_new_parameter_fails(tmp_path, name):
     path = os.path.join(str(tmp_path), "params.txt")
     with open(IDEAL) as source, open(path, "w") as handle:
@@ -223,6 +360,8 @@ def test_missing_new_parameter_fails(tmp_path, name):
 def test_garbled_new_parameter_fails(tmp_path):
     with pytest.raises(MeasureError, match="garbled"):
         run_conversion(str(tmp_path), params_file(str(tmp_path), close_charge_c_per_v="-3.2e-13 C"))
+    with pytest.raises(MeasureError, match="garbled"):
+        run_conversion(str(tmp_path), params_file(str(tmp_path), peak_tau_s="1e-9 s"))
 
 
 def test_nonpositive_dead_peak_fails(tmp_path):
@@ -230,11 +369,19 @@ def test_nonpositive_dead_peak_fails(tmp_path):
         run_conversion(str(tmp_path), params_file(str(tmp_path), dead_peak_a="0"))
 
 
+@pytest.mark.parametrize("name", ["peak_gain_ohm", "peak_tau_s"])
+def test_nonpositive_peak_parameter_fails(tmp_path, name):
+    with pytest.raises(MeasureError, match="physical range"):
+        run_conversion(str(tmp_path), params_file(str(tmp_path), **{name: "0"}))
+
+
 def test_parameter_files_hold_every_name_once():
+    # The peak detector's names join the block runs' list once their fits exist.
+    wanted = set(gbmodel.PARAM_NAMES) | set(PEAK_NAMES)
     for path in (IDEAL, os.path.join(CASES, "seqbench_params.txt")):
         with open(path) as handle:
             names = [line.split("=")[0].strip() for line in handle if line.strip() and not line.startswith("#")]
-        assert sorted(names) == sorted(gbmodel.PARAM_NAMES), path
+        assert len(names) == len(set(names)) and set(names) == wanted, path
 
 
 @pytest.mark.parametrize("name", ["dead_charge_log_c", "close_charge_c_per_v", "cint_cross_5_f"])
@@ -254,6 +401,24 @@ def test_sequencer_bench_refuses_terms_of_its_closed_form(tmp_path, name):
     print(f"running it with {name} set")
     result = subprocess.run(["vvp", "-n", binary, f"+gb_params={params}"], capture_output=True, text=True, timeout=300)
     assert f"{name} must be 0" in result.stdout + result.stderr
+
+
+def test_sequencer_bench_refuses_a_slow_peak_detector(tmp_path):
+    lines = []
+    with open(os.path.join(CASES, "seqbench_params.txt")) as handle:
+        for line in handle:
+            lines.append("peak_tau_s = 1e-9\n" if line.split("=")[0].strip() == "peak_tau_s" else line)
+    params = os.path.join(str(tmp_path), "params.txt")
+    with open(params, "w") as handle:
+        handle.writelines(lines)
+    binary = os.path.join(str(tmp_path), "seq_tb.vvp")
+    print("compiling the sequencer bench on RTL")
+    subprocess.run(["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "tb", "gb_sequencer_model_tb.sv"),
+                    os.path.join(ROOT, "model", "gb_detector_model.sv"), os.path.join(ROOT, "rtl", "gb_sequencer.sv")],
+                   check=True)
+    print("running it with a 1 ns peak detector")
+    result = subprocess.run(["vvp", "-n", binary, f"+gb_params={params}"], capture_output=True, text=True, timeout=300)
+    assert "peak_tau_s must be at most" in result.stdout + result.stderr
 
 
 def test_unknown_parameter_fails(tmp_path):
@@ -385,6 +550,56 @@ def test_mirror_fit():
         gbmodel.fit_mirror(current_in, 10.6e-6 - 0.5 * current_in)
 
 
+def test_peak_fit():
+    current_in = np.arange(5e-6, 106e-6, 20e-6)
+    held = 0.012 + 8200 * (10.2e-6 + 0.998 * current_in)
+    gain, offset, residual = gbmodel.fit_peak(current_in, held, 0.998, 10.2e-6)
+    assert gain == pytest.approx(8200, rel=1e-9)
+    assert offset == pytest.approx(0.012, abs=1e-9)
+    assert residual < 1e-9
+
+
+def test_peak_fit_in_any_order():
+    current_in = np.array([45e-6, 5e-6, 105e-6, 25e-6])
+    held = -0.004 + 8500 * (10e-6 + 1.0 * current_in)
+    gain, offset, _ = gbmodel.fit_peak(current_in, held, 1.0, 10e-6)
+    assert gain == pytest.approx(8500, rel=1e-9)
+    assert offset == pytest.approx(-0.004, abs=1e-9)
+
+
+def test_peak_fit_takes_the_mirror_gain():
+    # The same held levels through a mirror of twice the gain give half the detector's gain.
+    current_in = np.arange(5e-6, 106e-6, 20e-6)
+    held = 8000 * current_in
+    gain, _, _ = gbmodel.fit_peak(current_in, held, 2.0, 0.0)
+    assert gain == pytest.approx(4000, rel=1e-9)
+
+
+def test_peak_fit_reports_a_bend():
+    current_in = np.arange(5e-6, 106e-6, 20e-6)
+    held = 8200 * current_in
+    held[-1] -= 0.02
+    *_, residual = gbmodel.fit_peak(current_in, held, 1.0, 0.0)
+    assert residual > 5e-3
+
+
+def test_peak_fit_refuses_bad_runs():
+    current_in = np.arange(5e-6, 106e-6, 20e-6)
+    held = 8200 * current_in
+    with pytest.raises(MeasureError):
+        gbmodel.fit_peak(current_in[:2], held[:2], 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        gbmodel.fit_peak(current_in, held[:-1], 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        gbmodel.fit_peak(current_in, np.where(current_in > 50e-6, np.nan, held), 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        gbmodel.fit_peak(np.full(6, 5e-6), held, 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        gbmodel.fit_peak(current_in, held[::-1], 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        gbmodel.fit_peak(current_in, held, 0.0, 0.0)
+
+
 def test_output_ceiling():
     volts = np.arange(0.1, 2.9001, 0.02)
     current = 80e-6 * np.clip((2.0 - volts) / 0.2, 0, 1)
@@ -437,12 +652,36 @@ def test_parameter_file_needs_every_name(tmp_path):
 
 
 def test_conversion_list_must_match():
-    text = "conversion periods = 4 vpp = 2.000000 change = 0.99\n"
+    text = "conversion periods = 4 vpp = 2.000000 mode = 0 change = 0.99\n"
     assert gbmodel.parse_conversions(text, [(4, 2.0)]) == [0.99]
+    assert gbmodel.parse_conversions(text, [(4, 2.0, 0)]) == [0.99]
     with pytest.raises(MeasureError):
         gbmodel.parse_conversions(text, [(4, 2.0), (8, 2.0)])
     with pytest.raises(MeasureError):
         gbmodel.parse_conversions(text, [(8, 2.0)])
+    with pytest.raises(MeasureError, match="mode"):
+        gbmodel.parse_conversions(text, [(4, 2.0, 1)])
+    with pytest.raises(MeasureError, match="neither"):
+        gbmodel.parse_conversions(text, [(4, 2.0, 2)])
+    with pytest.raises(MeasureError):
+        gbmodel.parse_conversions(text.replace("mode = 0 ", ""), [(4, 2.0)])
+
+
+def test_model_runs_both_modes_with_the_sequencer(tmp_path):
+    # The integrate conversions around the peak one must read the same.
+    changes = gbmodel.run_model(str(tmp_path), IDEAL, [(4, 2.0), (2, 2.0, 1), (4, 2.0), (0, 1.0, 1)])
+    ideal = 2 / math.pi * 4 * PERIOD * 100e-6 / (4 * 6.0e-12 + 1e-12)
+    assert within(changes[0], ideal) and within(changes[2], ideal), changes
+    assert changes[2] == pytest.approx(changes[0], rel=1e-6)
+    assert within(changes[1], follower_crest(PEAK_OFFSET, PEAK_GAIN * 100e-6, PEAK_TAU, 4), 1e-5), changes
+    assert within(changes[3], follower_crest(PEAK_OFFSET, PEAK_GAIN * 50e-6, PEAK_TAU, 2), 1e-5), changes
+
+
+def test_model_run_refuses_a_garbled_list(tmp_path):
+    with pytest.raises(MeasureError, match="neither"):
+        gbmodel.run_model(str(tmp_path), IDEAL, [(4, 2.0, 3)])
+    with pytest.raises(MeasureError, match="not"):
+        gbmodel.run_model(str(tmp_path), IDEAL, [(4,)])
 
 
 def test_sweep_takes_the_worst_count_in_both_orders():

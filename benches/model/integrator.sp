@@ -16,7 +16,8 @@ vbk4 bank4 0 {vdd*abs(inverted - (4 < count ? 1 : 0))}
 vbk5 bank5 0 {vdd*abs(inverted - (5 < count ? 1 : 0))}
 vbk6 bank6 0 {vdd*abs(inverted - (6 < count ? 1 : 0))}
 vbk7 bank7 0 {vdd*abs(inverted - (7 < count ? 1 : 0))}
-xint d vout integ integb rst bank0 bank1 bank2 bank3 bank4 bank5 bank6 bank7 0 gb_integrator
+rpk pr 0 5k
+xint d vout integ integb rst bank0 bank1 bank2 bank3 bank4 bank5 bank6 bank7 0 pr 0 vdda gb_integrator
 
 * mirror side of the steering pair, and a weak DC path so VOUT has a level
 rd d 0 1g

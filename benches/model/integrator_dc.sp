@@ -8,7 +8,8 @@ vintegb integb 0 {vdd}
 vrst rst 0 {vrst*vdd}
 vbkon bankon 0 {vdd}
 vbkoff bankoff 0 0
-xint d vout integ integb rst bankon bankon bankon bankon bankoff bankoff bankoff bankoff 0 gb_integrator
+rpk pr 0 5k
+xint d vout integ integb rst bankon bankon bankon bankon bankoff bankoff bankoff bankoff 0 pr 0 vdda gb_integrator
 vd d 0 0
 vforce vout 0 {vforce}
 

@@ -13,7 +13,8 @@ vinteg integ 0 {vdd}
 vintegb integb 0 0
 vrst rst 0 0
 vbank bank 0 {vdd}
-xint d vout integ integb rst bank bank bank bank bank bank bank bank 0 gb_integrator
+rpk pr 0 5k
+xint d vout integ integb rst bank bank bank bank bank bank bank bank 0 pr 0 vdda gb_integrator
 vo vout 0 {vo}
 
 .control

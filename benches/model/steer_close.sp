@@ -20,7 +20,8 @@ xlsin integ integ_h integb_h vccd vdda 0 keep keepb gb_level_shifter
 vrst rst 0 0
 vbkon bankon 0 {vdd}
 vbkoff bankoff 0 0
-xint d vout integ_h integb_h rst bankon bankon bankon bankon bankoff bankoff bankoff bankoff 0 gb_integrator
+rpk pr 0 5k
+xint d vout integ_h integb_h rst bankon bankon bankon bankon bankoff bankoff bankoff bankoff 0 pr 0 vdda gb_integrator
 cadc vout 0 1p
 .ic v(vout)={vstart}
 
