@@ -38,7 +38,7 @@ vtrack track 0 0
 xdut vdda vccd 0 inp inn iref vout pwron preset sample conn reset integ bank4 bank5 bank6 bank7 peak track gb_analog
 cadc vout 0 1p
 
-.tran 0.1n {tstop}
+.tran 0.2n {tstop}
 .save v(vout)
 
 .control

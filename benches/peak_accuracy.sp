@@ -49,13 +49,14 @@ vb7 bank7 0 0
 xdut vdda vccd 0 inp inn iref vout pwron preset sample conn reset integ bank4 bank5 bank6 bank7 peak track gb_analog
 cadc vout 0 1p
 
-.tran 0.1n {tstop}
+.tran 0.2n {tstop}
 .save v(vout) v(xdut.pr) v(track)
 
 .control
 run
 
-* change from reset for each conversion, read one period after the window closes
+* change from the reset level, 5 ns before ARM, for each conversion, read one
+* period after the window closes
 let tper = 1/12e6
 let k = 0
 echo "# amplitude_vpp vout_change_v" > peak_accuracy_1.txt
@@ -63,7 +64,7 @@ echo "# amplitude_vpp vout_change_v" > peak_accuracy_2.txt
 while k < 16
   let periods = 1 + floor(k/8)
   let t_open = 14*tper + k*9*tper + 5*tper
-  let t_before = t_open - 5e-9
+  let t_before = t_open - tper - 5e-9
   let t_after = t_open + (periods + 1)*tper - 1e-9
   meas tran v_before find v(vout) at=$&t_before
   meas tran v_after find v(vout) at=$&t_after

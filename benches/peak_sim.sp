@@ -33,7 +33,11 @@ meas tran t_ready when v(ready)=$&half rise=1
 meas tran t_on when v(xdut.track)=$&half rise=1
 meas tran t_off when v(xdut.track)=$&half fall=1
 meas tran t_valid when v(valid)=$&half rise=1
-let before = t_on - 5e-9
+* Read the start at the reset level, 5 ns before ARM: the held crest does not
+* depend on where VOUT starts, while ARM's own level moves with the bank
+* switches' charge and with the input.
+let tper = 1/12e6
+let before = t_on - tper - 5e-9
 let late = t_valid + 1e-6
 meas tran v_reset find v(vout) at=$&before
 meas tran v_valid find v(vout) at=$&t_valid

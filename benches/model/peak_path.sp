@@ -38,9 +38,10 @@ cadc vout 0 1p
 .control
 run
 
-* from just before TRACK rises to VALID, one period after it falls
+* from the reset level, 5 ns before ARM, to VALID, one period after TRACK falls;
+* the held crest does not depend on where VOUT starts in ARM
 let tper = 1/12e6
-let t_before = 15*tper - 5e-9
+let t_before = 14*tper - 5e-9
 let t_after = 17*tper
 let v_before = -1
 let v_after = -1
