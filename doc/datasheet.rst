@@ -1,7 +1,7 @@
 gopburst datasheet
 ==================
 
-gopburst measures the amplitude of an embedded servo burst for the servo ADC of a hard-disk controller. A degenerated folded-cascode transconductor turns the differential burst into two opposite currents. Each current drives an nMOS-only half-wave rectifier held in weak inversion, which keeps the swing and capacitance at its input small and the dead time at the zero crossing short. The two halves add into one full-wave current, and a resistor-ratio mirror copies it onto a bank of MIM capacitors, which integrate it over four to eight burst periods. VOUT then holds a voltage proportional to the burst amplitude until the next conversion. Two sampled loops null the transconductor's output offsets whenever the integrator is reset, and a sequencer in sky130_fd_sc_hd cells runs power-down, wake, calibration, integration and hold from the burst clock.
+gopburst measures the amplitude of an embedded servo burst for the servo ADC of a hard-disk controller. A degenerated folded-cascode transconductor turns the differential burst into two opposite currents. Each current drives an nMOS-only half-wave rectifier held in weak inversion, which keeps the swing and capacitance at its input small and the dead time at the zero crossing short. The two halves add into one full-wave current, and a resistor-ratio mirror copies it onto a bank of MIM capacitors, which integrate it over four to eight burst periods. VOUT then holds a voltage proportional to the burst amplitude until the next conversion. Two sampled loops null the transconductor's output offsets whenever the integrator is reset, and a sequencer in sky130_fd_sc_hd cells runs power-down, wake, calibration, integration and hold from the burst clock. For bursts of one or two periods a peak-detect mode (MODE high) steers the mirror's output into a resistor, RPK, and a fast one-way detector holds the crest of the full-wave current on VOUT.
 
 The macro is built on SKY130. The analog path uses the 5 V devices nfet_g5v0d10v5 and pfet_g5v0d10v5, res_high_po and cap_mim_m3_1. The logic uses sky130_fd_sc_hd.
 
@@ -11,16 +11,18 @@ Block diagram
 ::
 
     INP ─┬─[input switch]─┐      ┌─ XA ─[half-wave A]─┐
-         │  CM tap        ├─[gm]─┤                    ├─ IRECT ─[R-ratio mirror]─ D ─[steer]─ VOUT (CINT banks)
-    INN ─┴─[input switch]─┘   ↑  └─ XB ─[half-wave B]─┘                      ↑           ↑
-                          trim A, B ── [cal loop A, B] ── VREFX      [opamp]      RESET, INTEG, BANK
-    IREF ─[bias, power-down]── all blocks        CLK, PD, START ─[sequencer]─[level shifters]── switches
+         │  CM tap        ├─[gm]─┤                    ├─ IRECT ─[R-ratio mirror]─ D ─┬─[steer INTEG]─ VOUT (CINT banks)
+    INN ─┴─[input switch]─┘   ↑  └─ XB ─[half-wave B]─┘            ↑                 ├─[steer DUMP]── VSS
+                          trim A, B ── [cal loop A, B] ── VREFX  [opamp]            └─[steer PEAK]── PR ─ RPK ─ VSS
+                                                                                                      │
+                                                                    VOUT ─── one-way pMOS ─[peak amp]─┘ ← TRACK
+    IREF ─[bias, power-down]── all blocks      CLK, PD, START, MODE ─[sequencer]─[level shifters]── switches
 
 The output after n periods is
 
    VOUT = (2/π · n · T · Ipk · G + n · T · Iped − 2 · n · Qdead · G) / (Cfixed + (4 + b) · Cbank + Cadc)
 
-where Ipk is the peak transconductor current (105 µA at 2 Vpp at tt, from the model check's block run in the CI run of commit e246fcf, extracted transconductor), G the mirror gain, Iped the mirror's standing-current pedestal, Qdead the charge that each rectifier takes from each turn-on, and b the number of banks that BANK selects (n − 4), with the small residual offsets, the step of the steering pair as the window closes and the coupling between banks left out. The full scale, the change of VOUT at 2 Vpp, is therefore close to 1 V at every period count.
+where Ipk is the peak transconductor current (105 µA at 2 Vpp at tt, from the model check's block run in the CI run of commit 12b603c, extracted transconductor), G the mirror gain, Iped the mirror's standing-current pedestal, Qdead the charge that each rectifier takes from each turn-on, and b the number of banks that BANK selects (n − 4), with the small residual offsets, the step of the steering pair as the window closes and the coupling between banks left out. The full scale, the change of VOUT at 2 Vpp, is therefore close to 1 V at every period count.
 
 Operating conditions
 --------------------
@@ -96,7 +98,11 @@ Ports
    * - PERIODS[3:0]
      - input
      - VCCD
-     - periods to integrate, 4 to 8, other values clamped
+     - periods to integrate, 4 to 8, other values clamped; in peak mode 1 or 2 (0 and 1 give one period, every other value two)
+   * - MODE
+     - input
+     - VCCD
+     - 0 integrate, 1 peak-detect; loaded with PERIODS on the edge that takes START
    * - READY
      - output
      - VCCD
@@ -169,6 +175,38 @@ The sequencer counts CLK periods (T = 83.3 ns).
 
 You start a conversion with a rising edge on START. START passes a two-stage synchroniser and an edge detector, so the edge is taken on the second CLK rising edge after the first one that samples START high, and the window opens on the fourth, from IDLE and from HOLD alike. PERIODS must be stable from the START edge until it is taken. It is loaded on the edge that takes START, and sets the window and the banks until the next START is taken. The window is exactly PERIODS·T long. VALID rises one period after the window closes, and a START taken in HOLD clears it. Two START edges must be at least (PERIODS + 4)·T plus the ADC's sampling time apart.
 
+In peak mode the phases up to IDLE are the same, and the conversion differs from ARM on:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Periods
+     - Input
+     - D
+     - VOUT
+     - READY, VALID
+   * - ARM
+     - 1
+     - connected
+     - to PR (PEAK high); the detector's branches on
+     - released, TRACK low; bank 0 alone selected
+     - 0, 0
+   * - TRACK
+     - PERIODS (1 or 2)
+     - connected
+     - to PR
+     - follows the crests of PR upward
+     - 0, 0
+   * - HOLD
+     - until the next START or PD
+     - open
+     - to PR
+     - held on bank 0 and the ADC's capacitor
+     - 1, 1 from its second period
+
+PEAK rises with ARM and stays high until the next START is taken, and INTEG stays low. D stays on RPK through HOLD rather than going back to the dump, so that the window's close only drops TRACK and two level shifters (PEAK and TRACK) suffice; the plan's phase table sent D to the dump in HOLD. MODE is latched with PERIODS, so either mode may follow the other at the shortest START spacing, and the same START rules hold.
+
 The ADC's sample capacitor must stay connected to VOUT from the START edge until it samples, because the single IDLE period resets it together with CINT. A capacitor that connects at VALID while it still carries the previous result moves VOUT by 15.1 mV after a 2 Vpp burst (b2b bench at tt with the capacitor connected at VALID, recorded outside CI in ``doc/records.rst``).
 
 PD and RST_N put the macro in OFF at once, without a clock, and clear VALID. After their release the macro is ready again within the wake time below.
@@ -176,7 +214,7 @@ PD and RST_N put the macro in OFF at once, without a clock, and clear VALID. Aft
 Performance
 -----------
 
-Every figure below comes from the CI run of commit e246fcf (``.ci/run`` on a clean clone, ``signoff run`` of each configuration). The macro's rows simulate the five drawn cells (transconductor, rectifier pair, mirror opamp, resistor ratio and integrator) as extracted by Magic with their wiring capacitance, and the bias, input switch, calibration loops, level shifters and VCCD sense as their schematics, on transistors in ngspice. signoff still marks these rows as met on the schematic, because those five blocks are not drawn. The drawn cells' own rows simulate those cells as extracted. The model rows come from the detector model, with parameters from block runs at the same corner.
+Every figure below comes from the CI run of commit 12b603c (``.ci/run`` on a clean clone, ``signoff run`` of each configuration, SIGNOFF PASS on all five). The macro's rows simulate the five drawn cells (transconductor, rectifier pair, mirror opamp, resistor ratio and integrator) as extracted by Magic with their wiring capacitance, and the bias, input switch, calibration loops, level shifters, VCCD sense and peak detector as their schematics, on transistors in ngspice. signoff still marks these rows as met on the schematic, because those six blocks are not drawn. The drawn cells' own rows simulate those cells as extracted. The model rows come from the detector model, with parameters from block runs at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -190,25 +228,25 @@ Every figure below comes from the CI run of commit e246fcf (``.ci/run`` on a cle
      - Source
    * - Accuracy, 0.25 to 2 Vpp, four periods, after calibration
      - 0.4 % max (0.2 % stretch)
-     - 0.105 %
-     - 0.104 %
-     - 0.123 %
+     - 0.081 %
+     - 0.074 %
+     - 0.102 %
      - drawn cells extracted (accuracy)
    * - Full scale, change of VOUT at 2 Vpp, four periods
      - 0.9 to 1.1 V at tt, 0.6 to 1.6 V
-     - 0.953 V
-     - 0.779 V
-     - 1.171 V
+     - 0.947 V
+     - 0.775 V
+     - 1.164 V
      - drawn cells extracted, whole macro (sim)
    * - Residual offset at rectifier input A, mean and 3 sigma of 30 samples
      - within ±1 µA
-     - −0.56 to 0.37 µA
+     - −0.49 to 0.35 µA
      -
      -
      - drawn cells extracted (offset)
    * - Residual offset at rectifier input B, mean and 3 sigma of 30 samples
      - within ±1 µA
-     - −0.64 to 0.42 µA
+     - −0.47 to 0.34 µA
      -
      -
      - drawn cells extracted (offset)
@@ -222,19 +260,19 @@ Every figure below comes from the CI run of commit e246fcf (``.ci/run`` on a cle
      - 5 µA max
      - 0.59 µA
      - 0.46 µA
-     - 0.77 µA
+     - 0.76 µA
      - drawn cells extracted, whole macro (powerdown)
    * - Active power, both supplies, 3.3 V and 27 C
      - 10 mW max
-     - 5.99 mW
+     - 6.33 mW
      -
      -
      - drawn cells extracted, whole macro (sim)
-   * - Mirror loop phase margin, loaded by MO and CINT, worst of three currents
+   * - Mirror loop phase margin, loaded by MO and CINT at three currents and by MO and RPK at two, the worst
      - 55 deg min
-     - 64.0 deg
-     - 67.9 deg
-     - 61.3 deg
+     - 73.0 deg
+     - 77.7 deg
+     - 67.5 deg
      - extracted opamp and ratio (mirror_loop)
    * - Calibration loop phase margin
      - 45 deg min
@@ -246,17 +284,17 @@ Every figure below comes from the CI run of commit e246fcf (``.ci/run`` on a cle
      - 1 µs max
      - 0.22 µs
      - 0.41 µs
-     - 0.18 µs
+     - 0.19 µs
      - drawn cells extracted (startup)
    * - Model full scale against transistors
      - within ±2 %
-     - 0.00 %
-     - −0.02 %
-     - +0.14 %
+     - +0.49 %
+     - +0.51 %
+     - +0.72 %
      - model and drawn cells extracted (model_check)
    * - Accuracy for every period count from 4 to 8
      - 0.4 % max (stretch)
-     - 0.136 %
+     - 0.123 %
      -
      -
      - model (period_sweep)
@@ -274,13 +312,13 @@ Every figure below comes from the CI run of commit e246fcf (``.ci/run`` on a cle
      - logic in Icarus (sequencer)
    * - Worst setup slack, slow and fast libraries, 5 % derate
      - 0 ns min
-     - 3.885 ns
+     - 3.789 ns
      -
      -
      - routed sequencer (flow)
    * - Worst hold slack, slow and fast libraries, 5 % derate
      - 0 ns min
-     - 0.095 ns
+     - 0.147 ns
      -
      -
      - routed sequencer (flow)
@@ -292,9 +330,9 @@ Every figure below comes from the CI run of commit e246fcf (``.ci/run`` on a cle
      - routed sequencer (flow)
    * - Accuracy of the rectifier pair alone
      - 0.4 % max
-     - 0.103 %
-     - 0.082 %
-     - 0.132 %
+     - 0.101 %
+     - 0.079 %
+     - 0.129 %
      - extracted rectifier pair (gopburst_rect, rect_accuracy)
    * - Accuracy of the transconductor alone
      - 0.4 % max
@@ -304,21 +342,21 @@ Every figure below comes from the CI run of commit e246fcf (``.ci/run`` on a cle
      - extracted transconductor (gopburst_ota, ota_accuracy)
    * - Accuracy of the integrator alone, worse of four and eight periods
      - 0.4 % max
-     - 0.012 %
+     - 0.013 %
      - 0.007 %
-     - 0.015 %
+     - 0.018 %
      - extracted integrator (gopburst_integ, integ_accuracy)
    * - VALID after the steering switch opens
      - 40 ns min
      - 82.5 ns
      - 81.9 ns
-     - 82.7 ns
+     - 82.6 ns
      - drawn cells extracted, whole macro (sim)
    * - VOUT as the window opens after one IDLE period, against the first window
      - within ±0.5 mV
-     - 0.0023 mV
-     - −0.0037 mV
-     - 0.0001 mV
+     - −0.0017 mV
+     - 0.0009 mV
+     - 0.0017 mV
      - drawn cells extracted, whole macro (b2b)
    * - Offset current at the end of the one IDLE period
      - within ±1 µA
@@ -326,21 +364,94 @@ Every figure below comes from the CI run of commit e246fcf (``.ci/run`` on a cle
      - −0.016 µA
      - −0.190 µA
      - drawn cells extracted, whole macro (b2b)
+   * - Mirror closed-loop bandwidth with MO on RPK, lower of 23 and 115 µA
+     - 100 MHz min
+     - 122.7 MHz
+     - 115.9 MHz
+     - 115.9 MHz
+     - extracted opamp and ratio (mirror_loop)
+   * - Model's peak-mode full scale against the analog path, 2 Vpp, PERIODS 1
+     - within ±2 %
+     - +0.77 %
+     - +1.25 %
+     - +0.92 %
+     - model and drawn cells extracted (model_check)
 
-The last three rows are the project's own. The power-down figure is the worst of four cases: after a first power-up and after PD in HOLD at the end of a 2 Vpp conversion, each with CLK running and stopped. At 0 C it is 0.57, 0.42 and 0.76 µA at tt, ss and ff. The back-to-back bench runs its conversions at eight periods, so it also gives the full scale at eight periods: 0.991 V at tt, 0.808 V at ss and 1.222 V at ff. VOUT starts each window 1.5 to 2.4 mV below VSS, which is the reset switch's charge injection. It is the same for every conversion and drops out of the line fit.
+The last five rows are the project's own. The power-down figure is the worst of four cases: after a first power-up with CLK running and stopped, after PD in HOLD at the end of a 2 Vpp conversion with CLK running, and after PD in HOLD at the end of a 2 Vpp peak conversion with CLK stopped, where PEAK still holds the peak detector's branches on. At 0 C it is 0.57, 0.42 and 0.76 µA at tt, ss and ff; the peak-mode case is the worst at every corner and temperature, by at most 6 nA. The back-to-back bench runs its conversions at eight periods, so it also gives the full scale at eight periods: 0.988 V at tt, 0.806 V at ss and 1.220 V at ff. VOUT starts each window 1.5 to 2.4 mV below VSS, which is the reset switch's charge injection. It is the same for every conversion and drops out of the line fit.
 
-The full scale moves with the resistor and capacitor corners, because the transconductance follows the degeneration resistor and the integrator follows the MIM capacitance. The servo loop uses only the ratio of amplitudes, so the whole range from 0.78 to 1.17 V is usable. The drawn integrator lowered the full scale by about 3.4 % at every corner against the schematic (0.986 V at tt in the CI run of commit 6cb5af9), because Magic extracts about 143 fF between each bank's bottom plate and VOUT, which adds to every bank alike. The accuracy at the crossings of the specification's ranges is in ``doc/crossings.rst`` (0.139 % at ss and 85 C, the worst of them), and five fixed-seed mismatch samples of the accuracy bench at tt gave 0.092 to 0.108 % (``doc/records.rst``).
+The full scale moves with the resistor and capacitor corners, because the transconductance follows the degeneration resistor and the integrator follows the MIM capacitance. The servo loop uses only the ratio of amplitudes, so the whole range from 0.78 to 1.16 V is usable. The drawn integrator lowered the full scale by about 3.4 % at every corner against the schematic (0.986 V at tt in the CI run of commit 6cb5af9), because Magic extracts about 143 fF between each bank's bottom plate and VOUT, which adds to every bank alike, and the mirror opamp's redesign for the peak mode's bandwidth lowered it by a further 0.6 % at tt (0.953 V in the CI run of commit e246fcf), while the accuracy improved from 0.104 to 0.123 % to 0.074 to 0.102 %. The accuracy at the crossings of the specification's ranges is in ``doc/crossings.rst`` (0.139 % at ss and 85 C, the worst of them), and five fixed-seed mismatch samples of the accuracy bench at tt gave 0.092 to 0.108 % (``doc/records.rst``); both records predate the drawn cells and the mirror opamp's redesign.
 
 The output noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis. ``make noise`` runs ``.noise`` of the signal path at 12 points over one burst period and weights the averaged density with the four-period window. The rms of VOUT's change is 0.137 % of full scale at 0.25 Vpp and 0.138 % at 2 Vpp, counting noise from 1 kHz, and 0.029 % counting it from 1 MHz (run at tt with the netlists of commit 8139633, drawn cells extracted). The mirror opamp's flicker noise, which the calibration does not remove, is most of it. ``doc/records.rst`` gives the method and the terms left out.
 
-Six planted faults were each caught in the same CI run. A rectifier pair whose XA riser lands on an XB strip is refused by LVS, and so are a transconductor whose degeneration unit B2 lands on the srca line and an integrator whose VOUT line stops one column short. A Miller capacitor of 4 µm by 4 µm in the mirror opamp takes mirror_pm to 11.0 to 17.7 deg. One unit of bank 3 drawn and entered on bank 4, in the layout and the schematic alike, puts the model 5.7 to 5.9 % off the transistors. An inverted START edge detector gives 214 failures in the sequencer bench.
+Eight planted faults were each caught in the same CI run. A rectifier pair whose XA riser lands on an XB strip is refused by LVS, and so are a transconductor whose degeneration unit B2 lands on the srca line and an integrator whose VOUT line stops one column short. A Miller capacitor of 4 µm by 4 µm in the mirror opamp takes mirror_pm to 5.4 to 10.7 deg. One unit of bank 3 drawn and entered on bank 4, in the layout and the schematic alike, puts the model 5.1 to 5.4 % off the transistors. An inverted START edge detector gives 451 failures in the sequencer bench, and MODE loaded on the edge into ARM instead of the edge that takes START gives 258. A peak detector whose output can also sink, through an nMOS copy of M1's current on VOUT, takes the detector's hold to −6.5 to −18.1 mV (peak_hold).
+
+Peak-detect mode
+~~~~~~~~~~~~~~~~
+
+The peak rows are the project's own, judged in the same configuration and CI run on the same cells, with gb_peak as its schematic. peak_sim runs one peak conversion of the whole macro at 2 Vpp and one period, peak_accuracy the analog path through its level shifters at eight amplitudes at one period and then at two, mode_memory four conversions of the whole macro at the shortest spacing (integrate 0.25 Vpp, integrate 2 Vpp, peak 0.25 Vpp, integrate 2 Vpp), and the peak bench the detector alone, with PR driven as the mirror drives it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+   * - Peak accuracy, 0.25 to 2 Vpp at 12 MHz, worse of PERIODS 1 and 2
+     - 1.0 % max
+     - 0.543 %
+     - 0.324 %
+     - 0.537 %
+     - drawn cells extracted (peak_accuracy)
+   * - Peak full scale, change of VOUT from its reset level to VALID, 2 Vpp, PERIODS 1
+     - 0.6 to 1.6 V
+     - 0.968 V
+     - 0.974 V
+     - 0.952 V
+     - drawn cells extracted, whole macro (peak_sim)
+   * - Droop of the held peak from VALID to 1 µs after it, 2 Vpp
+     - within ±1 mV
+     - −0.29 mV
+     - −0.23 mV
+     - −0.69 mV
+     - drawn cells extracted, whole macro (peak_sim)
+   * - Integrate conversion at 2 Vpp after a peak conversion at 0.25 Vpp, against one after an integrate conversion
+     - within ±0.5 mV
+     - −0.21 mV
+     - +0.14 mV
+     - −0.27 mV
+     - drawn cells extracted, whole macro (mode_memory)
+   * - Power in peak mode, both supplies, from READY to 1 µs of hold, 3.3 V and 27 C
+     - 10 mW max
+     - 7.31 mW
+     -
+     -
+     - drawn cells extracted, whole macro (peak_sim)
+   * - Static gain of the detector's amplifier, on a slow ramp
+     - 300 min
+     - 780
+     - 1101
+     - 379
+     - gb_peak schematic (peak)
+   * - Detector alone, change of the held VOUT in 1 µs of HOLD with PR at the pedestal
+     - within ±1 mV
+     - −0.31 mV
+     - −0.25 mV
+     - −0.47 mV
+     - gb_peak schematic (peak)
+
+The peak full scale moves little with the corners (0.952 to 0.974 V against 0.775 to 1.164 V in integrate mode), since it is RPK times the crest current, and RPK is a res_high_po like the transconductor's degeneration. The peak power is 7.31 mW at tt against 6.33 mW in integrate mode, because the detector's 240 µA tail runs from ARM to the next START. The droop at ff is mostly the deselected banks' bottom plates, which float near VOUT and leak through their off switches; the ADC's capacitor and bank 0 hold the crest.
+
+The transconductor compresses 0.184 % at 2 Vpp at the crest, which peak mode holds, and 0.163 % over the rectified period, which the integrator sums (ota bench at tt on the schematic, run of this session). The linearity of peak mode is set by its two smallest amplitudes: against the line through all eight, the held crest reads +0.12 to +0.23 % of full scale high at 0.25 Vpp and 0.19 to 0.32 % low at 0.5 Vpp, at every corner and both period counts, and within 0.1 % from 0.75 Vpp up, while integrate mode stays within 0.065 % (figure below). The cause of that bend is not traced yet. As TRACK rises, VOUT steps up within a few nanoseconds, to 0.15 V at 0.25 Vpp and 0.34 V at 2 Vpp at tt, before it follows the crests; in the peak_accuracy runs the step stays below the first crest at every amplitude and corner, by 27 mV at the least (0.25 Vpp at ff).
 
 Detector model
 --------------
 
-The detector model, ``model/gb_detector_model.sv``, is a timed real-number model in SystemVerilog. It takes the burst as a real input and the sequencer's PWRON, CONN, RESET, INTEG and BANK, and it integrates the charge of each step exactly, so the window is as long as INTEG is high. Each side draws ±gm·v·(1 − k·v²) less its residual offset from its rectifier. Each rectifier passes the positive part after it has taken its dead charge at the turn-on, q0 + kq·ln(Ipk/Ipk0), where Ipk is the peak of the lobe that the same side dumped just before. The mirror scales the sum and adds its pedestal, and CINT integrates it, is reset through the reset switch or droops by its leakage in hold. As INTEG falls, VOUT takes the step of the steering pair's hand-over, a cubic in VOUT. CINT counts the selected banks from BANK, and adds the coupling between the selected and deselected banks' bottom plates. VOUT never exceeds the output ceiling.
+The detector model, ``model/gb_detector_model.sv``, is a timed real-number model in SystemVerilog. It takes the burst as a real input and the sequencer's PWRON, CONN, RESET, INTEG and BANK, and it integrates the charge of each step exactly, so the window is as long as INTEG is high. Each side draws ±gm·v·(1 − k·v²) less its residual offset from its rectifier. Each rectifier passes the positive part after it has taken its dead charge at the turn-on, q0 + kq·ln(Ipk/Ipk0), where Ipk is the peak of the lobe that the same side dumped just before. The mirror scales the sum and adds its pedestal, and CINT integrates it, is reset through the reset switch or droops by its leakage in hold. As INTEG falls, VOUT takes the step of the steering pair's hand-over, a cubic in VOUT. CINT counts the selected banks from BANK, and adds the coupling between the selected and deselected banks' bottom plates. VOUT never exceeds the output ceiling. In peak mode, with PEAK high, the mirror's output current i sets a target Vpk0 + Rpk·i, and while TRACK is high VOUT rises toward it, when it is above VOUT, with the tracking time constant τpk; it never falls there. PEAK leaves bank 0 alone on VOUT and takes no closing step, since the window's close hands nothing over in that mode.
 
-Every parameter comes from block runs that the ``model_check`` bench makes at the same corner on the cells as CI simulates them (the five drawn cells extracted). The bench then runs one conversion at 2 Vpp and four periods on the model with the sequencer's RTL in Icarus, and one on the transistors of the analog path, and compares the two full scales. It also runs the model at eight amplitudes and prints its accuracy. The figures below come from the CI run of commit e246fcf.
+Every parameter comes from block runs that the ``model_check`` bench makes at the same corner on the cells as CI simulates them (the five drawn cells extracted). The bench then runs one conversion at 2 Vpp and four periods and one peak conversion at 2 Vpp and one period on the model with the sequencer's RTL in Icarus, and the same two on the transistors of the analog path, and compares the full scales. In peak mode both are read from the reset level, since the held crest does not depend on where VOUT starts in ARM. It also runs the model at eight amplitudes and prints its accuracy. The figures below come from the CI run of commit 12b603c.
 
 .. list-table::
    :header-rows: 1
@@ -377,34 +488,34 @@ Every parameter comes from block runs that the ``model_check`` bench makes at th
      - 7.04
    * - Mirror gain
      - mirror through the steering switch, VOUT held at 0.5 V
-     - 0.99961
-     - 0.99956
-     - 0.99939
+     - 0.99948
+     - 0.99960
+     - 0.99913
    * - Pedestal (µA)
      - the same, no rectified current
-     - 10.63
+     - 10.65
      - 10.43
-     - 11.03
+     - 11.12
    * - CINT bank (pF)
      - integrator, AC at VOUT with every bank on and every bank off
-     - 6.225
-     - 6.980
-     - 5.509
+     - 6.211
+     - 6.967
+     - 5.500
    * - CINT fixed, the mirror's output included (pF)
      - the same, and the mirror's capacitance at D
-     - 0.799
-     - 0.805
-     - 0.809
+     - 0.917
+     - 0.916
+     - 0.885
    * - Coupling of selected to deselected banks at four banks (fF)
      - integrator, AC at VOUT with each count's banks and their complement
-     - 55.1
-     - 55.2
-     - 54.9
+     - 54.7
+     - 55.0
+     - 54.6
    * - Closing step at VOUT = 1 V (fC)
      - INTEG shifter, mirror and integrator, the window closed at eight levels of VOUT from 0.1 to 1.5 V, fitted with a cubic
-     - −185
-     - −199
-     - −176
+     - −154
+     - −165
+     - −146
    * - Output ceiling (V)
      - mirror through the steering switch at 80 µA, where the output falls by 1 %
      - 1.948
@@ -420,6 +531,21 @@ Every parameter comes from block runs that the ``model_check`` bench makes at th
      - 21.3
      - 5.7
      - 1124
+   * - Peak detector's gain Rpk (Ω)
+     - mirror, integrator with D on PR and bank 0 alone, and peak detector, six input levels from 5 to 105 µA, each reached by a 100 ns ramp, fitted with a line against the mirror's output
+     - 8471
+     - 9439
+     - 7514
+   * - Peak detector's offset Vpk0 (mV)
+     - the same
+     - −1.2
+     - −6.9
+     - +9.1
+   * - Tracking time constant τpk (ns)
+     - the same, a last 10 µA step: VOUT's lag behind PR at 63 % of the step
+     - 2.26
+     - 1.98
+     - 3.00
 
 .. list-table::
    :header-rows: 1
@@ -429,32 +555,46 @@ Every parameter comes from block runs that the ``model_check`` bench makes at th
      - ss
      - ff
    * - Model
-     - 0.9534 V
-     - 0.7810 V
-     - 1.1738 V
+     - 0.9525 V
+     - 0.7805 V
+     - 1.1740 V
    * - Transistors (analog path, drawn cells extracted)
-     - 0.9534 V
-     - 0.7812 V
-     - 1.1722 V
+     - 0.9478 V
+     - 0.7766 V
+     - 1.1657 V
    * - Model against transistors (within ±2 %)
-     - 0.00 %
-     - −0.02 %
-     - +0.14 %
+     - +0.49 %
+     - +0.51 %
+     - +0.72 %
+   * - Peak mode, 2 Vpp, PERIODS 1: model
+     - 0.9750 V
+     - 0.9854 V
+     - 0.9606 V
+   * - Peak mode: transistors (analog path, drawn cells extracted)
+     - 0.9675 V
+     - 0.9732 V
+     - 0.9518 V
+   * - Peak mode: model against transistors (within ±2 %)
+     - +0.77 %
+     - +1.25 %
+     - +0.92 %
 
-Before the closing step, the mirror's capacitance at D and the bank coupling were taken in, the model read 0.81 to 1.00 % high at every corner (CI run of commit 6cb5af9). The closing step is the largest of the three. The INTEG shifter's complementary output rises about 0.18 ns before the true output falls, so for that moment the dump device pulls D to VSS while the steering device still joins it to VOUT, and VOUT loses 1.9 mV at 0.11 V and 7.1 mV at 1.1 V (steer_close block run at tt).
+Before the closing step, the mirror's capacitance at D and the bank coupling were taken in, the model read 0.81 to 1.00 % high at every corner (CI run of commit 6cb5af9). The closing step is the largest of the three. The INTEG shifter's complementary output rises about 0.18 ns before the true output falls, so for that moment the dump device pulls D to VSS while the steering device still joins it to VOUT, and VOUT loses 1.5 mV at 0.11 V and 5.8 mV at 1.1 V (steer_close block run at tt in the same CI run).
 
-The model's accuracy at four periods and eight amplitudes is 0.131 % at tt, 0.141 % at ss and 0.138 % at ff, against 0.105, 0.104 and 0.123 % on the transistors' accuracy bench in the same CI run. Like the transistors, the model rises at 0.25 Vpp (+0.083 % of full scale at tt, against +0.068 %). It reads about 0.02 % high at every corner, because the rectifier's amplitude dependence in the whole path also depends on how long the input has been connected, which no block run reproduces yet.
+In integrate mode the model now reads 0.49 to 0.72 % high, against 0.00 to 0.14 % in the CI run of commit e246fcf. The change came with the mirror opamp's redesign for the peak mode (+0.54 % at tt in a model_check run of this session with the new opamp and the old integrator), and its cause is not traced yet. In peak mode the model reads 0.77 to 1.25 % high: it leaves out the mirror's own bandwidth, which lowers a crest a little, and the step that VOUT takes as TRACK falls and the input pair's tail swings down with PR.
 
-``make sweep-periods`` runs the model at every period count from 4 to 8 and at 15 amplitudes from 0.25 to 2 Vpp, with the parameters of each corner, and writes the record to ``build/sweep_periods.txt``. In its run on commit e246fcf the worst accuracy was 0.136 % at tt, 0.145 % at ss and 0.144 % at ff, each at four periods, falling to 0.103, 0.111 and 0.112 % at eight, against the 0.4 % stretch row. The ``period_sweep`` bench of the CI run of the same commit gave the same 0.136 % at tt. The full scale rose from 0.953 V at four periods to 0.992 V at eight at tt (0.781 to 0.810 V at ss, 1.174 to 1.227 V at ff), because the fixed capacitance and the ADC's capacitor do not scale with the banks.
+The model's accuracy at four periods and eight amplitudes is 0.118 % at tt, 0.128 % at ss and 0.125 % at ff, against 0.081, 0.074 and 0.102 % on the transistors' accuracy bench in the same CI run. Like the transistors, the model rises at 0.25 Vpp (+0.075 % of full scale at tt, against +0.051 %). The model's peak mode has no amplitude dependence beyond the transconductor's compression and the rectifier's dead charge, so it does not show the transistors' bend at 0.25 and 0.5 Vpp.
+
+``make sweep-periods`` runs the model at every period count from 4 to 8 and at 15 amplitudes from 0.25 to 2 Vpp, with the parameters of each corner, and writes the record to ``build/sweep_periods.txt``. In its run of this session on commit 12b603c the worst accuracy was 0.123 % at tt, 0.132 % at ss and 0.132 % at ff, each at four periods, falling to 0.097, 0.105 and 0.105 % at eight, against the 0.4 % stretch row. The ``period_sweep`` bench of the CI run of the same commit gave the same 0.123 % at tt. The full scale rose from 0.952 V at four periods to 0.993 V at eight at tt (0.781 to 0.811 V at ss, 1.174 to 1.228 V at ff), because the fixed capacitance and the ADC's capacitor do not scale with the banks.
 
 Sequencer
 ---------
 
 The sequencer, ``rtl/gb_sequencer.sv``, is synthesised by Yosys onto sky130_fd_sc_hd. Its netlist is simulated on the kit's cell transistors in every macro bench, with the analog blocks.
 
-The ``sequencer`` bench runs the sequencer with the detector model on its outputs in Icarus, once on the RTL and once on the synthesised gates with unit delays. It checks every phase and its length, the START latency from IDLE and from HOLD, START ignored while READY is low and in ARM and INTEGRATE, PERIODS clamped and latched on the edge that takes START, PD and RST_N in every phase (mid-integration included) with CLK running and stopped, back-to-back conversions at the shortest START spacing, and the model's VOUT of 13 conversions against the closed form above within 0.01 %. Its reset test counts every output that is unknown at any check after RST_N is asserted. In the CI run of commit e246fcf it passed 261 checks on RTL and 261 on gates, with no failure and no unknown output.
+The ``sequencer`` bench runs the sequencer with the detector model on its outputs in Icarus, once on the RTL and once on the synthesised gates with unit delays. It checks every phase and its length, the START latency from IDLE and from HOLD, START ignored while READY is low and in ARM and INTEGRATE, PERIODS clamped and latched on the edge that takes START, PD and RST_N in every phase (mid-integration included) with CLK running and stopped, back-to-back conversions at the shortest START spacing, and the model's VOUT of 13 conversions against the closed form above within 0.01 %. Its reset test counts every output that is unknown at any check after RST_N is asserted. It also runs both modes: peak conversions at one and two periods, the PERIODS clamp in peak mode, mode changes between conversions, PD and RST_N in every peak-mode phase, and the model's held crest. In the CI run of commit 12b603c it passed 443 checks on RTL and 443 on gates, with no failure and no unknown output.
 
-The kit's stock OpenROAD flow (sky130hd) takes the sequencer from its RTL to a routed block with ``make flow``. The routed block is timed at the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) libraries, one at a time, with its extracted parasitics and a 5 % derate. These figures come from the same CI run.
+The kit's stock OpenROAD flow (sky130hd) takes the sequencer from its RTL to a routed block with ``make flow``. MODE has the same input delay as PERIODS in its constraints. The routed block is timed at the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) libraries, one at a time, with its extracted parasitics and a 5 % derate. These figures come from the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -464,24 +604,24 @@ The kit's stock OpenROAD flow (sky130hd) takes the sequencer from its RTL to a r
      - Fast
      - Limit
    * - Worst setup slack
-     - 3.885 ns
-     - 4.602 ns
+     - 3.789 ns
+     - 4.571 ns
      - 0 ns min
    * - Worst hold slack
-     - 0.272 ns
-     - 0.095 ns
+     - 0.721 ns
+     - 0.147 ns
      - 0 ns min
    * - Routing violations
      - 0
      -
      - 0 max
 
-The routed block has 155 cells without fill and taps, 1707 µm² of cells, on a die of 70.5 µm by 70.5 µm. The worst setup path is the 5 ns bound from RST_N to the release synchroniser, and the worst hold path is the removal from the synchroniser's output to the phase register.
+The routed block has 187 cells without fill and taps, 2053 µm² of cells, on a die of 74.9 µm by 74.9 µm. The worst setup path is the 5 ns bound from RST_N to the release synchroniser, and the worst hold path runs from the PERIODS input to the held period count, at the fast library.
 
 Area
 ----
 
-The drawn cells are measured from their layouts in the CI run of commit e246fcf. The bias, input switch, calibration loops, level shifters and VCCD sense are not drawn yet, so the macro's area is an estimate by ``scripts/area_estimate.py`` from the netlists of the same commit, run with the five drawn areas and the sequencer's die. For the undrawn blocks, the sum of every transistor's and resistor's W·L (2,864 µm² over all instances) is multiplied by 4.04, the mean ratio of drawn area to device area in the five drawn cells (2.74 for the integrator to 5.18), and their MIM capacitors (3,596 µm²) by 1.2 for their spacing. The sequencer takes the die of its routed block. 30 % is then added for the routing and guard rings between blocks.
+The drawn cells are measured from their layouts in the CI run of commit 12b603c. The bias, input switch, calibration loops, level shifters, VCCD sense and peak detector are not drawn yet, so the macro's area is an estimate by ``scripts/area_estimate.py`` from the netlists of the same commit, run with the five drawn areas and the sequencer's die. For the undrawn blocks, the sum of every transistor's and resistor's W·L (3,653 µm² over all instances) is multiplied by 4.18, the mean ratio of drawn area to device area in the five drawn cells (2.73 for the integrator to 5.21), and their MIM capacitors (3,596 µm²) by 1.2 for their spacing. The sequencer takes the die of its routed block. 30 % is then added for the routing and guard rings between blocks.
 
 .. list-table::
    :header-rows: 1
@@ -499,32 +639,40 @@ The drawn cells are measured from their layouts in the CI run of commit e246fcf.
      - 455 µm² (8.2 fF of wiring)
      - drawn, CI run
    * - gb_mirror_opamp
-     - 2,632 µm² (314.5 fF of wiring)
+     - 2,738 µm² (306.7 fF of wiring)
      - drawn, CI run
    * - gb_integrator
-     - 67,082 µm² (2,107 fF of wiring)
+     - 67,589 µm² (2,138 fF of wiring)
      - drawn, CI run
    * - Transistors and resistors of the other blocks
-     - about 11,600 µm²
+     - about 15,300 µm²
      - estimate
    * - MIM capacitors of the other blocks
      - about 4,300 µm²
      - estimate
    * - Sequencer
-     - 4,965 µm² (70.5 µm by 70.5 µm)
+     - 5,613 µm² (74.9 µm by 74.9 µm)
      - routed by the stock flow, CI run
    * - Whole macro, with 30 % for routing
-     - about 0.143 mm²
+     - about 0.150 mm²
      - estimate
 
-The estimate rose from 0.107 mm² (CI run of commit 6cb5af9) mostly because the drawn integrator, with its ring of 28 dummy units, is 2.3 times the 29,000 µm² that its bare MIM area gave.
+The estimate rose from 0.143 mm² (CI run of commit e246fcf) with the peak detector and the larger sequencer, and from 0.107 mm² before that (CI run of commit 6cb5af9) mostly because the drawn integrator, with its ring of 28 dummy units, is 2.3 times the 29,000 µm² that its bare MIM area gave.
 
 Plots
 -----
 
 .. figure:: accuracy_linearity.png
 
-   Linearity of the whole analog path at tt, ss and ff, from the accuracy bench of the CI run of commit e246fcf (drawn cells extracted).
+   Linearity of the whole analog path at tt, ss and ff, from the accuracy bench of the CI run of commit 12b603c (drawn cells extracted).
+
+.. figure:: linearity_both_modes.png
+
+   Linearity in integrate mode (four periods) and in peak mode (one and two periods) at tt, ss and ff, from the accuracy and peak_accuracy benches of the same CI run (drawn cells extracted).
+
+.. figure:: peak_conversion.png
+
+   One peak conversion at 0.25 Vpp and one at 2 Vpp, one period each, at tt: PR, VOUT and the window, from the peak_accuracy bench of the same CI run (analog path through its level shifters, drawn cells extracted).
 
 .. figure:: sim_waveform.png
 
@@ -532,11 +680,11 @@ Plots
 
 .. figure:: mirror_loop_bode.png
 
-   Loop gain of the mirror opamp, loaded by MO and CINT, at the cusp, at mid-scale and at the top of the range, from the mirror_loop bench of gopburst_mirror in the same CI run (extracted opamp and ratio, tt).
+   Loop gain of the mirror opamp, loaded by MO and CINT at the cusp, at mid-scale and at the top of the range, and by MO and RPK at the peak mode's 23 and 115 µA, from the mirror_loop bench of gopburst_mirror in the same CI run (extracted opamp and ratio, tt).
 
 .. figure:: period_sweep.png
 
-   Linearity of the detector model at every period count and corner, from ``make sweep-periods`` on commit e246fcf (model, parameters from block runs on the drawn cells extracted).
+   Linearity of the detector model at every period count and corner, from ``make sweep-periods`` on commit 12b603c (model, parameters from block runs on the drawn cells extracted).
 
 .. figure:: drawn_core.png
 

@@ -236,3 +236,53 @@ Dead charge that grows with the peak
 
 Block runs outside the sign-off header
    A first wrapper that ran the block decks without signoff's .spiceinit gave 56.7 fF for the transconductor's output capacitance at ff against 52.9 fF through signoff. Every model figure is now taken through signoff's header and netlists.
+
+Peak-detect mode
+----------------
+
+The notes below come from ``signoff sim`` runs of the peak, peak_track, mirror_loop and sequencer benches at tt during the peak mode's development, on the schematic of gb_peak and, for the macro benches, the drawn cells extracted.
+
+PEAK and TRACK span, and one steering device more
+   The plan's phase table sends D back to the dump in HOLD. That needs a third control beside PEAK and TRACK and a third level shifter. PEAK now spans ARM to the end of HOLD, D stays on RPK through HOLD, and the window's close only drops TRACK, so two shifters suffice and the close hands nothing over in peak mode. Banks 1 to 3 are deselected by PEAK in the analog top, since the sequencer sets BANK to 0000 in peak mode.
+
+Bias switched with the window
+   The first detector switched its bias line with TRACK. The tail's gate line carries about 1 pF, and it took over 100 ns to settle from the 10 uA line, longer than a one-period window. The bias lines now stay up while the macro is powered, and PEAK switches the branches from ARM on.
+
+Tail switched at the window kicked VOUT
+   With the tail switched at the window's opening, the pair's common node swung and kicked VOUT up to about 0.6 V through the one-way device before the loop took hold. The tail is switched by PEAK from ARM, one period before the window, and the output is held off by TRACK until the window opens.
+
+Creep after small crests
+   After a 0.25 Vpp crest VOUT kept creeping up in HOLD, because the output mirror leaked with NN only a little below its threshold. The offset current that holds the one-way device off at balance is now 20 uA, and the clamp device MPC is narrow (2 um), so the clamp holds NN further from conduction and MPD leaks little at 85 C.
+
+Static gain of 39
+   With a fixed offset current against M2's copy alone, the amplifier's static gain on a slow ramp was 39, since the tail current moves with the input level through the tail's channel-length modulation and M2's copy follows it. M1's current is now returned to NN (MN4, MP1D, MP1C), so NN carries the pair's difference and the tail's drift cancels. The gain is 780 at tt, 1101 at ss and 379 at ff (peak bench, schematic of gb_peak).
+
+Copy of M2 overpowered the hold in ARM
+   In ARM the pair sees PR far above VOUT, M2 takes the whole tail, and MN3's copy pulled NN down against the hold device MCNN, so the one-way device charged VOUT before the window. MN3 now reaches NN through a switch on TRACK (MSN3).
+
+Block bench stopped with timestep too small
+   The peak bench with KLU and ideal B-source steps in its controls stopped with "timestep too small" at the first crest. The controls are now PWL pulses with 100 ps edges and the bench solves with Sparse.
+
+Held overshoot in the model's block run
+   The first peak_track run stepped the mirror's input from level to level. The detector holds the highest point of any overshoot, and the step from reset overshot by about 0.12 V, so the first level read 20 mV above the line through the others and the line fit left a 9.8 mV residual. The levels are now reached by 100 ns ramps, and only the last, 10 uA step gives the tracking time constant.
+
+Mirror too slow for a crest
+   The mirror loop crossed over at 24 to 41 MHz, which loses several per cent of a crest (DR-29). The opamp's input pair is now 16 um wide, near weak inversion for the most transconductance from its 20 uA, and the second stage runs at about 110 to 140 uA on shorter devices (M7 l = 0.5 um, M6 l = 1 um), with the zero resistor at about 5 kOhm. The closed-loop bandwidth with MO on RPK is 122.7, 115.9 and 115.9 MHz at tt, ss and ff and the phase margin 73.0, 77.7 and 67.5 degrees (gopburst_mirror run of this session on the extracted opamp and ratio).
+
+Held peak drooping at ff
+   The first peak_sim run at ff lost 1.28 mV in the microsecond after VALID against the 1 mV row, though the devices on VOUT leak only about 0.9 nA there (0.11 mV on bank 0 and the ADC's capacitor). In peak mode seven banks are deselected, and each one's bottom plate floats at nearly VOUT, since it was released at reset and followed VOUT up. Its off switch leaks that plate to VSS, and the charge comes from VOUT through the bank's MIM. The drawn switches were eight 2.5 um fingers at 0.5 um, and a narrow short finger leaks about 2.6 times more per um than a 20 um device (0.86 against 0.33 nA per bank at 0.93 V and 85 C, single devices at ff). Each switch is now four 10 um fingers at 1 um, the same width over length, and leaks 0.24 nA. A hold test of the extracted integrator at ff with VOUT at 0.95 V drew 6.8 nA before and 2.5 nA after, and peak_sim at ff gives -0.69 mV.
+
+Window's start moved by the wider bank switches
+   With the wider bank switches, their channel charge at ARM took VOUT to about -27 mV before the window, against -7 mV with the old switches, and that level moved by 1 mV over the amplitudes, since the input is connected in ARM (peak_accuracy in the CI run of commit 91f2dcc at tt). The held crest does not depend on where VOUT starts: 0.9675 V against 0.9670 V at tt, in two runs of the analog path that differ only in the integrator. The peak-mode benches read the change from ARM, though, and the model has no such step, so model_peak_agreement read -2.3 % at ff in that CI run. The peak-mode benches and model_check now read the change from the reset level, 5 ns before ARM, since peak_fullscale is the change from reset.
+
+Tracking time constant taken through the mirror
+   peak_track first took the tracking time constant as the rise time of VOUT after an input step, 5.8 ns at tt. Most of it is the mirror's delay, which shifts a crest and does not lower it, and the model then lost 2.2 % of the crest against the transistors (model_check at tt). The time constant is now VOUT's lag behind PR, and the model reads within 0.1 % of the transistors at tt.
+
+Third device on D's strip
+   The integrator's D strip is shared by the reset-side steering device and the dump device. The peak-mode steering device makes three devices and four odd nets on one strip, which a single diffusion cannot hold. The dump pair now sits on its own diffusion, and a met2 line joins the two parts of D. The planted bank-3 fault's patch moved by two lines with it and was regenerated.
+
+Sequencer bench read VOUT a step late
+   The testbench around the model read VOUT one model step after VALID, which hid a planted slip in the window-closing guard. The guard is now also tested with ``+with_integ=1``. Icarus gave a "sorry" warning on a constant bit-select, so the window length is taken with a mask.
+
+CI time with the peak rows
+   The first CI run with the peak rows took 48 min on a clean clone of commit 91f2dcc, 37 min of it in the macro's benches, which kept all eight cores busy, and 10 min in its four planted faults, which run one after another. The accuracy and peak_accuracy decks capped ngspice's step at 0.1 ns, and each ran about 15 min a corner. At 0.2 ns they take 7.7 and 8.7 min at tt, and give 0.0813 against 0.0809 % and 0.543 against 0.536 % (runs of this session at tt, drawn cells extracted), each point within 0.002 % of full scale in integrate mode and 0.04 mV in peak mode, so both now run at 0.2 ns. The CI run of commit 12b603c still took 48 min (38 min of benches, 9 min of faults): its benches start in the order of the rows that use them, and the last of them, mode_memory, started 29 to 31 min into the run and took about 8 min, so the saving went to idle cores at the end. Bringing CI within 30 min is the next issue's work (DR-37).

@@ -151,7 +151,7 @@ The plan was reviewed again with the first circuit's figures in hand, by reading
 Third round
 -----------
 
-The landed macro and the plan's sections on the drawn signal path and the peak-detect mode were reviewed by reading the netlists, benches, model and datasheet, and by hand calculation. The findings on the peak-detect mode (DR-28 to DR-31) wait for that mode, which is not built yet and is listed in ``signoff/pending``.
+The landed macro and the plan's sections on the drawn signal path and the peak-detect mode were reviewed by reading the netlists, benches, model and datasheet, and by hand calculation. The findings on the peak-detect mode (DR-28 to DR-31) were taken into that mode when it was built, and are listed after this round's table.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,38 @@ The landed macro and the plan's sections on the drawn signal path and the peak-d
      - Minor
      - The bench loads the drawn transconductor with the rectifier pair and both calibration loops, which are closed in the calibration phase before each conversion as in the macro. X swings from 0.88 to 1.51 V at 2 Vpp at tt. The drawn transconductor adds 5.1 fF at X (cx bench at tt, netlists of commit 8139633).
      - ``ota_accuracy`` (gopburst_ota) at every corner, ``cx``.
+
+Peak-detect mode
+----------------
+
+These are the third round's findings on the peak-detect mode, with the figures of the CI run of commit 12b603c (drawn cells extracted, gb_peak and the other undrawn blocks as schematics).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-28
+     - Peak mode at 2 Vpp: the budget left out the transconductor's compression, all of which shows at a crest (0.27 %), so the sum reached 1.02 % against 1.0 %.
+     - Serious
+     - Budget line added, slewing and settling cut to 0.15 % each. The ota bench prints the compression at the crest beside the integral: 0.184 % at the crest and 0.163 % over the rectified period at tt (ota bench on the schematic, run of this session). peak_accuracy is 0.543, 0.324 and 0.537 % at tt, ss and ff.
+     - ``peak_accuracy`` at every corner; ``ota``.
+   * - DR-29
+     - Peak mode at ss, 0 C: a mirror with 40 MHz closed-loop bandwidth loses 4.5 % of the crest at 2 Vpp and 10 % at 0.25 Vpp, 0.6 % of full scale of bend.
+     - Serious
+     - The mirror opamp's input pair is 16 um wide and its second stage runs on shorter devices at more than twice the current. The closed-loop bandwidth with MO on RPK, the lower of 23 and 115 uA, is 122.7, 115.9 and 115.9 MHz at tt, ss and ff, and mirror_pm 73.0, 77.7 and 67.5 deg.
+     - ``mirror_bw_peak`` (mirror_loop) at every corner, the project's own row; ``mirror_pm``.
+   * - DR-30
+     - Peak mode with every bank open holds on about 1.7 pF of parasitics: droop of about 0.95 mV in 1 us at ff and 85 C, a discharged ADC capacitor takes 1 V to 0.41 V, junctions bend the result by about 1 %.
+     - Serious
+     - Bank 0 stays selected in peak mode. The deselected banks' floating bottom plates then leaked VOUT away through their off switches (-1.28 mV at ff in a peak_sim run of this session with the first switches), so the bank switches are now four 10 um fingers at 1 um, which leak a third as much. peak_droop is -0.29, -0.23 and -0.69 mV, and peak_fullscale 0.968, 0.974 and 0.952 V.
+     - ``peak_droop``, ``peak_fullscale`` at every corner; ``peak_hold`` on the detector alone.
+   * - DR-31
+     - The one-way device's gate moves about 85 mV over the input range, log-shaped; at an amplifier gain of 40 that is 0.2 % that the fit keeps.
+     - Minor
+     - The amplifier returns both halves of its pair to NN, so the tail's drift cancels: static gain 780, 1101 and 379 V/V at tt, ss and ff (peak bench, schematic of gb_peak).
+     - ``peak_amp_gain`` at every corner, the project's own row; ``peak_accuracy``.

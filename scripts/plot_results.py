@@ -108,7 +108,8 @@ def plot_both_modes(plt, integrate_folders, peak_folders, out):
 
 
 # cases of the mirror_loop bench
-CASES = {"loopgain_1": "cusp", "loopgain_2": "mid-scale", "loopgain_3": "top of range"}
+CASES = {"loopgain_1": "cusp", "loopgain_2": "mid-scale", "loopgain_3": "top of range",
+         "loopgain_4": "peak mode, 23 uA", "loopgain_5": "peak mode, 115 uA"}
 
 
 def plot_bode(plt, folder, out):
@@ -133,7 +134,7 @@ def plot_bode(plt, folder, out):
     for axis in axes:
         axis.grid(alpha=0.3)
     corner = os.path.basename(os.path.normpath(folder))
-    figure.suptitle(f"Mirror opamp loop at three mirror currents (extracted cells, {corner})", fontsize=10)
+    figure.suptitle(f"Mirror opamp loop, three integrate-mode and two peak-mode cases (extracted cells, {corner})", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     print(f"plot: wrote {out}")
