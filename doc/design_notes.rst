@@ -272,8 +272,17 @@ Mirror too slow for a crest
 Held peak drooping at ff
    The first peak_sim run at ff lost 1.28 mV in the microsecond after VALID against the 1 mV row, though the devices on VOUT leak only about 0.9 nA there (0.11 mV on bank 0 and the ADC's capacitor). In peak mode seven banks are deselected, and each one's bottom plate floats at nearly VOUT, since it was released at reset and followed VOUT up. Its off switch leaks that plate to VSS, and the charge comes from VOUT through the bank's MIM. The drawn switches were eight 2.5 um fingers at 0.5 um, and a narrow short finger leaks about 2.6 times more per um than a 20 um device (0.86 against 0.33 nA per bank at 0.93 V and 85 C, single devices at ff). Each switch is now four 10 um fingers at 1 um, the same width over length, and leaks 0.24 nA. A hold test of the extracted integrator at ff with VOUT at 0.95 V drew 6.8 nA before and 2.5 nA after, and peak_sim at ff gives -0.69 mV.
 
+Bank switches cut off from their spines
+   The first drawing of the wider bank switches kept the bank spines, which run only between each bank's two tracks near the grid's centre. At the 13.5 um pitch that four 10 um fingers need, the outer switches' stubs fell beyond their spines, and LVS found 29 nets in the layout against 26 in the schematic (gopburst_integ run of this session, drc, lvs and pex only). Each spine now runs on to its switch's stub where the stub lies beyond the tracks, and DRC, LVS and extraction pass.
+
 Window's start moved by the wider bank switches
    With the wider bank switches, their channel charge at ARM took VOUT to about -27 mV before the window, against -7 mV with the old switches, and that level moved by 1 mV over the amplitudes, since the input is connected in ARM (peak_accuracy in the CI run of commit 91f2dcc at tt). The held crest does not depend on where VOUT starts: 0.9675 V against 0.9670 V at tt, in two runs of the analog path that differ only in the integrator. The peak-mode benches read the change from ARM, though, and the model has no such step, so model_peak_agreement read -2.3 % at ff in that CI run. The peak-mode benches and model_check now read the change from the reset level, 5 ns before ARM, since peak_fullscale is the change from reset.
+
+No power-down clamp in the first detector
+   The first gb_peak left its pMOS bias line floating in power-down, where the clamped IB line leaves MPB's diode with no current and the 240 uA tail source and the offset source at whatever their leakage sets. It now takes PWRON and clamps that line to VDDA like the other blocks' clamps, and the power-down bench's fourth case is a peak conversion with CLK stopped in HOLD: 0.59 uA at tt and 85 C, the worst of the four cases by 3 nA (powerdown run of this session at tt, drawn cells extracted).
+
+Analog path run without its ramp parameter
+   The first model_check with the peak-mode transistor run stopped, since its deck left out the tramp parameter that the supply fixture uses, and ngspice gave no figure. The deck now sets it, and model_check fails rather than print a figure when a run stops, as it did here.
 
 Tracking time constant taken through the mirror
    peak_track first took the tracking time constant as the rise time of VOUT after an input step, 5.8 ns at tt. Most of it is the mirror's delay, which shifts a crest and does not lower it, and the model then lost 2.2 % of the crest against the transistors (model_check at tt). The time constant is now VOUT's lag behind PR, and the model reads within 0.1 % of the transistors at tt.
@@ -285,4 +294,4 @@ Sequencer bench read VOUT a step late
    The testbench around the model read VOUT one model step after VALID, which hid a planted slip in the window-closing guard. The guard is now also tested with ``+with_integ=1``. Icarus gave a "sorry" warning on a constant bit-select, so the window length is taken with a mask.
 
 CI time with the peak rows
-   The first CI run with the peak rows took 48 min on a clean clone of commit 91f2dcc, 37 min of it in the macro's benches, which kept all eight cores busy, and 10 min in its four planted faults, which run one after another. The accuracy and peak_accuracy decks capped ngspice's step at 0.1 ns, and each ran about 15 min a corner. At 0.2 ns they take 7.7 and 8.7 min at tt, and give 0.0813 against 0.0809 % and 0.543 against 0.536 % (runs of this session at tt, drawn cells extracted), each point within 0.002 % of full scale in integrate mode and 0.04 mV in peak mode, so both now run at 0.2 ns. The CI run of commit 12b603c still took 48 min (38 min of benches, 9 min of faults): its benches start in the order of the rows that use them, and the last of them, mode_memory, started 29 to 31 min into the run and took about 8 min, so the saving went to idle cores at the end. Bringing CI within 30 min is the next issue's work (DR-37).
+   The first CI run with the peak rows took 48 min on a clean clone of commit 91f2dcc, 37 min of it in the macro's benches, which kept all eight cores busy, and 10 min in its four planted faults, which run one after another. The accuracy and peak_accuracy decks capped ngspice's step at 0.1 ns, and each ran about 15 min a corner. At 0.2 ns they take 7.7 and 8.7 min at tt, and give 0.0813 against 0.0809 % and 0.543 against 0.536 % (runs of this session at tt, drawn cells extracted), each point within 0.002 % of full scale in integrate mode and 0.04 mV in peak mode, so both now run at 0.2 ns. The CI run of commit 12b603c still took 48 min (38 min of benches, 9 min of faults): its benches start in the order of the rows that use them, and the last of them, mode_memory, started 29 to 31 min into the run and took about 8 min, so the saving went to idle cores at the end. Bringing CI within 30 min is planned work.
