@@ -71,6 +71,7 @@ while k < 8
   let change = v_after - v_before
   echo "$&vpp $&change" >> peak.txt
   echo "$&vpp $&pr_max" >> peak_crest.txt
+  unlet v_before v_after pr_max
   let k = k + 1
 end
 

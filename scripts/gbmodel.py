@@ -140,17 +140,26 @@ def dead_charge(peak, rectified_avg, period=PERIOD):
     return (2 / math.pi * peak - rectified_avg) * period / 2
 
 
+def block_runs(points, values, minimum, fit, runs, repeat, decimals=None):
+    """The points and values of several block runs as arrays, refused when they
+    are too few, differ in length, are not finite or repeat a point (compared
+    at `decimals` places where given)."""
+    points = np.asarray(points, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if points.shape != values.shape or len(points) < minimum:
+        raise MeasureError(f"{fit} needs at least {minimum} {runs}")
+    if not np.all(np.isfinite(points)) or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{fit}: runs are not finite")
+    distinct = points if decimals is None else np.round(points, decimals)
+    if len(np.unique(distinct)) != len(points):
+        raise MeasureError(f"{fit}: runs repeat {repeat}")
+    return points, values
+
+
 def fit_dead_law(peaks, rectified_avgs, period=PERIOD):
     """Dead charge q = q0 + k * ln(Ipk / Ipk0) from rectifier runs at several peaks,
     where Ipk0 is the largest peak; returns q0, k, Ipk0 and the worst residual."""
-    peaks = np.asarray(peaks, dtype=float)
-    rectified_avgs = np.asarray(rectified_avgs, dtype=float)
-    if peaks.shape != rectified_avgs.shape or len(peaks) < 3:
-        raise MeasureError("dead-charge law needs at least 3 rectifier runs")
-    if not np.all(np.isfinite(peaks)) or not np.all(np.isfinite(rectified_avgs)):
-        raise MeasureError("rectifier runs are not finite")
-    if len(np.unique(peaks)) != len(peaks):
-        raise MeasureError("rectifier runs repeat a peak")
+    peaks, rectified_avgs = block_runs(peaks, rectified_avgs, 3, "dead-charge law", "rectifier runs", "a peak")
     charges = np.array([dead_charge(peak, average, period) for peak, average in zip(peaks, rectified_avgs)])
     reference = float(peaks.max())
     logs = np.log(peaks / reference)
@@ -163,14 +172,7 @@ def fit_close_charge(levels, steps, capacitance):
     """Charge that the window's close puts on VOUT, as a cubic in VOUT, from the
     steps of VOUT at several levels on a known capacitance; returns the four
     coefficients from the constant up and the worst residual in volts."""
-    levels = np.asarray(levels, dtype=float)
-    steps = np.asarray(steps, dtype=float)
-    if levels.shape != steps.shape or len(levels) < 5:
-        raise MeasureError("window-close fit needs at least 5 levels")
-    if not np.all(np.isfinite(levels)) or not np.all(np.isfinite(steps)):
-        raise MeasureError("window-close runs are not finite")
-    if len(np.unique(np.round(levels, 6))) != len(levels):
-        raise MeasureError("window-close runs repeat a level")
+    levels, steps = block_runs(levels, steps, 5, "window-close fit", "levels", "a level", decimals=6)
     if not capacitance > 0:
         raise MeasureError("window-close fit needs a positive capacitance")
     cubic = np.polyfit(levels, steps, 3)
@@ -193,14 +195,7 @@ def fit_peak(current_in, held, mirror_gain, pedestal):
     i_out = pedestal + mirror_gain * current_in is the mirror's output for the
     input currents of the block run; returns the gain in ohm, the offset in volts
     and the worst residual in volts."""
-    current_in = np.asarray(current_in, dtype=float)
-    held = np.asarray(held, dtype=float)
-    if current_in.shape != held.shape or len(held) < 3:
-        raise MeasureError("peak fit needs at least 3 levels")
-    if not np.all(np.isfinite(current_in)) or not np.all(np.isfinite(held)):
-        raise MeasureError("peak runs are not finite")
-    if len(np.unique(current_in)) != len(current_in):
-        raise MeasureError("peak runs repeat an input current")
+    current_in, held = block_runs(current_in, held, 3, "peak fit", "levels", "an input current")
     if not mirror_gain > 0:
         raise MeasureError("peak fit needs a positive mirror gain")
     current_out = pedestal + mirror_gain * current_in

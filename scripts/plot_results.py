@@ -8,6 +8,22 @@ import sys
 import gbmeasure
 
 
+def save(figure, out):
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    print(f"plot: wrote {out}")
+
+
+def finish_panels(axes, title, legend_title):
+    """Label a row of linearity panels, one a corner, and title the figure."""
+    for axis in axes[0]:
+        axis.set_xlabel("Vpp")
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=6, title=legend_title, title_fontsize=6)
+    axes[0][0].set_ylabel("linearity (% of full scale)")
+    axes[0][0].figure.suptitle(title, fontsize=10)
+
+
 def plot_waveform(plt, folder, out):
     time, (vout, integ, ready, valid) = gbmeasure.wrdata_pairs(
         gbmeasure.read_columns(os.path.join(folder, "waveform.dat"), 10), 4)
@@ -21,9 +37,7 @@ def plot_waveform(plt, folder, out):
     axes[1].set_yticks([])
     axes[1].set_xlabel("time (us)")
     figure.suptitle("Whole macro, 2 Vpp at 12 MHz, four periods (drawn cells extracted, tt)", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    print(f"plot: wrote {out}")
+    save(figure, out)
 
 
 def plot_linearity(plt, folders, out):
@@ -39,9 +53,7 @@ def plot_linearity(plt, folders, out):
     axis.set_title("Linearity of the whole analog path (drawn cells extracted)", fontsize=10)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    print(f"plot: wrote {out}")
+    save(figure, out)
 
 
 # the peak_accuracy bench: first window 19 periods in, one conversion every 9 periods
@@ -73,9 +85,7 @@ def plot_peak_conversions(plt, folder, out):
     axes[0].legend(fontsize=7)
     corner = os.path.basename(os.path.normpath(folder))
     figure.suptitle(f"Peak mode, one period, analog path (drawn cells extracted, {corner})", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    print(f"plot: wrote {out}")
+    save(figure, out)
 
 
 def plot_both_modes(plt, integrate_folders, peak_folders, out):
@@ -97,14 +107,8 @@ def plot_both_modes(plt, integrate_folders, peak_folders, out):
             axis.plot(table[:, 0], 100 * linearity, "o-", markersize=3, label=f"{name}: {spread:.3f} %")
         axis.axhline(0, color="grey", linewidth=0.8)
         axis.set_title(corner, fontsize=9)
-        axis.set_xlabel("Vpp")
-        axis.grid(alpha=0.3)
-        axis.legend(fontsize=6, title="mode, periods", title_fontsize=6)
-    axes[0][0].set_ylabel("linearity (% of full scale)")
-    figure.suptitle("Linearity in both modes, analog path (drawn cells extracted)", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    print(f"plot: wrote {out}")
+    finish_panels(axes, "Linearity in both modes, analog path (drawn cells extracted)", "mode, periods")
+    save(figure, out)
 
 
 # cases of the mirror_loop bench
@@ -135,9 +139,7 @@ def plot_bode(plt, folder, out):
         axis.grid(alpha=0.3)
     corner = os.path.basename(os.path.normpath(folder))
     figure.suptitle(f"Mirror opamp loop, three integrate-mode and two peak-mode cases (extracted cells, {corner})", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    print(f"plot: wrote {out}")
+    save(figure, out)
 
 
 def plot_sweep(plt, path, out):
@@ -163,14 +165,8 @@ def plot_sweep(plt, path, out):
             spread, linearity, *_ = gbmeasure.accuracy(amplitudes, changes)
             axis.plot(amplitudes, 100 * linearity, ".-", label=f"{periods}: {spread:.3f} %")
         axis.set_title(corner, fontsize=9)
-        axis.set_xlabel("Vpp")
-        axis.grid(alpha=0.3)
-        axis.legend(fontsize=6, title="periods", title_fontsize=6)
-    axes[0][0].set_ylabel("linearity (% of full scale)")
-    figure.suptitle("Period sweep on the detector model, parameters from block runs", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    print(f"plot: wrote {out}")
+    finish_panels(axes, "Period sweep on the detector model, parameters from block runs", "periods")
+    save(figure, out)
 
 
 def main():

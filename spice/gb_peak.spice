@@ -27,7 +27,7 @@ xmsn3 nn track n3 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=4
 * Return M1's current to NN, so that NN carries the pair's difference and
 * the tail current's drift with the input level cancels.
 xmn4 p1 n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copies M1's current
-xmp1d p1 p1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ diode, at the density of the offset source
+xmp1d p1 p1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ diode, five times MPB, wide so that it carries the whole 240 uA tail at a modest overdrive
 xmp1c nn p1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ returns M1's current to NN
 
 * Offset the output by 20 uA, so that the one-way device carries nothing

@@ -384,41 +384,33 @@ def test_parameter_files_hold_every_name_once():
         assert len(names) == len(set(names)) and set(names) == wanted, path
 
 
-@pytest.mark.parametrize("name", ["dead_charge_log_c", "close_charge_c_per_v", "cint_cross_5_f"])
-def test_sequencer_bench_refuses_terms_of_its_closed_form(tmp_path, name):
+def run_sequencer_bench(folder, name, value):
+    """Run the sequencer bench on RTL with one parameter of its file set to value;
+    return what it printed."""
     lines = []
     with open(os.path.join(CASES, "seqbench_params.txt")) as handle:
         for line in handle:
-            lines.append(f"{name} = 1e-15\n" if line.split("=")[0].strip() == name else line)
-    params = os.path.join(str(tmp_path), "params.txt")
+            lines.append(f"{name} = {value}\n" if line.split("=")[0].strip() == name else line)
+    params = os.path.join(str(folder), "params.txt")
     with open(params, "w") as handle:
         handle.writelines(lines)
-    binary = os.path.join(str(tmp_path), "seq_tb.vvp")
+    binary = os.path.join(str(folder), "seq_tb.vvp")
     print("compiling the sequencer bench on RTL")
     subprocess.run(["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "tb", "gb_sequencer_model_tb.sv"),
                     os.path.join(ROOT, "model", "gb_detector_model.sv"), os.path.join(ROOT, "rtl", "gb_sequencer.sv")],
                    check=True)
-    print(f"running it with {name} set")
+    print(f"running it with {name} = {value}")
     result = subprocess.run(["vvp", "-n", binary, f"+gb_params={params}"], capture_output=True, text=True, timeout=300)
-    assert f"{name} must be 0" in result.stdout + result.stderr
+    return result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("name", ["dead_charge_log_c", "close_charge_c_per_v", "cint_cross_5_f"])
+def test_sequencer_bench_refuses_terms_of_its_closed_form(tmp_path, name):
+    assert f"{name} must be 0" in run_sequencer_bench(tmp_path, name, "1e-15")
 
 
 def test_sequencer_bench_refuses_a_slow_peak_detector(tmp_path):
-    lines = []
-    with open(os.path.join(CASES, "seqbench_params.txt")) as handle:
-        for line in handle:
-            lines.append("peak_tau_s = 1e-9\n" if line.split("=")[0].strip() == "peak_tau_s" else line)
-    params = os.path.join(str(tmp_path), "params.txt")
-    with open(params, "w") as handle:
-        handle.writelines(lines)
-    binary = os.path.join(str(tmp_path), "seq_tb.vvp")
-    print("compiling the sequencer bench on RTL")
-    subprocess.run(["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "tb", "gb_sequencer_model_tb.sv"),
-                    os.path.join(ROOT, "model", "gb_detector_model.sv"), os.path.join(ROOT, "rtl", "gb_sequencer.sv")],
-                   check=True)
-    print("running it with a 1 ns peak detector")
-    result = subprocess.run(["vvp", "-n", binary, f"+gb_params={params}"], capture_output=True, text=True, timeout=300)
-    assert "peak_tau_s must be at most" in result.stdout + result.stderr
+    assert "peak_tau_s must be at most" in run_sequencer_bench(tmp_path, "peak_tau_s", "1e-9")
 
 
 def test_unknown_parameter_fails(tmp_path):
