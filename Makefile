@@ -6,11 +6,12 @@ RECORDS := benches/records.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 SEQ_NETLIST := build/seq/gb_sequencer.spice
-CORE_CELLS := gb_rect_pair gb_mirror_opamp gb_mirror_res gb_integrator gb_ota
+CORE_CELLS := gb_rect_pair gb_mirror_opamp gb_mirror_res gb_integrator gb_ota gb_cal_loop gb_input_switch gb_bias
 CORE_GDS := $(CORE_CELLS:%=build/layout/%.gds)
 
 .PHONY: all seq-netlist sim accuracy offset wake powerdown startup mirror-loop cal-loop rect ota mirror cx seq-cells \
         b2b rect-accuracy ota-accuracy integ-accuracy adc-precharge vccd-ramp trim-ends crossings accuracy-mismatch noise \
+        mirror-start gradient bank-match \
         peak peak-sim peak-accuracy mode-memory \
         test signoff layout pex core-plot model-check sweep-periods flow clean
 
@@ -69,6 +70,9 @@ peak:
 peak-sim mode-memory: $(SEQ_NETLIST) $(CORE_GDS)
 	signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER)
 
+bank-match: $(CORE_GDS)
+	signoff sim $(CONFIG) bank_match --corner $(CORNER)
+
 peak-accuracy: $(CORE_GDS)
 	signoff sim $(CONFIG) peak_accuracy --corner $(CORNER)
 
@@ -90,7 +94,13 @@ accuracy-mismatch: $(CORE_GDS)
 	signoff sim $(RECORDS) accuracy --corner tt -j 3 --out build/records/accuracy_mismatch
 
 noise: $(CORE_GDS)
-	signoff sim $(RECORDS) noise --corner tt --out build/records/noise
+	signoff sim $(RECORDS) noise --corner tt,ss,ff -j 3 --out build/records/noise
+
+mirror-start: $(CORE_GDS)
+	signoff sim $(RECORDS) mirror_start --corner tt,ss,ff -j 3 --out build/records/mirror_start
+
+gradient: $(CORE_GDS)
+	$(PYTHON_EXE) scripts/gradient_record.py
 
 # own tests: measurements, netlist writer, sequencer testbench
 test: $(SEQ_NETLIST)
@@ -103,6 +113,9 @@ signoff: $(SEQ_NETLIST) $(CORE_GDS)
 	signoff run signoff/gopburst_mirror.toml
 	signoff run signoff/gopburst_ota.toml
 	signoff run signoff/gopburst_integ.toml
+	signoff run signoff/gopburst_cal.toml
+	signoff run signoff/gopburst_switch.toml
+	signoff run signoff/gopburst_bias.toml
 
 # drawn core
 $(CORE_GDS) &: $(wildcard layout/gb_*.py)
@@ -115,6 +128,9 @@ pex: $(CORE_GDS)
 	signoff run signoff/gopburst_mirror.toml --only drc,lvs,pex
 	signoff run signoff/gopburst_ota.toml --only drc,lvs,pex
 	signoff run signoff/gopburst_integ.toml --only drc,lvs,pex
+	signoff run signoff/gopburst_cal.toml --only drc,lvs,pex
+	signoff run signoff/gopburst_switch.toml --only drc,lvs,pex
+	signoff run signoff/gopburst_bias.toml --only drc,lvs,pex
 
 core-plot: $(CORE_GDS)
 	$(PYTHON_EXE) layout/plot_core.py build/layout doc/drawn_core.png

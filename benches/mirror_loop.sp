@@ -41,19 +41,19 @@ cwgate gate vss 5f
 cwd d vss 10f
 .ends mirror_peak
 
-* peak-mode load on D
-.subckt peak_load d vss
-xrpk d vss vss sky130_fd_pr__res_high_po w=2 l=51 $ about 8.5 kOhm, the peak detector's load
-csteer d vss 60f
-.ends peak_load
-
-* cusp, mid-scale and top of range
+* cusp, mid-scale and top of range, into every bank (1 to 3) and bank 0 alone (8 to 10)
 xloop1 vdda 0 in1 d1 inject1 ibop1 ibis1 mirror_open
 iin1 in1 0 0
 xloop2 vdda 0 in2 d2 inject2 ibop2 ibis2 mirror_open
 iin2 in2 0 50u
 xloop3 vdda 0 in3 d3 inject3 ibop3 ibis3 mirror_open
 iin3 in3 0 110u
+xloop8 vdda 0 in8 d8 inject8 ibop8 ibis8 mirror_open
+iin8 in8 0 0
+xloop9 vdda 0 in9 d9 inject9 ibop9 ibis9 mirror_open
+iin9 in9 0 50u
+xloop10 vdda 0 in10 d10 inject10 ibop10 ibis10 mirror_open
+iin10 in10 0 110u
 
 * Peak mode at MO currents of 23 and 115 uA, the 0.25 and 2 Vpp crests on the
 * pedestal, with the loop broken and closed. The inputs leave out the 10.15 uA
@@ -82,24 +82,55 @@ iis4 vdda ibis4 {ibias}
 iis5 vdda ibis5 {ibias}
 iis6 vdda ibis6 {ibias}
 iis7 vdda ibis7 {ibias}
+iop8 vdda ibop8 {ibias}
+iop9 vdda ibop9 {ibias}
+iop10 vdda ibop10 {ibias}
+iis8 vdda ibis8 {ibias}
+iis9 vdda ibis9 {ibias}
+iis10 vdda ibis10 {ibias}
+ipk4 vdda ibpk4 {ibias}
+ipk5 vdda ibpk5 {ibias}
+ipk6 vdda ibpk6 {ibias}
+ipk7 vdda ibpk7 {ibias}
 
-* Hold D at mid-range through an inductor, so at AC it sees only the
-* integrator capacitance.
-cint1 d1 0 24.4p
-cadc1 d1 0 1p
+* Load D with the integrator through its steering device, and hold D at
+* mid-range through an inductor, so at AC it sees only the integrator.
+* integrate mode into every bank
+xint1 d1 vout1 vdda 0 0 vdda vdda vdda vdda vdda vdda vdda vdda 0 0 0 vdda gb_integrator
+cadc1 vout1 0 1p
 ld1 d1 dset 1e6
-cint2 d2 0 24.4p
-cadc2 d2 0 1p
+xint2 d2 vout2 vdda 0 0 vdda vdda vdda vdda vdda vdda vdda vdda 0 0 0 vdda gb_integrator
+cadc2 vout2 0 1p
 ld2 d2 dset 1e6
-cint3 d3 0 24.4p
-cadc3 d3 0 1p
+xint3 d3 vout3 vdda 0 0 vdda vdda vdda vdda vdda vdda vdda vdda 0 0 0 vdda gb_integrator
+cadc3 vout3 0 1p
 ld3 d3 dset 1e6
 
-* RPK and the steering devices on D in peak mode
-xpk4 d4 0 peak_load
-xpk5 d5 0 peak_load
-xpk6 d6 0 peak_load
-xpk7 d7 0 peak_load
+* integrate mode into bank 0 alone
+xint8 d8 vout8 vdda 0 0 vdda 0 0 0 0 0 0 0 0 0 0 vdda gb_integrator
+cadc8 vout8 0 1p
+ld8 d8 dset 1e6
+xint9 d9 vout9 vdda 0 0 vdda 0 0 0 0 0 0 0 0 0 0 vdda gb_integrator
+cadc9 vout9 0 1p
+ld9 d9 dset 1e6
+xint10 d10 vout10 vdda 0 0 vdda 0 0 0 0 0 0 0 0 0 0 vdda gb_integrator
+cadc10 vout10 0 1p
+ld10 d10 dset 1e6
+
+* peak mode: D through the third steering device onto PR, the tracking peak
+* detector on PR holding bank 0, and the dump and banks 1 to 7 open
+xint4 d4 vout4 0 vdda 0 vdda 0 0 0 0 0 0 0 0 pr4 vdda 0 gb_integrator
+xpk4 vdda 0 pr4 vout4 vdda 0 vdda 0 ibpk4 vdda gb_peak
+cadc4 vout4 0 1p
+xint5 d5 vout5 0 vdda 0 vdda 0 0 0 0 0 0 0 0 pr5 vdda 0 gb_integrator
+xpk5 vdda 0 pr5 vout5 vdda 0 vdda 0 ibpk5 vdda gb_peak
+cadc5 vout5 0 1p
+xint6 d6 vout6 0 vdda 0 vdda 0 0 0 0 0 0 0 0 pr6 vdda 0 gb_integrator
+xpk6 vdda 0 pr6 vout6 vdda 0 vdda 0 ibpk6 vdda gb_peak
+cadc6 vout6 0 1p
+xint7 d7 vout7 0 vdda 0 vdda 0 0 0 0 0 0 0 0 pr7 vdda 0 gb_integrator
+xpk7 vdda 0 pr7 vout7 vdda 0 vdda 0 ibpk7 vdda gb_peak
+cadc7 vout7 0 1p
 
 .control
 set num_threads=1
@@ -110,40 +141,46 @@ let mo_low = 1e6*v.xpeak6.vmo#branch
 let mo_high = 1e6*v.xpeak7.vmo#branch
 echo "mirror_loop: peak mode, MO carries $&mo_low uA and $&mo_high uA"
 
-save v(inject1) v(inject2) v(inject3) v(inject4) v(inject5)
-save v(xloop1.n2) v(xloop2.n2) v(xloop3.n2) v(xloop4.n2) v(xloop5.n2)
+save v(inject1) v(inject2) v(inject3) v(inject4) v(inject5) v(inject8) v(inject9) v(inject10)
+save v(xloop1.n2) v(xloop2.n2) v(xloop3.n2) v(xloop4.n2) v(xloop5.n2) v(xloop8.n2) v(xloop9.n2) v(xloop10.n2)
 save v.xpeak6.vmo#branch v.xpeak7.vmo#branch
-echo "mirror_loop: AC sweep, 1 kHz to 10 GHz, three integrator and two peak-mode cases"
+echo "mirror_loop: AC sweep, 1 kHz to 10 GHz, six integrate-mode and two peak-mode cases"
 ac dec 60 1k 10g
 
-let k = 1
-while k <= 5
+foreach k 1 2 3 4 5 8 9 10
 
   * pick the case
-  if k = 1
+  if $k = 1
     let loop = -v(xloop1.n2)/v(inject1)
   end
-  if k = 2
+  if $k = 2
     let loop = -v(xloop2.n2)/v(inject2)
   end
-  if k = 3
+  if $k = 3
     let loop = -v(xloop3.n2)/v(inject3)
   end
-  if k = 4
+  if $k = 4
     let loop = -v(xloop4.n2)/v(inject4)
   end
-  if k = 5
+  if $k = 5
     let loop = -v(xloop5.n2)/v(inject5)
   end
-  let case = k
-  set case = "$&case"
+  if $k = 8
+    let loop = -v(xloop8.n2)/v(inject8)
+  end
+  if $k = 9
+    let loop = -v(xloop9.n2)/v(inject9)
+  end
+  if $k = 10
+    let loop = -v(xloop10.n2)/v(inject10)
+  end
+  set case = "$k"
 
   * write the loop gain for scripts/phase_margin.py
   let lre = real(loop)
   let lim = imag(loop)
   wrdata loopgain_{$case}.dat lre lim
   echo "mirror_loop: wrote loopgain_{$case}.dat"
-  let k = k + 1
 end
 
 * Write I(MO)/I(in) for scripts/closed_loop_bandwidth.py. Each input source

@@ -3,7 +3,7 @@ gopburst output noise of the signal path at its operating points over one period
 * Solve with Sparse, since KLU breaks .noise.
 .option sparse
 
-.param vcm=2.1 vd=0 vhold=0.5
+.param vcm=2.1 vd=0 vhold=0.5 closed=0
 .include spice/gb_mirror.spice
 .include benches/fixture_bias.sp
 
@@ -12,8 +12,8 @@ vsp sp 0 dc {vcm+vd/2} ac 1
 vsn sn 0 dc {vcm-vd/2}
 rsp sp inp 200
 rsn sn inn 200
-vconn conn 0 {vdd}
-vconnb connb 0 0
+vconn conn 0 {vdd*(1-closed)}
+vconnb connb 0 {vdd*closed}
 xsw inp inn gp gn conn connb vdda 0 gb_input_switch
 
 * signal path
@@ -22,13 +22,20 @@ xrect xa xb irect vb1 vlift 0 gb_rect_pair
 xmir vdda 0 irect d ib5 ib6 gb_mirror
 
 * Hold the loops in preset, which ties each hold node to the zero-trim level.
-* A held trim has no DC path in .op, and its sampled noise is added apart.
-vsa sample 0 0
-vsab sampleb 0 {vdd}
-vpr preset 0 {vdd}
-vprb presetb 0 0
-xcala vdda 0 xa vrefx trima sample sampleb preset presetb ib7 ib8 pwron gb_cal_loop
-xcalb vdda 0 xb vrefx trimb sample sampleb preset presetb ib9 ib10 pwron gb_cal_loop
+* A held trim has no DC path in .op, so its sampled noise is found apart, with
+* the loops closed (closed = 1).
+vsa sample 0 {vdd*closed}
+vsab sampleb 0 {vdd*(1-closed)}
+vpr preset 0 {vdd*(1-closed)}
+vprb presetb 0 {vdd*closed}
+xcala vdda 0 xa vrefx trimla sample sampleb preset presetb ib7 ib8 pwron gb_cal_loop
+xcalb vdda 0 xb vrefx trimlb sample sampleb preset presetb ib9 ib10 pwron gb_cal_loop
+
+* trim currents sensed at 1 V per A
+vtrima trimla trima 0
+vtrimb trimlb trimb 0
+htrima ntrima 0 vtrima 1
+htrimb ntrimb 0 vtrimb 1
 
 * mirror output held at mid-scale, its current sensed as a voltage of 1 V per A
 vd d 0 {vhold}
@@ -63,6 +70,26 @@ while a < 2
     let k = k + 1
   end
   let a = a + 1
+end
+
+* Close the loops as in IDLE, with the input switch open, and take the rms of
+* each trim current from 1 kHz up: the hold capacitor samples it as SAMPLE falls.
+echo "# loop trim_rms_a" > cal_noise.txt
+alterparam vd = 0
+alterparam closed = 1
+reset
+op
+foreach side 1 2
+  if $side = 1
+    noise v(ntrima) vsp dec 20 1k 10g
+  else
+    noise v(ntrimb) vsp dec 20 1k 10g
+  end
+  let trim_rms = onoise_total
+  echo "cal_noise: loop $side, trim current $&trim_rms A rms"
+  echo "$side $&trim_rms" >> cal_noise.txt
+  setplot const
+  destroy all
 end
 .endc
 .end

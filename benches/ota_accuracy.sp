@@ -48,7 +48,9 @@ cwvb1 vb1 0 40f
 cwvl vlift 0 40f
 cwvr vrefx 0 30f
 
-.tran 0.1n {tstop}
+* Cap the step at 0.2 ns: against 0.1 ns the accuracy moved by 0.0014 % and
+* the run takes less than half as long.
+.tran 0.2n {tstop}
 .save i(vir) v(xa) v(xb)
 
 .control

@@ -4,30 +4,27 @@ gopburst bias start-up from all nodes at zero
 .include benches/fixture_macro.sp
 
 .tran 1n {tstop} uic
-.save v(xdut.pwron) v(vccd) v(xdut.xana.vb1) @m.xdut.xana.xbias.xmnp.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xana.xbias.xmpr.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xana.xbias.xmpf.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xana.xbias.xmpl.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xana.xbias.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xana.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xana.xbias.xmp3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xana.xbias.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xana.xbias.xmp5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xana.xbias.xmp6.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xana.xbias.xmp7.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xana.xbias.xmp8.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xana.xbias.xmp9.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xana.xbias.xmp10.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xana.xbias.xmp11.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save v(xdut.pwron) v(vccd) v(xdut.xana.vb1) v.xdut.xana.vprobebias#branch v.xdut.xana.vprobeib1#branch v.xdut.xana.vprobeib2#branch v.xdut.xana.vprobeib3#branch v.xdut.xana.vprobeib4#branch v.xdut.xana.vprobeib5#branch v.xdut.xana.vprobeib6#branch v.xdut.xana.vprobeib7#branch v.xdut.xana.vprobeib8#branch v.xdut.xana.vprobeib9#branch v.xdut.xana.vprobeib10#branch v.xdut.xana.vprobeib11#branch
 
 .control
 run
 
-* branch currents of the bias block and the VB1 line, from PWRON rising
+* the bias's supply current, each bias line and the VB1 line, from PWRON rising
 let enable = v(xdut.pwron)/(v(vccd) + 1e-3)
 let vb1 = v(xdut.xana.vb1)
-let mnp = @m.xdut.xana.xbias.xmnp.msky130_fd_pr__nfet_g5v0d10v5[id]
-let mpr = @m.xdut.xana.xbias.xmpr.msky130_fd_pr__pfet_g5v0d10v5[id]
-let mpf = @m.xdut.xana.xbias.xmpf.msky130_fd_pr__pfet_g5v0d10v5[id]
-let mpl = @m.xdut.xana.xbias.xmpl.msky130_fd_pr__pfet_g5v0d10v5[id]
-let mp1 = @m.xdut.xana.xbias.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
-let mp2 = @m.xdut.xana.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
-let mp3 = @m.xdut.xana.xbias.xmp3.msky130_fd_pr__pfet_g5v0d10v5[id]
-let mp4 = @m.xdut.xana.xbias.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id]
-let mp5 = @m.xdut.xana.xbias.xmp5.msky130_fd_pr__pfet_g5v0d10v5[id]
-let mp6 = @m.xdut.xana.xbias.xmp6.msky130_fd_pr__pfet_g5v0d10v5[id]
-let mp7 = @m.xdut.xana.xbias.xmp7.msky130_fd_pr__pfet_g5v0d10v5[id]
-let mp8 = @m.xdut.xana.xbias.xmp8.msky130_fd_pr__pfet_g5v0d10v5[id]
-let mp9 = @m.xdut.xana.xbias.xmp9.msky130_fd_pr__pfet_g5v0d10v5[id]
-let mp10 = @m.xdut.xana.xbias.xmp10.msky130_fd_pr__pfet_g5v0d10v5[id]
-let mp11 = @m.xdut.xana.xbias.xmp11.msky130_fd_pr__pfet_g5v0d10v5[id]
-linearize enable vb1 mnp mpr mpf mpl mp1 mp2 mp3 mp4 mp5 mp6 mp7 mp8 mp9 mp10 mp11
-wrdata startup.dat enable vb1 mnp mpr mpf mpl mp1 mp2 mp3 mp4 mp5 mp6 mp7 mp8 mp9 mp10 mp11
+let bias = v.xdut.xana.vprobebias#branch
+let ib1 = v.xdut.xana.vprobeib1#branch
+let ib2 = v.xdut.xana.vprobeib2#branch
+let ib3 = v.xdut.xana.vprobeib3#branch
+let ib4 = v.xdut.xana.vprobeib4#branch
+let ib5 = v.xdut.xana.vprobeib5#branch
+let ib6 = v.xdut.xana.vprobeib6#branch
+let ib7 = v.xdut.xana.vprobeib7#branch
+let ib8 = v.xdut.xana.vprobeib8#branch
+let ib9 = v.xdut.xana.vprobeib9#branch
+let ib10 = v.xdut.xana.vprobeib10#branch
+let ib11 = v.xdut.xana.vprobeib11#branch
+linearize enable vb1 bias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11
+wrdata startup.dat enable vb1 bias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11
 .endc
 .end

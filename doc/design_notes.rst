@@ -295,3 +295,65 @@ Sequencer bench read VOUT a step late
 
 CI time with the peak rows
    The first CI run with the peak rows took 48 min on a clean clone of commit 91f2dcc, 37 min of it in the macro's benches, which kept all eight cores busy, and 10 min in its four planted faults, which run one after another. The accuracy and peak_accuracy decks capped ngspice's step at 0.1 ns, and each ran about 15 min a corner. At 0.2 ns they take 7.7 and 8.7 min at tt, and give 0.0813 against 0.0809 % and 0.543 against 0.536 % (runs of this session at tt, drawn cells extracted), each point within 0.002 % of full scale in integrate mode and 0.04 mV in peak mode, so both now run at 0.2 ns. The CI run of commit 12b603c still took 48 min (38 min of benches, 9 min of faults): its benches start in the order of the rows that use them, and the last of them, mode_memory, started 29 to 31 min into the run and took about 8 min, so the saving went to idle cores at the end. Bringing CI within 30 min is planned work.
+
+Window hand-over and the rest of the analog path drawn
+------------------------------------------------------
+
+These notes come from ``signoff sim`` runs and plain ngspice runs of the same netlists at tt unless a note names another corner. The macro runs simulate the drawn cells as extracted; the level shifters, the window shifters, the VCCD sense and gb_peak are schematics.
+
+Steering and dump devices on together at the close
+   The INTEG shifter's two outputs come from opposite sides of its latch, so the complement rose about 0.18 ns before the true output fell, and VOUT lost 1.49 mV at 0.11 V to 5.83 mV at 1.11 V through the steering and dump devices together (steer_close in the CI run of commit 12b603c). The INTEG and PEAK shifters are now gb_window_shifter, whose complement is NOR(out, nb): it rises only once the true output has fallen, so the steering device opens before the dump device closes. The step that is left is the steering device's channel charge, -1.45 mV at 0.11 V to -0.73 mV at 1.51 V, and its departure from a straight line through the levels fell from 1.11, 1.28 and 0.99 mV to 0.018, 0.023 and 0.016 mV at tt, ss and ff (steer_close on the extracted integrator and mirror of commit 12a4ea0). Accuracy at tt went from 0.081 to 0.037 %.
+
+First NOR too quick
+   The first NOR, with 8 um series pMOS against a 4 um nMOS on out, opened a gap of only 43, 80 and 58 ps at tt, ss and ff between the true output falling through 1.0 V and the complement rising through 0.7 V. The series pMOS are now 4 um and the nMOS on out 8 um, so the NOR trips lower on out, and the gap is 105, 137 and 86 ps. D rises by at most 0.12 V while it floats, which the dump then removes.
+
+Noise bench lost its loop counter
+   The held-noise part of the noise bench counted its two loops with a ``let`` vector, which lives in the plot that is current when it is made. Each ``noise`` command makes new plots, so the counter was gone after the first loop and ngspice stopped with "no such variable". The loop is now a ``foreach`` over a shell variable.
+
+Mirror start-up deck drove MO into triode
+   The first start-up record fed 110 uA into every bank for 1 us, and VOUT reached the mirror's ceiling, so MO's current fell to 16 uA and never settled. The record now starts the mirror into the dump, as at power-up, at the cusp and at 110 uA, and into every bank at the cusp only.
+
+Startup bench reading the bias's devices by name
+   The macro's startup bench read each bias branch from its device's drain current, and the drawn bias's devices are renumbered in its extraction, so ngspice found none of them. The analog top now has a 0 V probe in the bias's supply and in each of its eleven lines, and the bench counts those with VB1. With the drawn cells, IB7 and IB9 (the error amplifiers' tails) are the last to settle, at 0.50 us from PWRON, since each moves by more than 5 % when its loop closes at the start of CAL.
+
+Banks 0 and 7 smaller
+   A bench of the extracted integrator alone (bank_match) measures the capacitance that each bank adds at VOUT. Banks 0 and 7 add 6.242 pF against 6.287 to 6.300 pF for the others at tt, 0.64 % below the mean; the cause in the drawing is not traced. At four periods banks 0 to 3 sum to within 0.02 % of four mean banks, so the model's equal banks hold there.
+
+Planted bank fault caught by the longest run
+   The planted bank-3 fault was caught by model_agreement, so signoff reran model_check at three corners for it, 9.5 min of the CI run of commit 12b603c after every other check. The fault is now aimed at bank_match, which runs in a few seconds and sees bank 3 a quarter short and bank 4 a quarter over.
+
+Power-down cases without a reset
+   The power-down bench parses the macro again at each of its three resets, and a first measurement put the parse of the macro at about 90 s. A copy that changed its sources with ``alter`` instead ran 584 and 566 s at tt, 0 and 85 C, against 587 and 572 s in CI with the resets, with the same currents to 0.001 uA, so the resets cost little and the bench was left as it was.
+
+Steps for the longer decks
+   The accuracy deck at 0.4 ns moved each of its eight points by 0.03 mV at most against 0.2 ns and the accuracy from 0.0373 to 0.0381 %, in half the time, so it now runs at 0.4 ns. ota_accuracy at 0.2 ns moved the accuracy by 0.0014 % against 0.1 ns and runs at 0.2 ns. peak_accuracy at 0.4 ns raised every held crest by 1.1 to 1.3 mV, and model_check's two transistor runs at 0.2 ns moved the full scale by 0.21 % and the peak full scale by 0.13 % (they run at the default reltol), so those stay at 0.2 and 0.1 ns. b2b and mode_memory with the step capped at 2 ns instead of 1 ns were no faster.
+
+Resistor units drawn short
+   The calibration loop's RV and RT units were first drawn 0.16 um short, after the Magic tech file's ``l=l+0.16``, and LVS found both too short, since Magic extracts the drawn length. The units are drawn at 14.44 um.
+
+Risers too close to the hold capacitor
+   In the first calibration loop the met3 risers to the resistor ends lay 0.55 um from the MIM capacitor, and DRC failed capm.11 and capm.2b_a, which need 1.34 um. The capacitor moved 0.9 um.
+
+Resistor implant per unit
+   A 0.5 um resistor unit's own implant is narrower than the 1.27 um rule (rpm.1a) and too close to its neighbour's (rpm.2). One implant now covers each row of units, in the calibration loop and the input switch.
+
+Top-level source probed as a device
+   The first cal_residual run saved nothing, because ``v.vprobea#branch`` names a source inside a subcircuit, and the bench's probes are at its top level. It reads ``i(vprobea)``.
+
+Tap gates off the CONN line
+   The input switch's tap pMOS gate bar followed its own 4 um diffusion rather than the 5 um row, so its fingers missed the CONN strip and LVS reported two pMOS gates missing on CONN. The bar sits 0.3 um over the row's top, and the tap nMOS bar was lowered to clear the tap pMOS fingers (poly.2).
+
+Switch fault that LVS saw
+   A planted fault that shortened the RCN units was meant to pass LVS and move switch_isolation, but LVS compares the merged resistor length. Wire coupling would need about 60 fF from INP to GP to reach the row's limit (20 fF gave 0.051 uA at tt on the schematic), far more than a wire in a cell of 22 by 38 um, so the switch's fault shorts a GP track to the INP riser and LVS catches it.
+
+Bias line columns shorted
+   The first bias drawing shorted the IB2 and IB3, IB4 and IB5, IB7 and IB8, and IB9 and IB10 columns, since each column sat 0.3 um outward from its drain and neighbouring drains are 0.69 um apart. The columns moved 0.3 um inward.
+
+Bias bench reference drifting
+   IREF taken from the supply fixture's pMOS mirror drifted from 35 to 13 uA over the 3 us of the bias start-up bench from all nodes at zero, since that mirror starts from zero too. bias_alone_startup feeds IREF from an ideal 10 uA source.
+
+Line currents creeping behind the shifter
+   With the power-down shifter driving the clamp gates, every bias line crept by several per cent for about 2 us at ss after PWRON. The creep grew with the clamps' gate area and went away with the clamp gates tied to VSS or driven ideally; its cause in the models is not traced. bias_alone_startup drives PWRON and PWRONB at the analog level, and the macro's startup bench, which keeps the shifter, is met at 0.50 us at tt.
+
+Planted bias fault read as unsettled
+   The bias fault (RSH drawn 0.35 um wide) first made the settling script stop with "still moving", which signoff does not count as a row going from pass to fail. A signal that leaves its band in the last tenth of the run is now reported as not settled, with the run's length as a lower bound on the figure.

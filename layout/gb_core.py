@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # gopburst drawn core
 
+import importlib
 import os
 import sys
 
@@ -406,6 +407,15 @@ CELLS = {"gb_rect_pair": gb_rect_pair, "gb_mirror_opamp": gb_mirror_opamp, "gb_m
          "gb_ota": gb_ota, "gb_integrator": gb_integrator}
 
 
+def drawer(name):
+    """The drawing function of a cell: one of the above, or the one of the same name in layout/NAME.py."""
+    if name in CELLS:
+        return CELLS[name]
+    if not os.path.isfile(os.path.join(os.path.dirname(os.path.abspath(__file__)), name + ".py")):
+        sys.exit("unknown cell %s" % name)
+    return getattr(importlib.import_module(name), name)
+
+
 def main(argv):
     if len(argv) < 2:
         sys.exit("usage: gb_core.py OUTDIR [CELL ...]")
@@ -413,11 +423,10 @@ def main(argv):
     names = argv[2:] or list(CELLS)
     os.makedirs(outdir, exist_ok=True)
     for name in names:
-        if name not in CELLS:
-            sys.exit("unknown cell %s" % name)
+        draw = drawer(name)
         layout = db.Layout()
         layout.dbu = 0.001
-        cell = CELLS[name](layout)
+        cell = draw(layout)
         target = os.path.join(outdir, name + ".gds")
         layout.write(target)
         box = cell.dbbox()

@@ -278,3 +278,164 @@ def gate_bar(sheet, x0, x1, cy):
     sheet.rect("li", cx0 - 80, cy - 85, cx1 + 80, cy + 85)
     sheet.cuts("mcon", cx0 - 80, cy - 85, cx1 + 80, cy + 85, 170, 190)
     return sheet.rect("m1", x0, cy - 160, x1, cy + 160)
+
+
+# Islands and rows of fingers, with the centroid check of matched groups
+
+def island(sheet, kind, x, y, w, l, nets, gates, tracks, down=None, bar=None, below=False, fingers=None,
+           loose=()):
+    """Draw one diffusion island of fingers with its lower left corner at x, y.
+
+    nets names the strips from left to right and gates the fingers (None for a
+    dummy, which lies between two strips of the net down and is tied to it
+    under the island). The strips of net down run on met1 to a strip under the
+    island; a strip of a gate net runs up to the gate strip (a diode); a strip
+    whose net has a height in tracks gets a via onto its met2 track there; the
+    strips of the nets in loose get their contacts only, for the caller to wire.
+    The fingers of each run of equal gates share one poly bar with a met1 strip,
+    above the island at height bar (default 300 nm over it), or below it.
+    Each drawn finger is added to the list fingers for the centroid check.
+    """
+    assert len(nets) == len(gates) + 1
+    pitch = l + SD
+    width = len(gates) * pitch + SD
+    top = y + w
+    diff = sheet.rect("diff", x, y, x + width, top)
+    sheet.regions["ndiff" if kind == "n" else "pdiff"].insert(diff)
+    gate_nets = {g for g in gates if g is not None}
+    if below:
+        assert down is None
+        bar_low = y - 670
+    else:
+        bar_low = top + 300 if bar is None else bar
+        assert bar_low >= top + 300
+    strip_low, strip_high = bar_low + 25, bar_low + 345
+    out = {"x0": x, "x1": x + width, "y": y, "top": top, "columns": [], "gates": [], "source": None}
+
+    # Draw the source and drain strips
+    for j, net in enumerate(nets):
+        cx = x + SD // 2 + j * pitch
+        lx0, ly0, lx1, ly1 = sheet.cuts("licon", cx - 85, y + 60, cx + 85, top - 60, 170, 170)
+        extend = max(80, (350 - (ly1 - ly0)) // 2)
+        sheet.rect("li", cx - 85, ly0 - extend, cx + 85, ly1 + extend)
+        mx0, my0, mx1, my1 = sheet.cuts("mcon", cx - 85, ly0 - 80, cx + 85, ly1 + 80, 170, 190)
+        low, high = my0 - 60, my1 + 60
+        if net == down:
+            low = y - 620
+        elif net in gate_nets:
+            if below:
+                low = strip_low
+            else:
+                high = strip_high
+        else:
+            assert net in tracks or net in loose, "net %s has no way out" % net
+        if net in tracks and net != down:
+            centre = tracks[net]
+            via(sheet, cx, centre, 1, 2)
+            low, high = min(low, centre - 160), max(high, centre + 160)
+        sheet.rect("m1", cx - 115, low, cx + 115, high)
+        out["columns"].append((net, cx))
+    if down is not None:
+        out["source"] = sheet.rect("m1", x, y - 620, x + width, y - 300)
+
+    # Draw the fingers, the dummies and the poly bars
+    i = 0
+    while i < len(gates):
+        px = x + SD + i * pitch
+        if gates[i] is None:
+            assert nets[i] == down and nets[i + 1] == down
+            cx = px + l // 2
+            sheet.rect("poly", px, y - 600, px + l, top + 130)
+            sheet.rect("licon", cx - 85, y - 500, cx + 85, y - 330)
+            sheet.rect("npc", cx - 185, y - 600, cx + 185, y - 230)
+            sheet.rect("li", cx - 165, y - 580, cx + 165, y - 250)
+            sheet.rect("mcon", cx - 85, y - 500, cx + 85, y - 330)
+            i += 1
+            continue
+        last = i
+        while last + 1 < len(gates) and gates[last + 1] == gates[i]:
+            last += 1
+        x0, x1 = px, x + SD + last * pitch + l
+        for k in range(i, last + 1):
+            fx = x + SD + k * pitch
+            if below:
+                sheet.rect("poly", fx, bar_low + 370, fx + l, top + 130)
+            else:
+                sheet.rect("poly", fx, y - 130, fx + l, bar_low)
+            if fingers is not None:
+                fingers.append({"x": fx + l / 2, "y": y + w / 2, "w": w, "l": l, "gate": gates[k],
+                                "nets": (nets[k], nets[k + 1])})
+        sheet.rect("poly", x0, bar_low, x1, bar_low + 370)
+        cx0, _, cx1, _ = sheet.cuts("licon", x0 + 100, bar_low + 100, x1 - 100, bar_low + 270, 170, 170)
+        sheet.rect("npc", cx0 - 100, bar_low, cx1 + 100, bar_low + 370)
+        sheet.rect("li", cx0 - 80, bar_low + 100, cx1 + 80, bar_low + 270)
+        mx0, _, mx1, _ = sheet.cuts("mcon", cx0 - 80, bar_low + 100, cx1 + 80, bar_low + 270, 170, 190)
+        sx0, sx1 = min(x0, mx0 - 60), max(x1, mx1 + 60)
+        for net, cx in out["columns"]:
+            if net == gates[i] and x0 - SD <= cx <= x1 + SD:
+                sx0, sx1 = min(sx0, cx - 115), max(sx1, cx + 115)
+        out["gates"].append((gates[i], sheet.rect("m1", sx0, strip_low, sx1, strip_high)))
+        i = last + 1
+    return out
+
+
+def row(sheet, kind, centre, y, pitch, specs, tracks, fingers, bar=None):
+    """Place islands on a uniform pitch, centred on centre, and join them.
+
+    Each spec is a dict of island() arguments (w, l, nets, gates, and optionally
+    down and below). The islands sit centred in slots of pitch, so that their
+    fingers keep a uniform spacing. Tracks are joined on met2 from the first to
+    the last strip of each net, the gate strips of each gate net on met1 along
+    each side, and the strips under the islands on met1.
+    """
+    count = len(specs)
+    start = centre - (count * pitch) // 2
+    drawn = []
+    for k, spec in enumerate(specs):
+        l, gates = spec["l"], spec["gates"]
+        width = len(gates) * (l + SD) + SD
+        x = start + k * pitch + (pitch - width) // 2
+        x -= x % 5
+        drawn.append(island(sheet, kind, x, y, spec["w"], l, spec["nets"], gates, tracks,
+                            down=spec.get("down"), bar=None if spec.get("below") else bar,
+                            below=spec.get("below", False), fingers=fingers))
+    result = {"x0": drawn[0]["x0"], "x1": drawn[-1]["x1"], "islands": drawn, "tracks": {}, "gates": {}, "source": None}
+
+    # Join the tracks
+    for net, centre_y in tracks.items():
+        xs = [cx for d, spec in zip(drawn, specs) for n, cx in d["columns"] if n == net and n != spec.get("down")]
+        if xs:
+            result["tracks"][net] = sheet.rect("m2", min(xs) - 185, centre_y - 160, max(xs) + 185, centre_y + 160)
+
+    # Join the gate strips of each net along each side, and the strips under the islands
+    strips = {}
+    for d in drawn:
+        for net, box in d["gates"]:
+            key = (net, box.bottom)
+            strips.setdefault(key, []).append(box)
+    for (net, bottom), boxes in strips.items():
+        left, right = min(b.left for b in boxes), max(b.right for b in boxes)
+        result["gates"].setdefault(net, []).append(sheet.rect("m1", left, bottom, right, boxes[0].top))
+    sources = [d["source"] for d in drawn if d["source"] is not None]
+    if sources and len(sources) == len(drawn):
+        result["source"] = sheet.rect("m1", sources[0].left, sources[0].bottom, sources[-1].right, sources[0].top)
+    return result
+
+
+def centroids(fingers, pairs):
+    """Width-weighted centroid of each device, and the offset of each matched pair, in um."""
+    report = []
+    for name, key_a, key_b in pairs:
+        points = []
+        for key in (key_a, key_b):
+            chosen = [f for f in fingers if key(f)]
+            total = sum(f["w"] for f in chosen)
+            points.append((sum(f["w"] * f["x"] for f in chosen) / total / 1000,
+                           sum(f["w"] * f["y"] for f in chosen) / total / 1000, total / 1000))
+        (xa, ya, wa), (xb, yb, wb) = points
+        report.append((name, wa, wb, xa - xb, ya - yb))
+    return report
+
+
+def device(gate, drain):
+    return lambda f: f["gate"] == gate and drain in f["nets"]

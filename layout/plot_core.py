@@ -7,7 +7,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["gb_rect_pair", "gb_mirror_res", "gb_mirror_opamp", "gb_ota", "gb_integrator"]
+CELLS = ["gb_bias", "gb_input_switch", "gb_cal_loop", "gb_rect_pair", "gb_mirror_res", "gb_mirror_opamp", "gb_ota",
+         "gb_integrator"]
 SHOWN = [(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (86, 20)]
 
 
@@ -16,7 +17,7 @@ def main(argv):
         sys.exit("usage: plot_core.py GDS_FOLDER OUT.png")
     folder, target = argv[1], argv[2]
 
-    # Place the three cells side by side in one top cell
+    # Place the drawn cells side by side in one top cell
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("gb_core")

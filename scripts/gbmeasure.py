@@ -249,14 +249,22 @@ def window_weight(frequency, window):
     return (window * np.sinc(frequency * window)) ** 2
 
 
-def window_charge_noise(frequency, density, window, points=40):
-    """Rms charge of a current noise integrated over `window` seconds.
+def difference_weight(frequency, spacing):
+    """|1 - exp(-j 2 pi f spacing)|^2, the weight of the difference of two
+    samples `spacing` seconds apart."""
+    return 4 * np.sin(np.pi * frequency * spacing) ** 2
+
+
+def window_charge_noise(frequency, density, window, points=40, spacing=None):
+    """Rms charge of a current noise integrated over `window` seconds, or with
+    `spacing` the rms of the difference of two such windows `spacing` apart.
 
     density is the one-sided current noise density in A/rtHz on a rising
     frequency grid. It is taken log-log between its points. Up to 300 times
     1/window the weight is integrated on a linear grid of `points` steps a
-    lobe; above, the lobes are averaged to 1/(2 pi^2 f^2), so the result holds
-    for any number of lobes that the data spans.
+    lobe of the faster term; above, the lobes are averaged to 1/(2 pi^2 f^2),
+    twice that for the difference, so the result holds for any number of lobes
+    that the data spans.
     """
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
@@ -268,23 +276,31 @@ def window_charge_noise(frequency, density, window, points=40):
         raise MeasureError("noise: a density is not positive")
     if window <= 0:
         raise MeasureError("noise: the window must be positive")
+    if spacing is not None and not spacing > window:
+        raise MeasureError("noise: two conversions must be spaced further apart than their window")
 
     def psd(f):
         return np.exp(np.interp(np.log(f), np.log(frequency), 2 * np.log(density)))
 
+    def weight(f):
+        if spacing is None:
+            return window_weight(f, window)
+        return window_weight(f, window) * difference_weight(f, spacing)
+
     low, high = frequency[0], frequency[-1]
     split = min(high, 300 / window)
-    step = 1 / (window * points)
+    step = 1 / (max(window, spacing or 0.0) * points)
+    envelope = 1.0 if spacing is None else 2.0
 
     # Integrate the lobes one by one below the split, the averaged envelope above it
     total = 0.0
     if split > low:
         fine = np.arange(low, split, step)
         fine = np.append(fine, split)
-        total += np.trapezoid(psd(fine) * window_weight(fine, window), fine)
+        total += np.trapezoid(psd(fine) * weight(fine), fine)
     if high > split:
         coarse = np.geomspace(split, high, 2000)
-        total += np.trapezoid(psd(coarse) / (2 * np.pi ** 2 * coarse ** 2), coarse)
+        total += np.trapezoid(envelope * psd(coarse) / (2 * np.pi ** 2 * coarse ** 2), coarse)
     return math.sqrt(total)
 
 
@@ -315,3 +331,59 @@ def bandwidth_3db(frequency, gain_real, gain_imag):
     y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
     share = (y0 - math.log10(level)) / (y0 - y1)
     return 10 ** (x0 + share * (x1 - x0)), magnitude[0]
+
+
+# start-up with absolute bands
+
+def bias_settling(time, enable, shares, levels, enable_level, share_tolerance, level_tolerance):
+    """Time from the enable's rise through enable_level of its final value until
+    every signal in shares stays within share_tolerance (a share) of its final
+    value and every signal in levels within level_tolerance (absolute) of its
+    own; returns that time, the last signal to settle, and each settling time
+    counted from the enable's rise. Final values are the last samples. A signal
+    that leaves its band in the last tenth of the record has not settled, and
+    counts as settling at the start of that tenth, a lower bound. One that holds
+    its band there but not a fifth of it leaves its final value unsure: it counts
+    alike when another signal has not settled, and fails the record otherwise."""
+    time = np.asarray(time, dtype=float)
+    enable = np.asarray(enable, dtype=float)
+    if len(time) < 10 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not rising over 10 points or more")
+    if not shares and not levels:
+        raise MeasureError("no signals")
+    if set(shares) & set(levels):
+        raise MeasureError("a signal is named twice")
+    if share_tolerance <= 0 or level_tolerance <= 0:
+        raise MeasureError("tolerances must be positive")
+    if enable[-1] <= 0:
+        raise MeasureError("enable is not high at the end of the record")
+    start = rise_time(time, enable / enable[-1], enable_level)
+    keep = time >= start
+    tail = time >= time[0] + 0.9 * (time[-1] - time[0])
+    settled, unsettled, unsure = {}, [], []
+    for name, values in list(shares.items()) + list(levels.items()):
+        values = np.asarray(values, dtype=float)
+        if values.shape != time.shape:
+            raise MeasureError(f"{name}: {len(values)} points against {len(time)} times")
+        if name in shares:
+            final = values[-1]
+            if abs(final) < 1e-12:
+                raise MeasureError(f"{name}: final value is zero")
+            error, band = values / final - 1.0, share_tolerance
+        else:
+            error, band = values - values[-1], level_tolerance
+        drift = np.max(np.abs(error[tail]))
+        if drift > band:
+            unsettled.append(name)
+            settled[name] = time[tail][0] - start
+            continue
+        if drift > band / 5:
+            unsure.append(name)
+            settled[name] = time[tail][0] - start
+            continue
+        settled[name] = settle_time(time[keep], error[keep], band) - start
+    if unsure and not unsettled:
+        raise MeasureError(f"{unsure[0]}: still moving in the last tenth of the record")
+    unsettled += unsure
+    last = max(settled, key=settled.get)
+    return settled[last], last, settled, unsettled

@@ -180,6 +180,14 @@ def fit_close_charge(levels, steps, capacitance):
     return [float(c * capacitance) for c in cubic[::-1]], residual
 
 
+def close_departure(levels, steps):
+    """Worst departure of the window-close steps from a straight line through them,
+    in volts; a break-before-make close leaves a step that is linear in VOUT."""
+    levels, steps = block_runs(levels, steps, 3, "window-close line", "levels", "a level", decimals=6)
+    line = np.polyfit(levels, steps, 1)
+    return float(np.max(np.abs(steps - np.polyval(line, levels))))
+
+
 def fit_mirror(current_in, current_out):
     """Gain and pedestal of the mirror: a straight line of output on input."""
     if len(current_in) < 3:
@@ -339,9 +347,11 @@ def block_params(corner):
     coefficients, residual = fit_close_charge(levels, steps, hold_capacitance)
     for name, value in zip(CLOSE_NAMES, coefficients):
         params[name] = value
+    params["close_departure_v"] = close_departure(levels, steps)
     print("model: VOUT step at the close " + ", ".join(f"{step * 1e3:.3f} mV at {level:.3f} V"
                                                      for level, step in zip(levels, steps))
-          + f", worst residual of the cubic {residual * 1e6:.1f} uV")
+          + f", worst residual of the cubic {residual * 1e6:.1f} uV"
+          + f", of a straight line {params['close_departure_v'] * 1e6:.1f} uV")
 
     # peak detector through the mirror, bank 0 alone under VOUT
     out = corner.run("benches/model/peak_track.sp")

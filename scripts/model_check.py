@@ -48,6 +48,7 @@ def main():
     print("# model residuals at four periods, % of full scale: " + " ".join(f"{100 * value:.4f}" for value in residuals))
     print(f"# model accuracy at four periods and eight amplitudes: {accuracy:.4f} %")
     error_pct = 100 * (model_fullscale / transistor_fullscale - 1)
+    print(f"close_departure_mv = {params['close_departure_v'] * 1e3:.4f}")
     print(f"model_fullscale_v = {model_fullscale:.5f}")
     print(f"transistor_fullscale_v = {transistor_fullscale:.5f}")
     print(f"fullscale_error_pct = {error_pct:.3f}")

@@ -472,6 +472,43 @@ def test_flicker_noise_adds_its_low_band():
     assert charge == pytest.approx(expected, rel=0.03)
 
 
+SPACING = 8 / 12e6
+
+
+def test_difference_of_white_noise_doubles_the_variance():
+    # two windows that do not overlap see independent white noise
+    density = np.full_like(NOISE_FREQUENCY, 25e-12)
+    single = gbmeasure.window_charge_noise(NOISE_FREQUENCY, density, WINDOW)
+    difference = gbmeasure.window_charge_noise(NOISE_FREQUENCY, density, WINDOW, spacing=SPACING)
+    assert difference == pytest.approx(math.sqrt(2) * single, rel=0.01)
+    assert difference == pytest.approx(25e-12 * math.sqrt(WINDOW), rel=0.01)
+
+
+def test_difference_removes_flicker_noise():
+    # S1*f1/f from 1 to 10 kHz: below 1/spacing the weight is T^2 * 4 pi^2 f^2 spacing^2,
+    # so the band gives S1*f1*T^2*2 pi^2*spacing^2*(f2^2 - f1^2)
+    density = np.where(NOISE_FREQUENCY < 10e3, 1e-9 * np.sqrt(1e3 / NOISE_FREQUENCY), 1e-18)
+    single = gbmeasure.window_charge_noise(NOISE_FREQUENCY, density, WINDOW)
+    difference = gbmeasure.window_charge_noise(NOISE_FREQUENCY, density, WINDOW, spacing=SPACING)
+    expected = math.sqrt(1e-18 * 1e3 * WINDOW ** 2 * 2 * math.pi ** 2 * SPACING ** 2 * (10e3 ** 2 - 1e3 ** 2))
+    assert difference == pytest.approx(expected, rel=0.05)
+    assert difference < 0.01 * single
+
+
+def test_difference_grows_with_spacing():
+    density = np.where(NOISE_FREQUENCY < 10e3, 1e-9 * np.sqrt(1e3 / NOISE_FREQUENCY), 1e-18)
+    near = gbmeasure.window_charge_noise(NOISE_FREQUENCY, density, WINDOW, spacing=SPACING)
+    far = gbmeasure.window_charge_noise(NOISE_FREQUENCY, density, WINDOW, spacing=2 * SPACING)
+    assert far == pytest.approx(2 * near, rel=0.05)
+
+
+@pytest.mark.parametrize("spacing", [WINDOW, 0.5 * WINDOW, -SPACING])
+def test_overlapping_conversions_fail(spacing):
+    density = np.full_like(NOISE_FREQUENCY, 25e-12)
+    with pytest.raises(gbmeasure.MeasureError):
+        gbmeasure.window_charge_noise(NOISE_FREQUENCY, density, WINDOW, spacing=spacing)
+
+
 @pytest.mark.parametrize("frequency, density", [
     (np.array([1e3, 1e4]), np.array([1e-12])),
     (np.array([1e4, 1e3]), np.array([1e-12, 1e-12])),
@@ -494,9 +531,9 @@ def write_noise_run(folder, levels, currents):
                     spectrum.write(f" {f:.9e} {level:.9e}\n")
 
 
-def run_noise_window(folder):
+def run_noise_window(folder, *extra):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(SCRIPTS, "noise_window.py"), "noise_points.txt"],
+    return subprocess.run([sys.executable, os.path.join(SCRIPTS, "noise_window.py"), "noise_points.txt", *extra],
                           capture_output=True, text=True, env=env)
 
 
@@ -520,6 +557,49 @@ def test_noise_window_averages_powers_against_the_largest_amplitude(tmp_path, or
     small = 10e-12 * math.sqrt(WINDOW / 2)
     assert figures["noise_rms_pct_2vpp"] == pytest.approx(100 * large / full_scale, rel=0.01)
     assert figures["noise_rms_pct_0p25vpp"] == pytest.approx(100 * small / full_scale, rel=0.01)
+
+
+def write_held(folder, rows):
+    with open(os.path.join(folder, "cal_noise.txt"), "w") as handle:
+        handle.write("# loop rms_a\n")
+        for row in rows:
+            handle.write(" ".join(str(value) for value in row) + "\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_window_adds_held_noise_to_both_figures(tmp_path, order):
+    # white 30 pA/rtHz at 100 uA, loops holding 2 and 1 nA rms: the held charge is
+    # T * sqrt((4 + 1) / 4) nA in one conversion and twice its variance in the difference
+    write_noise_run(tmp_path, [(2.0, 30e-12), (2.0, 30e-12)], [100e-6, 100e-6])
+    write_held(tmp_path, [(1, 2e-9), (2, 1e-9)][::order])
+    result = run_noise_window(tmp_path, "--held", "cal_noise.txt")
+    assert result.returncode == 0, result.stderr
+    figures = noise_figures(result.stdout)
+    full_scale = 100e-6 * WINDOW
+    window = 30e-12 ** 2 * WINDOW / 2
+    held = WINDOW ** 2 * 5e-18 / 4
+    assert figures["noise_rms_pct_2vpp"] == pytest.approx(100 * math.sqrt(window + held) / full_scale, rel=0.01)
+    assert figures["noise_diff_rms_pct_2vpp"] == pytest.approx(
+        100 * math.sqrt(2 * window + 2 * held) / full_scale, rel=0.01)
+
+
+def test_noise_window_difference_without_held_noise(tmp_path):
+    write_noise_run(tmp_path, [(2.0, 30e-12), (2.0, 30e-12)], [100e-6, 100e-6])
+    result = run_noise_window(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = noise_figures(result.stdout)
+    assert figures["noise_diff_rms_pct_2vpp"] == pytest.approx(math.sqrt(2) * figures["noise_rms_pct_2vpp"], rel=0.01)
+
+
+@pytest.mark.parametrize("rows", [None, [(1, 2e-9)], [(1, 2e-9), (1, 1e-9)], [(1, 2e-9), (2, float("nan"))],
+                                  [(1, 2e-9), (2, -1e-9)]])
+def test_noise_window_bad_held_table_fails(tmp_path, rows):
+    write_noise_run(tmp_path, [(2.0, 30e-12), (2.0, 30e-12)], [100e-6, 100e-6])
+    if rows is not None:
+        write_held(tmp_path, rows)
+    result = run_noise_window(tmp_path, "--held", "cal_noise.txt")
+    assert result.returncode != 0
+    assert "noise_rms_pct" not in result.stdout
 
 
 def test_noise_window_missing_spectrum_fails(tmp_path):

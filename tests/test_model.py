@@ -533,6 +533,33 @@ def test_close_charge_fit_refuses_bad_runs():
         gbmodel.fit_close_charge(levels, steps, 0.0)
 
 
+def test_close_departure_of_a_bow():
+    # A bow c (v - 0.8)^2 on a sloped step leaves 0.28 c at the ends after the line fit.
+    levels = [0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5]
+    steps = [-1.45e-3 + 0.5e-3 * v + 1e-3 * (v - 0.8) ** 2 for v in levels]
+    assert gbmodel.close_departure(levels, steps) == pytest.approx(0.28e-3, rel=1e-6)
+    assert gbmodel.close_departure(levels[::-1], steps[::-1]) == pytest.approx(0.28e-3, rel=1e-6)
+    assert gbmodel.close_departure(levels, [2 * step for step in steps]) == pytest.approx(0.56e-3, rel=1e-6)
+
+
+def test_close_departure_of_a_line():
+    levels = [1.5, 0.1, 0.9, 0.3]
+    assert gbmodel.close_departure(levels, [-1.45e-3 + 0.5e-3 * v for v in levels]) < 1e-12
+
+
+def test_close_departure_refuses_bad_runs():
+    levels = [0.1, 0.3, 0.5, 0.7]
+    steps = [-1.4e-3, -1.3e-3, -1.2e-3, -1.1e-3]
+    with pytest.raises(MeasureError, match="at least 3"):
+        gbmodel.close_departure(levels[:2], steps[:2])
+    with pytest.raises(MeasureError, match="at least 3"):
+        gbmodel.close_departure(levels, steps[:3])
+    with pytest.raises(MeasureError, match="not finite"):
+        gbmodel.close_departure(levels, steps[:3] + [float("nan")])
+    with pytest.raises(MeasureError, match="repeat"):
+        gbmodel.close_departure([0.1, 0.3, 0.5, 0.1], steps)
+
+
 def test_mirror_fit():
     current_in = np.arange(0, 131e-6, 10e-6)
     gain, pedestal = gbmodel.fit_mirror(current_in, 10.6e-6 + 0.9996 * current_in)

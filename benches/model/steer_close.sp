@@ -9,12 +9,12 @@ gopburst model block run: VOUT step as the steering pair hands D back to the dum
 xmir vdda 0 in d ib5 ib6 gb_mirror
 iin in 0 0
 
-* INTEG through its level shifter, VCCD present
+* INTEG through its window shifter, VCCD present
 vccd vccd 0 {vccd}
 vkeep keep 0 0
 vkeepb keepb 0 {vdd}
 vin integ 0 pwl(0 {vccd} {tclose} {vccd} {tclose+edge} 0)
-xlsin integ integ_h integb_h vccd vdda 0 keep keepb gb_level_shifter
+xlsin integ integ_h integb_h vccd vdda 0 keep keepb gb_window_shifter
 
 * integrator with the banks of a four-period conversion and the ADC's capacitor
 vrst rst 0 0
