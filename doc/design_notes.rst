@@ -323,7 +323,7 @@ Planted bank fault caught by the longest run
    The planted bank-3 fault was caught by model_agreement, so signoff reran model_check at three corners for it, 9.5 min of the CI run of commit 12b603c after every other check. The fault is now aimed at bank_match, which runs in a few seconds and sees bank 3 a quarter short and bank 4 a quarter over.
 
 Power-down cases without a reset
-   The power-down bench parses the macro again at each of its three resets, and a first measurement put the parse of the macro at about 90 s. A copy that changed its sources with ``alter`` instead ran 584 and 566 s at tt, 0 and 85 C, against 587 and 572 s in CI with the resets, with the same currents to 0.001 uA, so the resets cost little and the bench was left as it was.
+   The power-down bench parses the macro again at each of its three resets, and a first measurement put the parse of the macro at about 90 s. A copy that changed its sources with ``alter`` instead ran 584 and 566 s at tt, 0 and 85 C, against 587 and 572 s in CI with the resets, with the same currents to 0.001 uA, so the resets cost little and the bench was left as it was. Nor can its cases average over a shorter wait: from 0.5 to 1 us after PD the current after a conversion is 1.06 uA at ff and 85 C, against 0.77 uA from 1 to 2 us (powerdown at ff and 85 C with both windows printed, drawn cells extracted).
 
 Steps for the longer decks
    The accuracy deck at 0.4 ns moved each of its eight points by 0.03 mV at most against 0.2 ns and the accuracy from 0.0373 to 0.0381 %, in half the time, so it now runs at 0.4 ns. ota_accuracy at 0.2 ns moved the accuracy by 0.0014 % against 0.1 ns and runs at 0.2 ns. peak_accuracy at 0.4 ns raised every held crest by 1.1 to 1.3 mV, and model_check's two transistor runs at 0.2 ns moved the full scale by 0.21 % and the peak full scale by 0.13 % (they run at the default reltol), so those stay at 0.2 and 0.1 ns. b2b and mode_memory with the step capped at 2 ns instead of 1 ns were no faster.
