@@ -2,7 +2,7 @@ Corner crossings
 ================
 
 The blocks' shortest benches were run once at the crossings of the specification's ranges by
-``make crossings``, with the netlists of commit ade2286. The drawn cells are simulated as extracted and
+``make crossings``, with the netlists of commit 4889215. The drawn cells are simulated as extracted and
 every other block as its schematic. This file is written by ``scripts/crossings.py``.
 A dash marks a figure that the run did not print, because the run failed or stopped early.
 
@@ -29,53 +29,53 @@ ota
      - ss_low_rc
      - ff_high_rc
    * - gm_ua_per_v
-     - 89.82
-     - 116.1
+     - 90.18
+     - 116.4
      - 123.4
-     - 124.4
-     - 89.13
+     - 124.3
+     - 89.5
    * - lin_a_pct
-     - 0.5761
-     - -0.2041
-     - -0.06976
-     - 0.3369
-     - 0.0181
+     - 0.5764
+     - -0.1971
+     - -0.06428
+     - 0.3429
+     - 0.02071
    * - offset_a_ua
-     - 0.1337
-     - 0.5433
-     - 0.4971
-     - 0.1895
-     - 0.5633
+     - 0.145
+     - 0.5233
+     - 0.468
+     - 0.2012
+     - 0.5426
    * - supply_ua
      - 1236
      - 1240
-     - 1220
+     - 1221
      - 1214
      - 1241
    * - sat_pcas_mv
-     - 69.64
-     - 187.2
-     - 927.9
-     - 224.3
-     - 759
+     - 68.68
+     - 184.7
+     - 926.1
+     - 224.1
+     - 756.2
    * - sat_ncas_mv
-     - 101.3
-     - 252.7
-     - 309.1
-     - 196.2
-     - 214.7
+     - 100.8
+     - 251
+     - 308.1
+     - 196.5
+     - 212.9
    * - sat_sink_mv
-     - 81.7
-     - 82.89
-     - 71.78
-     - 65.78
-     - 86.94
+     - 81.48
+     - 83.27
+     - 72.17
+     - 65.61
+     - 87.34
    * - cout_ff
-     - 43.83
-     - 44.51
-     - 30.85
+     - 43.84
+     - 44.53
+     - 30.86
      - 35.82
-     - 34.72
+     - 34.73
 
 rect
 ----
@@ -90,17 +90,17 @@ rect
      - ss_low_rc
      - ff_high_rc
    * - dead_time_ns_0p25
-     - 5.007
-     - 4.496
-     - 3.7
-     - 4.309
-     - 4.302
+     - 4.931
+     - 4.469
+     - 3.678
+     - 4.24
+     - 4.256
    * - dead_time_ns_2p0
-     - 2.053
-     - 1.9
-     - 1.557
-     - 1.751
-     - 1.833
+     - 2.029
+     - 1.888
+     - 1.544
+     - 1.725
+     - 1.818
 
 mirror
 ------
@@ -115,29 +115,29 @@ mirror
      - ss_low_rc
      - ff_high_rc
    * - gain_error_spread_pct
-     - -0.01152
-     - -0.009392
-     - -0.016
-     - -0.03714
-     - 0.02426
+     - -0.1134
+     - -0.04436
+     - -0.03298
+     - -0.06469
+     - -0.04829
    * - amplitude_error_pct
-     - 0.01152
-     - 0.009392
-     - 0.016
-     - 0.03714
-     - 0.02426
+     - 0.1134
+     - 0.04436
+     - 0.03298
+     - 0.06469
+     - 0.04829
    * - pedestal_current_ua
-     - 10.15
-     - 10.25
-     - 10.21
+     - 10.13
+     - 10.32
+     - 10.28
      - 10.1
-     - 10.26
+     - 10.33
    * - supply_full_ua
-     - 302.8
-     - 316.6
-     - 313.6
-     - 293.1
-     - 321.4
+     - 375.9
+     - 401.2
+     - 397.6
+     - 361.4
+     - 408.5
 
 mirror_loop
 -----------
@@ -152,11 +152,17 @@ mirror_loop
      - ss_low_rc
      - ff_high_rc
    * - phase_margin_deg
-     - 68.56
-     - 61.27
-     - 59.91
-     - 61.16
-     - 67.59
+     - 76.78
+     - 67.06
+     - 67.98
+     - 63.12
+     - 81.29
+   * - peak_bandwidth_mhz
+     - 83.19
+     - 110.6
+     - 156.2
+     - 151.4
+     - 83.36
 
 cal_loop
 --------
@@ -171,11 +177,11 @@ cal_loop
      - ss_low_rc
      - ff_high_rc
    * - phase_margin_deg
-     - 64.27
-     - 78.43
-     - 85.63
-     - 71.97
-     - 85.17
+     - 62.64
+     - 77.83
+     - 86.08
+     - 73.63
+     - 85.22
 
 startup
 -------
@@ -190,11 +196,11 @@ startup
      - ss_low_rc
      - ff_high_rc
    * - bias_startup_us
-     - 0.345
-     - 0.1883
-     - 0.2014
-     - 0.3416
-     - 0.2017
+     - 0.3709
+     - 0.3118
+     - 0.501
+     - 0.37
+     - 0.5009
 
 seq_cells
 ---------

@@ -35,7 +35,7 @@ SHOWN = {
     "ota": ["gm_ua_per_v", "lin_a_pct", "offset_a_ua", "supply_ua", "sat_pcas_mv", "sat_ncas_mv", "sat_sink_mv", "cout_ff"],
     "rect": ["dead_time_ns_0p25", "dead_time_ns_2p0"],
     "mirror": ["gain_error_spread_pct", "amplitude_error_pct", "pedestal_current_ua", "supply_full_ua"],
-    "mirror_loop": ["phase_margin_deg"],
+    "mirror_loop": ["phase_margin_deg", "peak_bandwidth_mhz"],
     "cal_loop": ["phase_margin_deg"],
     "startup": ["bias_startup_us"],
     "seq_cells": ["ready_rise", "integ_rise", "integ_fall", "valid_rise"],
