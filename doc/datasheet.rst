@@ -22,7 +22,7 @@ The output after n periods is
 
    VOUT = (2/π · n · T · Ipk · G + n · T · Iped − 2 · n · Qdead · G) / (Cfixed + (4 + b) · Cbank + Cadc)
 
-where Ipk is the peak transconductor current (105 µA at 2 Vpp at tt, from the model check's block run in the CI run of commit 12b603c, extracted transconductor), G the mirror gain, Iped the mirror's standing-current pedestal, Qdead the charge that each rectifier takes from each turn-on, and b the number of banks that BANK selects (n − 4), with the small residual offsets, the step of the steering pair as the window closes and the coupling between banks left out. The full scale, the change of VOUT at 2 Vpp, is therefore close to 1 V at every period count.
+where Ipk is the peak transconductor current (105 µA at 2 Vpp at tt, from the model check's block run in the CI run of commit 71b0d1f, extracted transconductor), G the mirror gain, Iped the mirror's standing-current pedestal, Qdead the charge that each rectifier takes from each turn-on, and b the number of banks that BANK selects (n − 4), with the small residual offsets, the step of the steering pair as the window closes and the coupling between banks left out. The full scale, the change of VOUT at 2 Vpp, is therefore close to 1 V at every period count.
 
 Operating conditions
 --------------------
@@ -207,14 +207,14 @@ In peak mode the phases up to IDLE are the same, and the conversion differs from
 
 PEAK rises with ARM and stays high until the next START is taken, and INTEG stays low. D stays on RPK through HOLD rather than going back to the dump, so that the window's close only drops TRACK and two level shifters (PEAK and TRACK) suffice; the plan's phase table sent D to the dump in HOLD. MODE is latched with PERIODS, so either mode may follow the other at the shortest START spacing, and the same START rules hold.
 
-The ADC's sample capacitor must stay connected to VOUT from the START edge until it samples, because the single IDLE period resets it together with CINT. A capacitor that connects at VALID while it still carries the previous result moves VOUT by 15.1 mV after a 2 Vpp burst (b2b bench at tt with the capacitor connected at VALID, recorded outside CI in ``doc/records.rst``).
+The ADC's sample capacitor must stay connected to VOUT from the START edge until it samples, because the single IDLE period resets it together with CINT. A capacitor that connects at VALID while it still carries the previous result moves VOUT by 14.4 mV after a 2 Vpp burst (b2b bench at tt with the capacitor connected at VALID, recorded outside CI in ``doc/records.rst``).
 
 PD and RST_N put the macro in OFF at once, without a clock, and clear VALID. After their release the macro is ready again within the wake time below.
 
 Performance
 -----------
 
-Every figure below comes from the CI run of commit 12b603c (``.ci/run`` on a clean clone, ``signoff run`` of each configuration, SIGNOFF PASS on all five). The macro's rows simulate the five drawn cells (transconductor, rectifier pair, mirror opamp, resistor ratio and integrator) as extracted by Magic with their wiring capacitance, and the bias, input switch, calibration loops, level shifters, VCCD sense and peak detector as their schematics, on transistors in ngspice. signoff still marks these rows as met on the schematic, because those six blocks are not drawn. The drawn cells' own rows simulate those cells as extracted. The model rows come from the detector model, with parameters from block runs at the same corner.
+Every figure below comes from the CI run of commit 71b0d1f (``.ci/run`` on a clean clone, ``signoff run`` of each configuration, SIGNOFF PASS on all eight). The macro's rows simulate the eight drawn cells (transconductor, rectifier pair, mirror opamp, resistor ratio, integrator, calibration loop, input switch and bias) as extracted by Magic with their wiring capacitance, and the level shifters, window shifters, VCCD sense and peak detector as their schematics, on transistors in ngspice. signoff still marks these rows as met on the schematic, because those four blocks are not drawn. The drawn cells' own rows simulate those cells as extracted. The model rows come from the detector model, with parameters from block runs at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -228,25 +228,25 @@ Every figure below comes from the CI run of commit 12b603c (``.ci/run`` on a cle
      - Source
    * - Accuracy, 0.25 to 2 Vpp, four periods, after calibration
      - 0.4 % max (0.2 % stretch)
-     - 0.081 %
-     - 0.074 %
-     - 0.102 %
+     - 0.036 %
+     - 0.034 %
+     - 0.049 %
      - drawn cells extracted (accuracy)
    * - Full scale, change of VOUT at 2 Vpp, four periods
      - 0.9 to 1.1 V at tt, 0.6 to 1.6 V
-     - 0.947 V
-     - 0.775 V
-     - 1.164 V
+     - 0.954 V
+     - 0.781 V
+     - 1.172 V
      - drawn cells extracted, whole macro (sim)
    * - Residual offset at rectifier input A, mean and 3 sigma of 30 samples
      - within ±1 µA
-     - −0.49 to 0.35 µA
+     - -0.49 to 0.38 µA
      -
      -
      - drawn cells extracted (offset)
    * - Residual offset at rectifier input B, mean and 3 sigma of 30 samples
      - within ±1 µA
-     - −0.47 to 0.34 µA
+     - -0.66 to 0.48 µA
      -
      -
      - drawn cells extracted (offset)
@@ -260,41 +260,41 @@ Every figure below comes from the CI run of commit 12b603c (``.ci/run`` on a cle
      - 5 µA max
      - 0.59 µA
      - 0.46 µA
-     - 0.76 µA
+     - 0.77 µA
      - drawn cells extracted, whole macro (powerdown)
    * - Active power, both supplies, 3.3 V and 27 C
      - 10 mW max
-     - 6.33 mW
+     - 6.39 mW
      -
      -
      - drawn cells extracted, whole macro (sim)
-   * - Mirror loop phase margin, loaded by MO and CINT at three currents and by MO and RPK at two, the worst
+   * - Mirror loop phase margin, D on the drawn integrator through its steering device into every bank and into bank 0 alone at three currents, and on PR with the peak detector at two, the worst
      - 55 deg min
      - 73.0 deg
      - 77.7 deg
      - 67.5 deg
-     - extracted opamp and ratio (mirror_loop)
+     - drawn cells extracted, peak detector's schematic (mirror_loop)
    * - Calibration loop phase margin
      - 45 deg min
-     - 79.8 deg
-     - 53.5 deg
-     - 82.9 deg
+     - 81.2 deg
+     - 51.9 deg
+     - 83.9 deg
      - drawn cells extracted (cal_loop)
-   * - Bias start-up from all nodes at zero
+   * - Bias start-up from all nodes at zero, the bias's supply current, its eleven lines and VB1 within 5 %
      - 1 µs max
-     - 0.22 µs
+     - 0.50 µs
      - 0.41 µs
-     - 0.19 µs
+     - 0.50 µs
      - drawn cells extracted (startup)
    * - Model full scale against transistors
      - within ±2 %
-     - +0.49 %
-     - +0.51 %
-     - +0.72 %
+     - +0.37 %
+     - +0.45 %
+     - +0.64 %
      - model and drawn cells extracted (model_check)
    * - Accuracy for every period count from 4 to 8
      - 0.4 % max (stretch)
-     - 0.123 %
+     - 0.064 %
      -
      -
      - model (period_sweep)
@@ -330,15 +330,15 @@ Every figure below comes from the CI run of commit 12b603c (``.ci/run`` on a cle
      - routed sequencer (flow)
    * - Accuracy of the rectifier pair alone
      - 0.4 % max
-     - 0.101 %
-     - 0.079 %
-     - 0.129 %
+     - 0.098 %
+     - 0.077 %
+     - 0.126 %
      - extracted rectifier pair (gopburst_rect, rect_accuracy)
    * - Accuracy of the transconductor alone
      - 0.4 % max
-     - 0.053 %
-     - 0.057 %
-     - 0.071 %
+     - 0.050 %
+     - 0.054 %
+     - 0.067 %
      - extracted transconductor (gopburst_ota, ota_accuracy)
    * - Accuracy of the integrator alone, worse of four and eight periods
      - 0.4 % max
@@ -346,44 +346,100 @@ Every figure below comes from the CI run of commit 12b603c (``.ci/run`` on a cle
      - 0.007 %
      - 0.018 %
      - extracted integrator (gopburst_integ, integ_accuracy)
+   * - Residual offset current at the rectifier input after calibration, no mismatch, worse loop
+     - within ±0.3 µA
+     - -0.029 µA
+     - -0.002 µA
+     - -0.106 µA
+     - extracted calibration loop on the transconductor's schematic (gopburst_cal, cal_residual)
+   * - Change of that residual with a 2 Vpp, 12 MHz burst at the open pins, against a quiet input, worse input
+     - within ±0.15 µA
+     - -0.014 µA
+     - -0.034 µA
+     - -0.007 µA
+     - extracted input switch (gopburst_switch, switch_isolation)
+   * - Bias alone from every node at zero: fifteen branch currents within 2 %, VB1, VREFX and VLIFT within 5 mV
+     - 1 µs max
+     - 0.32 µs
+     - 0.42 µs
+     - 0.29 µs
+     - extracted bias (gopburst_bias, bias_alone_startup)
    * - VALID after the steering switch opens
      - 40 ns min
-     - 82.5 ns
+     - 82.4 ns
      - 81.9 ns
      - 82.6 ns
      - drawn cells extracted, whole macro (sim)
    * - VOUT as the window opens after one IDLE period, against the first window
      - within ±0.5 mV
-     - −0.0017 mV
-     - 0.0009 mV
-     - 0.0017 mV
+     - +0.0013 mV
+     - -0.0004 mV
+     - +0.0025 mV
      - drawn cells extracted, whole macro (b2b)
    * - Offset current at the end of the one IDLE period
      - within ±1 µA
-     - −0.075 µA
-     - −0.016 µA
-     - −0.190 µA
+     - -0.059 µA
+     - -0.033 µA
+     - -0.146 µA
      - drawn cells extracted, whole macro (b2b)
-   * - Mirror closed-loop bandwidth with MO on RPK, lower of 23 and 115 µA
+   * - Departure of VOUT's step at the window's close from a straight line through VOUT, 0.1 to 1.5 V
+     - 0.1 mV max
+     - 0.018 mV
+     - 0.023 mV
+     - 0.015 mV
+     - extracted integrator and mirror, window shifter's schematic (model_check, steer_close)
+   * - Largest departure of one bank's capacitance at VOUT from the mean of the eight
+     - 1.0 % max
+     - 0.64 %
+     - 0.55 %
+     - 0.69 %
+     - extracted integrator (bank_match)
+   * - Mirror closed-loop bandwidth with MO on RPK and the peak detector on PR, lower of 23 and 115 µA
      - 100 MHz min
-     - 122.7 MHz
-     - 115.9 MHz
-     - 115.9 MHz
-     - extracted opamp and ratio (mirror_loop)
+     - 120.0 MHz
+     - 113.0 MHz
+     - 112.9 MHz
+     - drawn cells extracted, peak detector's schematic (mirror_loop)
    * - Model's peak-mode full scale against the analog path, 2 Vpp, PERIODS 1
      - within ±2 %
-     - +0.77 %
-     - +1.25 %
-     - +0.92 %
+     - +0.79 %
+     - +1.24 %
+     - +0.96 %
      - model and drawn cells extracted (model_check)
 
-The last five rows are the project's own. The power-down figure is the worst of four cases: after a first power-up with CLK running and stopped, after PD in HOLD at the end of a 2 Vpp conversion with CLK running, and after PD in HOLD at the end of a 2 Vpp peak conversion with CLK stopped, where PEAK still holds the peak detector's branches on. At 0 C it is 0.57, 0.42 and 0.76 µA at tt, ss and ff; the peak-mode case is the worst at every corner and temperature, by at most 6 nA. The back-to-back bench runs its conversions at eight periods, so it also gives the full scale at eight periods: 0.988 V at tt, 0.806 V at ss and 1.220 V at ff. VOUT starts each window 1.5 to 2.4 mV below VSS, which is the reset switch's charge injection. It is the same for every conversion and drops out of the line fit.
+The last seven rows are the project's own. The power-down figure is the worst of four cases: after a first power-up with CLK running and stopped, after PD in HOLD at the end of a 2 Vpp conversion with CLK running, and after PD in HOLD at the end of a 2 Vpp peak conversion with CLK stopped, where PEAK still holds the peak detector's branches on. At 0 C it is 0.57, 0.43 and 0.76 µA at tt, ss and ff; the peak-mode case is the worst at every corner and temperature, by at most 6 nA. The back-to-back bench runs its conversions at eight periods, so it also gives the full scale at eight periods: 0.992 V at tt, 0.809 V at ss and 1.226 V at ff. VOUT starts each window 1.5 to 2.4 mV below VSS, which is the reset switch's charge injection. It is the same for every conversion and drops out of the line fit.
 
-The full scale moves with the resistor and capacitor corners, because the transconductance follows the degeneration resistor and the integrator follows the MIM capacitance. The servo loop uses only the ratio of amplitudes, so the whole range from 0.78 to 1.16 V is usable. The drawn integrator lowered the full scale by about 3.4 % at every corner against the schematic (0.986 V at tt in the CI run of commit 6cb5af9), because Magic extracts about 143 fF between each bank's bottom plate and VOUT, which adds to every bank alike, and the mirror opamp's redesign for the peak mode's bandwidth lowered it by a further 0.6 % at tt (0.953 V in the CI run of commit e246fcf), while the accuracy improved from 0.104 to 0.123 % to 0.074 to 0.102 %. The accuracy at the crossings of the specification's ranges is in ``doc/crossings.rst`` (0.139 % at ss and 85 C, the worst of them), and five fixed-seed mismatch samples of the accuracy bench at tt gave 0.092 to 0.108 % (``doc/records.rst``); both records predate the drawn cells and the mirror opamp's redesign.
+The full scale moves with the resistor and capacitor corners, because the transconductance follows the degeneration resistor and the integrator follows the MIM capacitance. The servo loop uses only the ratio of amplitudes, so the whole range from 0.78 to 1.17 V is usable. The drawn integrator lowered the full scale by about 3.4 % at every corner against the schematic (0.986 V at tt in the CI run of commit 6cb5af9), because Magic extracts about 143 fF between each bank's bottom plate and VOUT, which adds to every bank alike, and the mirror opamp's redesign for the peak mode's bandwidth lowered it by a further 0.6 % at tt (0.953 V in the CI run of commit e246fcf), while the accuracy improved from 0.104 to 0.123 % to 0.074 to 0.102 %. The break-before-make close then took the accuracy to 0.034 to 0.049 % and the full scale at tt to 0.954 V. The accuracy at the crossings of the specification's ranges is 0.070 % at ss_hot and 0.078 % at ss_low_rc (``doc/records.rst``), and five fixed-seed mismatch samples of the accuracy bench at tt gave 0.037 to 0.041 % against 0.036 % without mismatch; both records were rerun on the eight drawn cells, on the netlists of commit 4889215.
 
-The output noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis. ``make noise`` runs ``.noise`` of the signal path at 12 points over one burst period and weights the averaged density with the four-period window. The rms of VOUT's change is 0.137 % of full scale at 0.25 Vpp and 0.138 % at 2 Vpp, counting noise from 1 kHz, and 0.029 % counting it from 1 MHz (run at tt with the netlists of commit 8139633, drawn cells extracted). The mirror opamp's flicker noise, which the calibration does not remove, is most of it. ``doc/records.rst`` gives the method and the terms left out.
+The output noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis. ``make noise`` runs ``.noise`` of the signal path at 12 points over one burst period, weights the averaged density with the four-period window for one conversion and, beside the window, with ``|1 - exp(-j 2 pi f D)|^2`` for the difference of two conversions D = 8 periods apart, and adds the trim current that each calibration loop samples in IDLE, found from ``.noise`` with the loops closed and the input open, once to a conversion and twice to a difference. Counted from 1 kHz, in % of the 2 Vpp full scale (``make noise`` at tt, ss and ff on the netlists of commit 4889215, eight drawn cells extracted):
 
-Eight planted faults were each caught in the same CI run. A rectifier pair whose XA riser lands on an XB strip is refused by LVS, and so are a transconductor whose degeneration unit B2 lands on the srca line and an integrator whose VOUT line stops one column short. A Miller capacitor of 4 µm by 4 µm in the mirror opamp takes mirror_pm to 5.4 to 10.7 deg. One unit of bank 3 drawn and entered on bank 4, in the layout and the schematic alike, puts the model 5.1 to 5.4 % off the transistors. An inverted START edge detector gives 451 failures in the sequencer bench, and MODE loaded on the edge into ARM instead of the edge that takes START gives 258. A peak detector whose output can also sink, through an nMOS copy of M1's current on VOUT, takes the detector's hold to −6.5 to −18.1 mV (peak_hold).
+.. list-table::
+   :header-rows: 1
+
+   * - rms
+     - tt
+     - ss
+     - ff
+   * - One conversion, 0.25 Vpp
+     - 0.132 %
+     - 0.168 %
+     - 0.125 %
+   * - One conversion, 2 Vpp
+     - 0.133 %
+     - 0.151 %
+     - 0.126 %
+   * - Difference of two conversions, 0.25 Vpp
+     - 0.152 %
+     - 0.179 %
+     - 0.144 %
+   * - Difference of two conversions, 2 Vpp
+     - 0.152 %
+     - 0.173 %
+     - 0.145 %
+
+The difference removes most of the signal path's flicker noise, but the held trim noise (110 to 121 nA rms a loop) is about as large as the signal path's in one conversion and doubles in the difference. ``doc/records.rst`` gives the method, the parts and the terms left out.
+
+Eleven planted faults were each caught in the same CI run. A rectifier pair whose XA riser lands on an XB strip is refused by LVS, and so are a transconductor whose degeneration unit B2 lands on the srca line, an integrator whose VOUT line stops one column short and an input switch whose GP track is drawn onto the INP riser. A Miller capacitor of 4 µm by 4 µm in the mirror opamp takes mirror_pm to 5.4 to 10.6 deg. One unit of bank 3 drawn and entered on bank 4, in the layout and the schematic alike, reads 25.0 % off the mean bank in bank_match. A met5 plate over the calibration loop's hold capacitor, fed from SAMPLEB, passes DRC and LVS and takes cal_residual to -1.02 to -1.34 µA, and the bias's RSH drawn 0.35 µm wide, which LVS does not compare, leaves VB1 moving at the end of bias_alone_startup's 3 µs run at tt and ss. An inverted START edge detector gives 451 failures in the sequencer bench, and MODE loaded on the edge into ARM instead of the edge that takes START gives 258. A peak detector whose output can also sink, through an nMOS copy of M1's current on VOUT, takes the detector's hold to −6.5 to −18.1 mV (peak_hold).
 
 Peak-detect mode
 ~~~~~~~~~~~~~~~~
@@ -442,16 +498,16 @@ The peak rows are the project's own, judged in the same configuration and CI run
      - −0.47 mV
      - gb_peak schematic (peak)
 
-The peak full scale moves little with the corners (0.952 to 0.974 V against 0.775 to 1.164 V in integrate mode), since it is RPK times the crest current, and RPK is a res_high_po like the transconductor's degeneration. The peak power is 7.31 mW at tt against 6.33 mW in integrate mode, because the detector's 240 µA tail runs from ARM to the next START. The droop at ff is mostly the deselected banks' bottom plates, which float near VOUT and leak through their off switches; the ADC's capacitor and bank 0 hold the crest.
+The peak full scale moves little with the corners (0.953 to 0.974 V against 0.781 to 1.172 V in integrate mode), since it is RPK times the crest current, and RPK is a res_high_po like the transconductor's degeneration. The peak power is 7.38 mW at tt against 6.39 mW in integrate mode, because the detector's 240 µA tail runs from ARM to the next START. The droop at ff is mostly the deselected banks' bottom plates, which float near VOUT and leak through their off switches; the ADC's capacitor and bank 0 hold the crest.
 
-The transconductor compresses 0.184 % at 2 Vpp at the crest, which peak mode holds, and 0.163 % over the rectified period, which the integrator sums (ota bench at tt on the schematic, run of this session). The linearity of peak mode is set by its two smallest amplitudes: against the line through all eight, the held crest reads +0.12 to +0.23 % of full scale high at 0.25 Vpp and 0.19 to 0.32 % low at 0.5 Vpp, at every corner and both period counts, and within 0.1 % from 0.75 Vpp up, while integrate mode stays within 0.065 % (figure below). The cause of that bend is not traced yet. As TRACK rises, VOUT steps up within a few nanoseconds, to 0.15 V at 0.25 Vpp and 0.34 V at 2 Vpp at tt, before it follows the crests; in the peak_accuracy runs the step stays below the first crest at every amplitude and corner, by 27 mV at the least (0.25 Vpp at ff).
+The transconductor compresses 0.184 % at 2 Vpp at the crest, which peak mode holds, and 0.163 % over the rectified period, which the integrator sums (ota bench at tt on the schematic, run of commit 12b603c). The linearity of peak mode is set by its two smallest amplitudes: against the line through all eight, the held crest reads 0.10 to 0.21 % of full scale high at 0.25 Vpp and 0.18 to 0.34 % low at 0.5 Vpp, at every corner and both period counts, and within 0.14 % from 0.75 Vpp up, while integrate mode stays within 0.025 % (figure below). The cause of that bend is not traced yet. As TRACK rises, VOUT steps up within a few nanoseconds, to 0.15 V at 0.25 Vpp and 0.34 V at 2 Vpp at tt, before it follows the crests; in the peak_accuracy runs of the CI run of commit 12b603c the step stayed below the first crest at every amplitude and corner, by 27 mV at the least (0.25 Vpp at ff).
 
 Detector model
 --------------
 
-The detector model, ``model/gb_detector_model.sv``, is a timed real-number model in SystemVerilog. It takes the burst as a real input and the sequencer's PWRON, CONN, RESET, INTEG and BANK, and it integrates the charge of each step exactly, so the window is as long as INTEG is high. Each side draws ±gm·v·(1 − k·v²) less its residual offset from its rectifier. Each rectifier passes the positive part after it has taken its dead charge at the turn-on, q0 + kq·ln(Ipk/Ipk0), where Ipk is the peak of the lobe that the same side dumped just before. The mirror scales the sum and adds its pedestal, and CINT integrates it, is reset through the reset switch or droops by its leakage in hold. As INTEG falls, VOUT takes the step of the steering pair's hand-over, a cubic in VOUT. CINT counts the selected banks from BANK, and adds the coupling between the selected and deselected banks' bottom plates. VOUT never exceeds the output ceiling. In peak mode, with PEAK high, the mirror's output current i sets a target Vpk0 + Rpk·i, and while TRACK is high VOUT rises toward it, when it is above VOUT, with the tracking time constant τpk; it never falls there. PEAK leaves bank 0 alone on VOUT and takes no closing step, since the window's close hands nothing over in that mode.
+The detector model, ``model/gb_detector_model.sv``, is a timed real-number model in SystemVerilog. It takes the burst as a real input and the sequencer's PWRON, CONN, RESET, INTEG and BANK, and it integrates the charge of each step exactly, so the window is as long as INTEG is high. Each side draws ±gm·v·(1 − k·v²) less its residual offset from its rectifier. Each rectifier passes the positive part after it has taken its dead charge at the turn-on, q0 + kq·ln(Ipk/Ipk0), where Ipk is the peak of the lobe that the same side dumped just before. The mirror scales the sum and adds its pedestal, and CINT integrates it, is reset through the reset switch or droops by its leakage in hold. As INTEG falls, VOUT takes the steering device's channel charge, fitted as a cubic in VOUT, though it is linear within 0.03 mV since the window shifter closes break-before-make. CINT counts the selected banks from BANK, and adds the coupling between the selected and deselected banks' bottom plates. VOUT never exceeds the output ceiling. In peak mode, with PEAK high, the mirror's output current i sets a target Vpk0 + Rpk·i, and while TRACK is high VOUT rises toward it, when it is above VOUT, with the tracking time constant τpk; it never falls there. PEAK leaves bank 0 alone on VOUT and takes no closing step, since the window's close hands nothing over in that mode.
 
-Every parameter comes from block runs that the ``model_check`` bench makes at the same corner on the cells as CI simulates them (the five drawn cells extracted). The bench then runs one conversion at 2 Vpp and four periods and one peak conversion at 2 Vpp and one period on the model with the sequencer's RTL in Icarus, and the same two on the transistors of the analog path, and compares the full scales. In peak mode both are read from the reset level, since the held crest does not depend on where VOUT starts in ARM. It also runs the model at eight amplitudes and prints its accuracy. The figures below come from the CI run of commit 12b603c.
+Every parameter comes from block runs that the ``model_check`` bench makes at the same corner on the cells as CI simulates them (the eight drawn cells extracted). The bench then runs one conversion at 2 Vpp and four periods and one peak conversion at 2 Vpp and one period on the model with the sequencer's RTL in Icarus, and the same two on the transistors of the analog path, and compares the full scales. In peak mode both are read from the reset level, since the held crest does not depend on where VOUT starts in ARM. It also runs the model at eight amplitudes and prints its accuracy. The figures below come from the CI run of commit 71b0d1f.
 
 .. list-table::
    :header-rows: 1
@@ -465,37 +521,37 @@ Every parameter comes from block runs that the ``model_check`` bench makes at th
      - transconductor from the pins through the input switch, AC at 12 MHz with its outputs held
      - 105.3
      - 95.2
-     - 116.8
+     - 116.9
    * - Compression k (1/V²)
      - the same, static sweep of ±1 V
-     - 0.00198
-     - 0.00115
-     - 0.00291
+     - 0.00192
+     - 0.00112
+     - 0.00279
    * - Residual offset into X (nA)
      - transconductor, rectifier and both loops through 12 periods of CAL, then held
-     - −74.0
-     - −15.7
-     - −187.3
+     - −52.6
+     - −13.0
+     - −142.0
    * - Dead charge q0 at the full-scale peak Ipk0 (fC)
      - rectifier pair with its error amplifiers, driven by sine currents at an eighth, a quarter, a half and all of the full-scale peak, with the transconductor's output capacitance and conductance
-     - 23.4
-     - 26.9
-     - 28.3
+     - 22.2
+     - 26.0
+     - 27.3
    * - Dead charge growth kq (fC per natural log of Ipk)
      - the same, fitted over the four peaks
-     - 5.32
-     - 4.66
-     - 7.04
+     - 5.03
+     - 4.36
+     - 6.76
    * - Mirror gain
      - mirror through the steering switch, VOUT held at 0.5 V
-     - 0.99948
+     - 0.99947
      - 0.99960
      - 0.99913
    * - Pedestal (µA)
      - the same, no rectified current
-     - 10.65
-     - 10.43
-     - 11.12
+     - 10.74
+     - 10.47
+     - 11.26
    * - CINT bank (pF)
      - integrator, AC at VOUT with every bank on and every bank off
      - 6.211
@@ -512,13 +568,13 @@ Every parameter comes from block runs that the ``model_check`` bench makes at th
      - 55.0
      - 54.6
    * - Closing step at VOUT = 1 V (fC)
-     - INTEG shifter, mirror and integrator, the window closed at eight levels of VOUT from 0.1 to 1.5 V, fitted with a cubic
-     - −154
-     - −165
-     - −146
+     - INTEG window shifter, mirror and integrator, the window closed at eight levels of VOUT from 0.1 to 1.5 V, fitted with a cubic
+     - −26
+     - −17
+     - −33
    * - Output ceiling (V)
      - mirror through the steering switch at 80 µA, where the output falls by 1 %
-     - 1.948
+     - 1.947
      - 1.608
      - 2.305
    * - Reset switch (Ω)
@@ -543,7 +599,7 @@ Every parameter comes from block runs that the ``model_check`` bench makes at th
      - +9.1
    * - Tracking time constant τpk (ns)
      - the same, a last 10 µA step: VOUT's lag behind PR at 63 % of the step
-     - 2.26
+     - 2.25
      - 1.98
      - 3.00
 
@@ -555,44 +611,44 @@ Every parameter comes from block runs that the ``model_check`` bench makes at th
      - ss
      - ff
    * - Model
-     - 0.9525 V
-     - 0.7805 V
-     - 1.1740 V
+     - 0.9587 V
+     - 0.7859 V
+     - 1.1814 V
    * - Transistors (analog path, drawn cells extracted)
-     - 0.9478 V
-     - 0.7766 V
-     - 1.1657 V
+     - 0.9552 V
+     - 0.7824 V
+     - 1.1739 V
    * - Model against transistors (within ±2 %)
-     - +0.49 %
-     - +0.51 %
-     - +0.72 %
+     - +0.37 %
+     - +0.45 %
+     - +0.64 %
    * - Peak mode, 2 Vpp, PERIODS 1: model
-     - 0.9750 V
-     - 0.9854 V
-     - 0.9606 V
+     - 0.9759 V
+     - 0.9860 V
+     - 0.9620 V
    * - Peak mode: transistors (analog path, drawn cells extracted)
-     - 0.9675 V
-     - 0.9732 V
-     - 0.9518 V
+     - 0.9683 V
+     - 0.9740 V
+     - 0.9528 V
    * - Peak mode: model against transistors (within ±2 %)
-     - +0.77 %
-     - +1.25 %
-     - +0.92 %
+     - +0.79 %
+     - +1.24 %
+     - +0.96 %
 
-Before the closing step, the mirror's capacitance at D and the bank coupling were taken in, the model read 0.81 to 1.00 % high at every corner (CI run of commit 6cb5af9). The closing step is the largest of the three. The INTEG shifter's complementary output rises about 0.18 ns before the true output falls, so for that moment the dump device pulls D to VSS while the steering device still joins it to VOUT, and VOUT loses 1.5 mV at 0.11 V and 5.8 mV at 1.1 V (steer_close block run at tt in the same CI run).
+Before the closing step, the mirror's capacitance at D and the bank coupling were taken in, the model read 0.81 to 1.00 % high at every corner (CI run of commit 6cb5af9). The closing step was the largest of the three: the INTEG shifter's complementary output rose about 0.18 ns before the true output fell, so for that moment the dump device pulled D to VSS while the steering device still joined it to VOUT, and VOUT lost 1.5 mV at 0.11 V and 5.8 mV at 1.1 V (steer_close block run at tt in the CI run of commit 12b603c). The window shifter now opens the steering device first, and the step that is left, -1.45 mV at 0.11 V to -0.73 mV at 1.51 V at tt, is the steering device's channel charge.
 
-In integrate mode the model now reads 0.49 to 0.72 % high, against 0.00 to 0.14 % in the CI run of commit e246fcf. The change came with the mirror opamp's redesign for the peak mode (+0.54 % at tt in a model_check run of this session with the new opamp and the old integrator), and its cause is not traced yet. In peak mode the model reads 0.77 to 1.25 % high: it leaves out the mirror's own bandwidth, which lowers a crest a little, and the step that VOUT takes as TRACK falls and the input pair's tail swings down with PR.
+In integrate mode the model reads 0.37 to 0.64 % high, against 0.49 to 0.72 % with the overlapping shifter (CI run of commit 12b603c) and 0.00 to 0.14 % before the mirror opamp's redesign for the peak mode (CI run of commit e246fcf). The part that came with the redesign (+0.54 % at tt in a model_check run with the new opamp and the old integrator) is not traced yet. In peak mode the model reads 0.79 to 1.24 % high: it leaves out the mirror's own bandwidth, which lowers a crest a little, and the step that VOUT takes as TRACK falls and the input pair's tail swings down with PR.
 
-The model's accuracy at four periods and eight amplitudes is 0.118 % at tt, 0.128 % at ss and 0.125 % at ff, against 0.081, 0.074 and 0.102 % on the transistors' accuracy bench in the same CI run. Like the transistors, the model rises at 0.25 Vpp (+0.075 % of full scale at tt, against +0.051 %). The model's peak mode has no amplitude dependence beyond the transconductor's compression and the rectifier's dead charge, so it does not show the transistors' bend at 0.25 and 0.5 Vpp.
+The model's accuracy at four periods and eight amplitudes is 0.061 % at tt, 0.067 % at ss and 0.069 % at ff, against 0.036, 0.034 and 0.049 % on the transistors' accuracy bench in the same CI run. Like the transistors, the model rises at 0.25 Vpp (+0.038 % of full scale at tt, against +0.015 %). The model's peak mode has no amplitude dependence beyond the transconductor's compression and the rectifier's dead charge, so it does not show the transistors' bend at 0.25 and 0.5 Vpp.
 
-``make sweep-periods`` runs the model at every period count from 4 to 8 and at 15 amplitudes from 0.25 to 2 Vpp, with the parameters of each corner, and writes the record to ``build/sweep_periods.txt``. In its run of this session on commit 12b603c the worst accuracy was 0.123 % at tt, 0.132 % at ss and 0.132 % at ff, each at four periods, falling to 0.097, 0.105 and 0.105 % at eight, against the 0.4 % stretch row. The ``period_sweep`` bench of the CI run of the same commit gave the same 0.123 % at tt. The full scale rose from 0.952 V at four periods to 0.993 V at eight at tt (0.781 to 0.811 V at ss, 1.174 to 1.228 V at ff), because the fixed capacitance and the ADC's capacitor do not scale with the banks.
+``make sweep-periods`` runs the model at every period count from 4 to 8 and at 15 amplitudes from 0.25 to 2 Vpp, with the parameters of each corner, and writes the record to ``build/sweep_periods.txt``. In its run on commit 12b603c the worst accuracy was 0.123 % at tt, 0.132 % at ss and 0.132 % at ff, each at four periods, falling to 0.097, 0.105 and 0.105 % at eight, against the 0.4 % stretch row. The ``period_sweep`` bench of the CI run of the same commit gave the same 0.123 % at tt. The full scale rose from 0.952 V at four periods to 0.993 V at eight at tt (0.781 to 0.811 V at ss, 1.174 to 1.228 V at ff), because the fixed capacitance and the ADC's capacitor do not scale with the banks.
 
 Sequencer
 ---------
 
 The sequencer, ``rtl/gb_sequencer.sv``, is synthesised by Yosys onto sky130_fd_sc_hd. Its netlist is simulated on the kit's cell transistors in every macro bench, with the analog blocks.
 
-The ``sequencer`` bench runs the sequencer with the detector model on its outputs in Icarus, once on the RTL and once on the synthesised gates with unit delays. It checks every phase and its length, the START latency from IDLE and from HOLD, START ignored while READY is low and in ARM and INTEGRATE, PERIODS clamped and latched on the edge that takes START, PD and RST_N in every phase (mid-integration included) with CLK running and stopped, back-to-back conversions at the shortest START spacing, and the model's VOUT of 13 conversions against the closed form above within 0.01 %. Its reset test counts every output that is unknown at any check after RST_N is asserted. It also runs both modes: peak conversions at one and two periods, the PERIODS clamp in peak mode, mode changes between conversions, PD and RST_N in every peak-mode phase, and the model's held crest. In the CI run of commit 12b603c it passed 443 checks on RTL and 443 on gates, with no failure and no unknown output.
+The ``sequencer`` bench runs the sequencer with the detector model on its outputs in Icarus, once on the RTL and once on the synthesised gates with unit delays. It checks every phase and its length, the START latency from IDLE and from HOLD, START ignored while READY is low and in ARM and INTEGRATE, PERIODS clamped and latched on the edge that takes START, PD and RST_N in every phase (mid-integration included) with CLK running and stopped, back-to-back conversions at the shortest START spacing, and the model's VOUT of 13 conversions against the closed form above within 0.01 %. Its reset test counts every output that is unknown at any check after RST_N is asserted. It also runs both modes: peak conversions at one and two periods, the PERIODS clamp in peak mode, mode changes between conversions, PD and RST_N in every peak-mode phase, and the model's held crest. In the CI run of commit 71b0d1f it passed 443 checks on RTL and 443 on gates, with no failure and no unknown output.
 
 The kit's stock OpenROAD flow (sky130hd) takes the sequencer from its RTL to a routed block with ``make flow``. MODE has the same input delay as PERIODS in its constraints. The routed block is timed at the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) libraries, one at a time, with its extracted parasitics and a 5 % derate. These figures come from the same CI run.
 
@@ -621,7 +677,7 @@ The routed block has 187 cells without fill and taps, 2053 µm² of cells, on a 
 Area
 ----
 
-The drawn cells are measured from their layouts in the CI run of commit 12b603c. The bias, input switch, calibration loops, level shifters, VCCD sense and peak detector are not drawn yet, so the macro's area is an estimate by ``scripts/area_estimate.py`` from the netlists of the same commit, run with the five drawn areas and the sequencer's die. For the undrawn blocks, the sum of every transistor's and resistor's W·L (3,653 µm² over all instances) is multiplied by 4.18, the mean ratio of drawn area to device area in the five drawn cells (2.73 for the integrator to 5.21), and their MIM capacitors (3,596 µm²) by 1.2 for their spacing. The sequencer takes the die of its routed block. 30 % is then added for the routing and guard rings between blocks.
+The drawn cells are measured from their layouts in the CI run of commit 71b0d1f. The level shifters, window shifters, VCCD sense and peak detector are not drawn yet, so the macro's area is an estimate by ``scripts/area_estimate.py`` from the netlists of the same commit, run with the eight drawn areas and the sequencer's die. For the undrawn blocks, the sum of every transistor's and resistor's W·L (1,322 µm² over all instances) is multiplied by 4.02, the mean ratio of drawn area to device area in the eight drawn cells (0.79 for the calibration loop, whose hold capacitor sits over its resistors, to 7.60); they have no MIM capacitors. The sequencer takes the die of its routed block. 30 % is then added for the routing and guard rings between blocks.
 
 .. list-table::
    :header-rows: 1
@@ -644,27 +700,33 @@ The drawn cells are measured from their layouts in the CI run of commit 12b603c.
    * - gb_integrator
      - 67,589 µm² (2,138 fF of wiring)
      - drawn, CI run
+   * - gb_cal_loop, one a loop
+     - 1,979 µm² (272.9 fF of wiring)
+     - drawn, CI run
+   * - gb_input_switch
+     - 832 µm² (67.8 fF of wiring)
+     - drawn, CI run
+   * - gb_bias
+     - 9,777 µm² (1,094 fF of wiring)
+     - drawn, CI run
    * - Transistors and resistors of the other blocks
-     - about 15,300 µm²
-     - estimate
-   * - MIM capacitors of the other blocks
-     - about 4,300 µm²
+     - about 5,300 µm²
      - estimate
    * - Sequencer
      - 5,613 µm² (74.9 µm by 74.9 µm)
      - routed by the stock flow, CI run
    * - Whole macro, with 30 % for routing
-     - about 0.150 mm²
+     - about 0.148 mm²
      - estimate
 
-The estimate rose from 0.143 mm² (CI run of commit e246fcf) with the peak detector and the larger sequencer, and from 0.107 mm² before that (CI run of commit 6cb5af9) mostly because the drawn integrator, with its ring of 28 dummy units, is 2.3 times the 29,000 µm² that its bare MIM area gave.
+The estimate was 0.150 mm² with five drawn cells (CI run of commit 12b603c): the drawn bias, calibration loop and input switch are smaller than the factor of 4.18 gave for them, while the estimate of the peak detector, shifters and VCCD sense moved with the new factor. It rose from 0.143 mm² (CI run of commit e246fcf) with the peak detector and the larger sequencer, and from 0.107 mm² before that (CI run of commit 6cb5af9) mostly because the drawn integrator, with its ring of 28 dummy units, is 2.3 times the 29,000 µm² that its bare MIM area gave.
 
 Plots
 -----
 
 .. figure:: accuracy_linearity.png
 
-   Linearity of the whole analog path at tt, ss and ff, from the accuracy bench of the CI run of commit 12b603c (drawn cells extracted).
+   Linearity of the whole analog path at tt, ss and ff, from the accuracy bench of the CI run of commit 71b0d1f (drawn cells extracted).
 
 .. figure:: linearity_both_modes.png
 
@@ -680,7 +742,7 @@ Plots
 
 .. figure:: mirror_loop_bode.png
 
-   Loop gain of the mirror opamp, loaded by MO and CINT at the cusp, at mid-scale and at the top of the range, and by MO and RPK at the peak mode's 23 and 115 µA, from the mirror_loop bench of gopburst_mirror in the same CI run (extracted opamp and ratio, tt).
+   Loop gain of the mirror opamp at tt, loaded by MO and the extracted integrator through its steering device at the cusp, at mid-scale and at the top of the range, into every bank and into bank 0 alone, and by MO, RPK and the peak detector on PR at the peak mode's 23 and 115 µA, from the mirror_loop bench of gopburst_mirror in the same CI run (extracted opamp, ratio and integrator, the peak detector's schematic).
 
 .. figure:: period_sweep.png
 
@@ -688,6 +750,6 @@ Plots
 
 .. figure:: drawn_core.png
 
-   The drawn cells, written by ``make core-plot`` from ``layout/gb_core.py``: from the left, the rectifier pair, the resistor ratio, the mirror opamp, the transconductor and the integrator.
+   The drawn cells, written by ``make core-plot`` from ``layout/gb_core.py``: from the left, the bias, the input switch, the calibration loop, the rectifier pair, the resistor ratio, the mirror opamp, the transconductor and the integrator.
 
 The plots are written by ``scripts/plot_results.py`` from the run folders of CI and the record of ``make sweep-periods``, and by ``layout/plot_core.py``.

@@ -273,7 +273,7 @@ Held peak drooping at ff
    The first peak_sim run at ff lost 1.28 mV in the microsecond after VALID against the 1 mV row, though the devices on VOUT leak only about 0.9 nA there (0.11 mV on bank 0 and the ADC's capacitor). In peak mode seven banks are deselected, and each one's bottom plate floats at nearly VOUT, since it was released at reset and followed VOUT up. Its off switch leaks that plate to VSS, and the charge comes from VOUT through the bank's MIM. The drawn switches were eight 2.5 um fingers at 0.5 um, and a narrow short finger leaks about 2.6 times more per um than a 20 um device (0.86 against 0.33 nA per bank at 0.93 V and 85 C, single devices at ff). Each switch is now four 10 um fingers at 1 um, the same width over length, and leaks 0.24 nA. A hold test of the extracted integrator at ff with VOUT at 0.95 V drew 6.8 nA before and 2.5 nA after, and peak_sim at ff gives -0.69 mV.
 
 Bank switches cut off from their spines
-   The first drawing of the wider bank switches kept the bank spines, which run only between each bank's two tracks near the grid's centre. At the 13.5 um pitch that four 10 um fingers need, the outer switches' stubs fell beyond their spines, and LVS found 29 nets in the layout against 26 in the schematic (gopburst_integ run of this session, drc, lvs and pex only). Each spine now runs on to its switch's stub where the stub lies beyond the tracks, and DRC, LVS and extraction pass.
+   The first drawing of the wider bank switches kept the bank spines, which run only between each bank's two tracks near the grid's centre. At the 13.5 um pitch that four 10 um fingers need, the outer switches' stubs fell beyond their spines, and LVS found 29 nets in the layout against 26 in the schematic (a gopburst_integ run during the peak mode's development, drc, lvs and pex only). Each spine now runs on to its switch's stub where the stub lies beyond the tracks, and DRC, LVS and extraction pass.
 
 Window's start moved by the wider bank switches
    With the wider bank switches, their channel charge at ARM took VOUT to about -27 mV before the window, against -7 mV with the old switches, and that level moved by 1 mV over the amplitudes, since the input is connected in ARM (peak_accuracy in the CI run of commit 91f2dcc at tt). The held crest does not depend on where VOUT starts: 0.9675 V against 0.9670 V at tt, in two runs of the analog path that differ only in the integrator. The peak-mode benches read the change from ARM, though, and the model has no such step, so model_peak_agreement read -2.3 % at ff in that CI run. The peak-mode benches and model_check now read the change from the reset level, 5 ns before ARM, since peak_fullscale is the change from reset.
@@ -294,7 +294,7 @@ Sequencer bench read VOUT a step late
    The testbench around the model read VOUT one model step after VALID, which hid a planted slip in the window-closing guard. The guard is now also tested with ``+with_integ=1``. Icarus gave a "sorry" warning on a constant bit-select, so the window length is taken with a mask.
 
 CI time with the peak rows
-   The first CI run with the peak rows took 48 min on a clean clone of commit 91f2dcc, 37 min of it in the macro's benches, which kept all eight cores busy, and 10 min in its four planted faults, which run one after another. The accuracy and peak_accuracy decks capped ngspice's step at 0.1 ns, and each ran about 15 min a corner. At 0.2 ns they take 7.7 and 8.7 min at tt, and give 0.0813 against 0.0809 % and 0.543 against 0.536 % (runs of this session at tt, drawn cells extracted), each point within 0.002 % of full scale in integrate mode and 0.04 mV in peak mode, so both now run at 0.2 ns. The CI run of commit 12b603c still took 48 min (38 min of benches, 9 min of faults): its benches start in the order of the rows that use them, and the last of them, mode_memory, started 29 to 31 min into the run and took about 8 min, so the saving went to idle cores at the end. Bringing CI within 30 min is planned work.
+   The first CI run with the peak rows took 48 min on a clean clone of commit 91f2dcc, 37 min of it in the macro's benches, which kept all eight cores busy, and 10 min in its four planted faults, which run one after another. The accuracy and peak_accuracy decks capped ngspice's step at 0.1 ns, and each ran about 15 min a corner. At 0.2 ns they take 7.7 and 8.7 min at tt, and give 0.0813 against 0.0809 % and 0.543 against 0.536 % (runs at tt during the peak mode's development, drawn cells extracted), each point within 0.002 % of full scale in integrate mode and 0.04 mV in peak mode, so both now run at 0.2 ns. The CI run of commit 12b603c still took 48 min (38 min of benches, 9 min of faults): its benches start in the order of the rows that use them, and the last of them, mode_memory, started 29 to 31 min into the run and took about 8 min, so the saving went to idle cores at the end. Bringing CI within 30 min is planned work.
 
 Window hand-over and the rest of the analog path drawn
 ------------------------------------------------------
@@ -302,10 +302,10 @@ Window hand-over and the rest of the analog path drawn
 These notes come from ``signoff sim`` runs and plain ngspice runs of the same netlists at tt unless a note names another corner. The macro runs simulate the drawn cells as extracted; the level shifters, the window shifters, the VCCD sense and gb_peak are schematics.
 
 Steering and dump devices on together at the close
-   The INTEG shifter's two outputs come from opposite sides of its latch, so the complement rose about 0.18 ns before the true output fell, and VOUT lost 1.49 mV at 0.11 V to 5.83 mV at 1.11 V through the steering and dump devices together (steer_close in the CI run of commit 12b603c). The INTEG and PEAK shifters are now gb_window_shifter, whose complement is NOR(out, nb): it rises only once the true output has fallen, so the steering device opens before the dump device closes. The step that is left is the steering device's channel charge, -1.45 mV at 0.11 V to -0.73 mV at 1.51 V, and its departure from a straight line through the levels fell from 1.11, 1.28 and 0.99 mV to 0.018, 0.023 and 0.016 mV at tt, ss and ff (steer_close on the extracted integrator and mirror of commit 12a4ea0). Accuracy at tt went from 0.081 to 0.037 %.
+   The INTEG shifter's two outputs come from opposite sides of its latch, so the complement rose about 0.18 ns before the true output fell, and VOUT lost 1.49 mV at 0.11 V to 5.83 mV at 1.11 V through the steering and dump devices together (steer_close in the CI run of commit 12b603c). The INTEG and PEAK shifters are now gb_window_shifter, whose complement is NOR(out, nb): it rises only once the true output has fallen, so the steering device opens before the dump device closes. The step that is left is the steering device's channel charge, -1.45 mV at 0.11 V to -0.73 mV at 1.51 V, and its departure from a straight line through the levels fell from 1.11, 1.28 and 0.99 mV to 0.018, 0.023 and 0.016 mV at tt, ss and ff (steer_close on the extracted integrator and mirror of commit 12a4ea0). Accuracy at tt went from 0.081 to 0.036 % (CI run of commit 4889215).
 
 First NOR too quick
-   The first NOR, with 8 um series pMOS against a 4 um nMOS on out, opened a gap of only 43, 80 and 58 ps at tt, ss and ff between the true output falling through 1.0 V and the complement rising through 0.7 V. The series pMOS are now 4 um and the nMOS on out 8 um, so the NOR trips lower on out, and the gap is 105, 137 and 86 ps. D rises by at most 0.12 V while it floats, which the dump then removes.
+   The first NOR, with 8 um series pMOS against a 4 um nMOS on out, opened a gap of only 58, 80 and 43 ps at tt, ss and ff between the true output falling through 1.0 V and the complement rising through 0.7 V. The series pMOS are now 4 um and the nMOS on out 8 um, so the NOR trips lower on out, and the gap is 101, 134 and 82 ps. With VOUT at 0.1 V, D peaks at 0.113, 0.111 and 0.116 V while it floats, and the dump then takes it.
 
 Noise bench lost its loop counter
    The held-noise part of the noise bench counted its two loops with a ``let`` vector, which lives in the plot that is current when it is made. Each ``noise`` command makes new plots, so the counter was gone after the first loop and ngspice stopped with "no such variable". The loop is now a ``foreach`` over a shell variable.
@@ -326,7 +326,10 @@ Power-down cases without a reset
    The power-down bench parses the macro again at each of its three resets, and a first measurement put the parse of the macro at about 90 s. A copy that changed its sources with ``alter`` instead ran 584 and 566 s at tt, 0 and 85 C, against 587 and 572 s in CI with the resets, with the same currents to 0.001 uA, so the resets cost little and the bench was left as it was. Nor can its cases average over a shorter wait: from 0.5 to 1 us after PD the current after a conversion is 1.06 uA at ff and 85 C, against 0.77 uA from 1 to 2 us (powerdown at ff and 85 C with both windows printed, drawn cells extracted).
 
 Steps for the longer decks
-   The accuracy deck at 0.4 ns moved each of its eight points by 0.03 mV at most against 0.2 ns and the accuracy from 0.0373 to 0.0381 %, in half the time, so it now runs at 0.4 ns. ota_accuracy at 0.2 ns moved the accuracy by 0.0014 % against 0.1 ns and runs at 0.2 ns. peak_accuracy at 0.4 ns raised every held crest by 1.1 to 1.3 mV, and model_check's two transistor runs at 0.2 ns moved the full scale by 0.21 % and the peak full scale by 0.13 % (they run at the default reltol), so those stay at 0.2 and 0.1 ns. b2b and mode_memory with the step capped at 2 ns instead of 1 ns were no faster.
+   The accuracy deck at 0.4 ns moved each of its eight points by 0.03 mV at most against 0.2 ns and the accuracy from 0.0373 to 0.0381 %, in half the time, so it now runs at 0.4 ns. ota_accuracy at 0.2 ns moved the accuracy by 0.0014 % against 0.1 ns and runs at 0.2 ns. peak_accuracy at 0.4 ns raised every held crest by 1.1 to 1.3 mV, and model_check's two transistor runs at 0.2 ns moved the full scale by 0.21 % and the peak full scale by 0.13 % (they run at the default reltol), so those stay at 0.2 and 0.1 ns. b2b and mode_memory with the step capped at 2 ns instead of 1 ns were no faster. sim at tt with ``trtol=10`` took 254 s against 269 s and moved the full scale by 0.006 %, and with ``reltol=2e-3`` took 271 s, so both were left out.
+
+CI time with eight drawn cells
+   The first CI run with the eight drawn cells took 48 min on a clean clone of commit 4889215, with 46.7 min in the macro's benches, against 32.5 min in the CI run of commit 12a4ea0. The extracted bias brings about 140 more devices, since each finger of its two 50-finger replicas is a device of its own, and b2b at tt took 447 s against 391 s with five drawn cells (three other runs beside each). In CI each macro run took 1.5 to 3.9 times as long as beside three others. The faults took 43 s against 9.5 min. The next CI run, on commit 71b0d1f, took 40 min with 38.9 min of benches and the same figures, so the spread between runs is several minutes. The first run failed gopburst_mirror, whose loop bench now instantiates the integrator and the peak detector, which that configuration did not list; it now lists the drawn integrator and includes the detector's schematic.
 
 Resistor units drawn short
    The calibration loop's RV and RT units were first drawn 0.16 um short, after the Magic tech file's ``l=l+0.16``, and LVS found both too short, since Magic extracts the drawn length. The units are drawn at 14.44 um.
@@ -357,3 +360,7 @@ Line currents creeping behind the shifter
 
 Planted bias fault read as unsettled
    The bias fault (RSH drawn 0.35 um wide) first made the settling script stop with "still moving", which signoff does not count as a row going from pass to fail. A signal that leaves its band in the last tenth of the run is now reported as not settled, with the run's length as a lower bound on the figure.
+
+Peak-mode bandwidth at the hot high-resistor crossings
+   With the mirror loop loaded by the peak detector on PR, ``make crossings`` gives mirror_bw_peak 83.2 MHz at ss_hot and 83.4 MHz at ff_high_rc at 23 uA through MO, against the 100 MHz of the project's own row, while tt, ss and ff give 120.0, 113.0 and 112.9 MHz and the other three crossings 110.6 to 156.2 MHz. Both failing crossings have high resistors at 85 C. The miss is listed in ``signoff/pending`` and not mended yet.
+

@@ -200,7 +200,7 @@ These are the third round's findings on the peak-detect mode, with the figures o
    * - DR-28
      - Peak mode at 2 Vpp: the budget left out the transconductor's compression, all of which shows at a crest (0.27 %), so the sum reached 1.02 % against 1.0 %.
      - Serious
-     - Budget line added, slewing and settling cut to 0.15 % each. The ota bench prints the compression at the crest beside the integral: 0.184 % at the crest and 0.163 % over the rectified period at tt (ota bench on the schematic, run of this session). peak_accuracy is 0.543, 0.324 and 0.537 % at tt, ss and ff.
+     - Budget line added, slewing and settling cut to 0.15 % each. The ota bench prints the compression at the crest beside the integral: 0.184 % at the crest and 0.163 % over the rectified period at tt (ota bench on the schematic, run on the netlists of commit 12b603c). peak_accuracy is 0.543, 0.324 and 0.537 % at tt, ss and ff.
      - ``peak_accuracy`` at every corner; ``ota``.
    * - DR-29
      - Peak mode at ss, 0 C: a mirror with 40 MHz closed-loop bandwidth loses 4.5 % of the crest at 2 Vpp and 10 % at 0.25 Vpp, 0.6 % of full scale of bend.
@@ -210,10 +210,76 @@ These are the third round's findings on the peak-detect mode, with the figures o
    * - DR-30
      - Peak mode with every bank open holds on about 1.7 pF of parasitics: droop of about 0.95 mV in 1 us at ff and 85 C, a discharged ADC capacitor takes 1 V to 0.41 V, junctions bend the result by about 1 %.
      - Serious
-     - Bank 0 stays selected in peak mode. The deselected banks' floating bottom plates then leaked VOUT away through their off switches (-1.28 mV at ff in a peak_sim run of this session with the first switches), so the bank switches are now four 10 um fingers at 1 um, which leak a third as much. peak_droop is -0.29, -0.23 and -0.69 mV, and peak_fullscale 0.968, 0.974 and 0.952 V.
+     - Bank 0 stays selected in peak mode. The deselected banks' floating bottom plates then leaked VOUT away through their off switches (-1.28 mV at ff in a peak_sim run with the first switches), so the bank switches are now four 10 um fingers at 1 um, which leak a third as much. peak_droop is -0.29, -0.23 and -0.69 mV, and peak_fullscale 0.968, 0.974 and 0.952 V.
      - ``peak_droop``, ``peak_fullscale`` at every corner; ``peak_hold`` on the detector alone.
    * - DR-31
      - The one-way device's gate moves about 85 mV over the input range, log-shaped; at an amplifier gain of 40 that is 0.2 % that the fit keeps.
      - Minor
      - The amplifier returns both halves of its pair to NN, so the tail's drift cancels: static gain 780, 1101 and 379 V/V at tt, ss and ff (peak bench, schematic of gb_peak).
      - ``peak_amp_gain`` at every corner, the project's own row; ``peak_accuracy``.
+
+Fourth round
+------------
+
+The drawn transconductor and integrator, their decks and records, and the CI run of commit 01863db on a clean clone were reviewed by reading, and held-out cases were rerun on the five extracted cells. One more reading by hand calculation covered the plan's sections on the window hand-over, the rest of the analog path drawn, and the noise as the servo reads it. The figures below come from the CI run of commit 71b0d1f on a clean clone (eight drawn cells extracted, the level shifters, window shifters, VCCD sense and peak detector as schematics), unless an entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-33
+     - As the window closes, the INTEG shifter's outputs overlap by about 0.18 ns, and VOUT discharges through the steering and dump devices together (1.49 mV at 0.11 V to 5.83 mV at 1.11 V, steer_close at tt in the CI run of commit 12b603c).
+     - Serious
+     - INTEG and PEAK drive the steering devices through gb_window_shifter, whose complement is NOR(out, nb) and rises only after the true output has fallen, 82 to 134 ps later over the corners. The step that is left is the steering device's channel charge: -1.45 mV at 0.11 V to -0.73 mV at 1.51 V at tt, -1.00 to -0.40 mV at ss and -1.95 to -1.12 mV at ff. The model takes it again from steer_close, and model_agreement moved from +0.49, +0.51 and +0.72 % (CI run of commit 12b603c) to +0.37, +0.45 and +0.64 % at tt, ss and ff. Accuracy is 0.036, 0.034 and 0.049 % against 0.081, 0.074 and 0.102 %.
+     - ``close_departure`` (model_check) at every corner, the project's own row; ``model_agreement``; ``accuracy``; ``b2b``.
+   * - DR-34
+     - mirror_loop loaded D with an ideal 24.4 pF, and bank 0 alone was not run.
+     - Serious
+     - mirror_loop loads D with the extracted integrator through its steering device, into every bank and into bank 0 alone at 0, 50 and 110 uA, and in peak mode through the third steering device onto PR with the peak detector's schematic tracking there. mirror_pm is 72.96, 77.66 and 67.52 deg at tt, ss and ff (73.0, 77.7 and 67.5 deg with the ideal load), and mirror_bw_peak 120.0, 113.0 and 112.9 MHz, since the detector's input pair now loads PR. The gopburst_mirror configuration loads its loop the same way. ``make mirror-start`` starts the mirror from bias lines at zero: it settles within 1 % in 127, 134 and 121 ns at the cusp into the dump and into every bank, and in 108, 118 and 99 ns at 110 uA (record on the netlists of commit 4889215).
+     - ``mirror_pm`` and ``mirror_bw_peak`` at every corner; ``make mirror-start``, recorded in ``doc/records.rst``.
+   * - DR-35
+     - The noise figure counted flicker noise that cancels in the servo's position error, and ran at tt only.
+     - Minor
+     - ``make noise`` gives the rms of one conversion and the rms of the difference of two conversions eight periods apart, weighted by ``|1 - exp(-j 2 pi f spacing)|^2`` beside the window, at tt, ss and ff. One conversion reads 0.133, 0.151 and 0.126 % of full scale rms at 2 Vpp at tt, ss and ff, and the difference 0.152, 0.173 and 0.145 % (``make noise`` on the netlists of commit 4889215, eight drawn cells extracted). In the signal path alone the difference removes most of the flicker noise (15.3 against 23.1 fC at tt); the held trim noise of DR-38 is about as large and doubles in it.
+     - ``make noise``, recorded in ``doc/records.rst``; tests of the weight with a white level and a flicker band in ``make test``.
+   * - DR-36
+     - The crossings, mismatch, trim-ends, VCCD-ramp and ADC-precharge records predated the drawn cells.
+     - Minor
+     - All five were rerun on the eight drawn cells extracted (runs on the netlists of commit 4889215), and the noise, the mirror's start-up and a threshold gradient were added. Accuracy under mismatch is 0.037 to 0.041 % over five samples against 0.036 % without mismatch, accuracy at ss_hot and ss_low_rc 0.070 and 0.078 %, the trim ends keep every device in saturation with 27 mV least margin (that bench reads devices by name and so runs on the schematic), VCCD ramping draws 0.12 and 0.44 uA at tt and at ff and 85 C, and an ADC capacitor connected at VALID moves VOUT by 14.4 mV. At the crossings one figure now misses: mirror_bw_peak reads 83.2 MHz at ss_hot and 83.4 MHz at ff_high_rc against the project's 100 MHz, listed in ``signoff/pending`` with its cause not traced.
+     - ``make crossings``, ``make accuracy-mismatch``, ``make trim-ends``, ``make vccd-ramp``, ``make adc-precharge``, recorded in ``doc/records.rst`` and ``doc/crossings.rst``.
+   * - DR-37
+     - CI took 29.0 min before the peak rows, and 42 to 48 min with them.
+     - Minor
+     - Not met. The bank fault is now aimed at a short row (bank_match), which cut the macro's faults from 9.5 min to 47 s, the accuracy deck steps at 0.4 ns and ota_accuracy at 0.2 ns with the same figures, and the project's rows run longest first. The three new configurations and the drawn bias, whose two 50-finger replicas extract as a hundred devices, added more than that saved: CI took 40 min on a clean clone of commit 71b0d1f, 39 min of it in the macro's benches, where each run took 1.2 to 3.1 times as long as beside three others. A shorter power-down wait, a 2 ns step in b2b and mode_memory, and looser tolerances on sim either moved a figure or saved 6 % at most (``doc/design_notes.rst``).
+     - ``.ci/run`` on a clean clone.
+   * - DR-38
+     - The difference figure left out the noise that each conversion's loops sample onto their hold capacitors in the IDLE period before it.
+     - Serious
+     - The noise bench closes the loops with the input switch open and takes the rms of each trim current from 1 kHz up. Each loop holds 110, 121 and 113 nA rms of trim current at tt, ss and ff, 25.9, 28.5 and 26.6 fC in a conversion, about as much as the signal path's own 23 to 25 fC. It is added to both figures, twice its variance in the difference.
+     - ``make noise``, recorded in ``doc/records.rst``.
+   * - DR-39
+     - The kit's mismatch model has no position, so a residual row with mismatch cannot see how MA and MB are drawn.
+     - Serious
+     - gopburst_cal runs cal_residual without mismatch on the drawn loop, closing on the transconductor's schematic with the rectifier pair on X: -0.029, -0.002 and -0.106 uA at tt, ss and ff against 0.3 uA. Each layout script prints the centroid offset of its matched groups; the calibration loop's five groups are at zero. ``make gradient`` applies 1 mV per 100 um of threshold to the extracted loop, and then to the loop and the transconductor, by the drawn position of each device: the residual moves by 0.23 nA (x) and 0.06 nA (y) on the loop alone and by -20 nA (x) and 0.08 nA (y) with the transconductor, of whose devices 35 are not in its layout script's finger list and stay at the centre.
+     - ``cal_residual`` (gopburst_cal) at every corner; the layout print; ``make gradient``, recorded in ``doc/records.rst``.
+   * - DR-40
+     - The start-up figure counted branches within 5 %, which lets the rectifier's rest current be ten times off, and did not judge VREFX within millivolts or VLIFT at all.
+     - Serious
+     - gopburst_bias runs the drawn bias alone, loaded by the gates that it feeds, from every node at zero, and counts fifteen branch currents within 2 % and VB1, VREFX and VLIFT within 5 mV: 0.323, 0.420 and 0.293 us at tt, ss and ff, VB1 the last. The macro's bias_startup row keeps its definition and now reads the bias's supply current and its eleven lines through probes in the analog top, since the drawn bias's devices are renumbered in its extraction: 0.50, 0.41 and 0.50 us.
+     - ``bias_alone_startup`` (gopburst_bias) at every corner; ``bias_startup``.
+   * - DR-41
+     - With D floating at the close, all of the steering device's channel charge goes to VOUT, so an aim on the step itself would fail although the step is linear.
+     - Minor
+     - The aim is the step's departure from a straight line through the levels, 0.1 to 1.5 V: 0.018, 0.023 and 0.015 mV at tt, ss and ff, against 1.11, 1.28 and 0.99 mV with the overlapping shifter (CI run of commit 12b603c).
+     - ``close_departure`` at every corner.
+   * - DR-42
+     - A 1 uA limit on switch feedthrough was the whole offset budget.
+     - Minor
+     - gopburst_switch judges the change of the residual when a 2 Vpp, 12 MHz burst is at the open pins through 200 Ohm per side, against a quiet input: -0.014, -0.034 and -0.007 uA at tt, ss and ff against 0.15 uA. The two sides are mirror images about the centre line, and the crossed couplings (GP to INN, GN to INP) extract at 3 aF.
+     - ``switch_isolation`` (gopburst_switch) at every corner.
+

@@ -112,7 +112,8 @@ def plot_both_modes(plt, integrate_folders, peak_folders, out):
 
 
 # cases of the mirror_loop bench
-CASES = {"loopgain_1": "cusp", "loopgain_2": "mid-scale", "loopgain_3": "top of range",
+CASES = {"loopgain_1": "cusp, every bank", "loopgain_2": "mid-scale, every bank", "loopgain_3": "top, every bank",
+         "loopgain_8": "cusp, bank 0", "loopgain_9": "mid-scale, bank 0", "loopgain_10": "top, bank 0",
          "loopgain_4": "peak mode, 23 uA", "loopgain_5": "peak mode, 115 uA"}
 
 
@@ -138,7 +139,7 @@ def plot_bode(plt, folder, out):
     for axis in axes:
         axis.grid(alpha=0.3)
     corner = os.path.basename(os.path.normpath(folder))
-    figure.suptitle(f"Mirror opamp loop, three integrate-mode and two peak-mode cases (extracted cells, {corner})", fontsize=10)
+    figure.suptitle(f"Mirror opamp loop, six integrate-mode and two peak-mode cases (extracted cells, {corner})", fontsize=10)
     save(figure, out)
 
 
