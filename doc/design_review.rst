@@ -240,7 +240,7 @@ The drawn transconductor and integrator, their decks and records, and the CI run
    * - DR-34
      - mirror_loop loaded D with an ideal 24.4 pF, and bank 0 alone was not run.
      - Serious
-     - mirror_loop loads D with the extracted integrator through its steering device, into every bank and into bank 0 alone at 0, 50 and 110 uA, and in peak mode through the third steering device onto PR with the peak detector's schematic tracking there. mirror_pm is 72.96, 77.66 and 67.52 deg at tt, ss and ff (73.0, 77.7 and 67.5 deg with the ideal load), and mirror_bw_peak 120.0, 113.0 and 112.9 MHz, since the detector's input pair now loads PR. The gopburst_mirror configuration loads its loop the same way. ``make mirror-start`` starts the mirror from bias lines at zero: it settles within 1 % in 127, 134 and 121 ns at the cusp into the dump and into every bank, and in 108, 118 and 99 ns at 110 uA (record on the netlists of commit 4889215).
+     - mirror_loop loads D with the extracted integrator through its steering device, into every bank and into bank 0 alone at 0, 50 and 110 uA, and in peak mode through the third steering device onto PR with the peak detector's schematic tracking there. mirror_pm is 72.96, 77.66 and 67.52 deg at tt, ss and ff (73.0, 77.7 and 67.5 deg with the ideal load), and mirror_bw_peak 120.0, 113.0 and 112.9 MHz against 122.7, 115.9 and 115.9 MHz with RPK and 60 fF on D in place of the drawn integrator and the detector. The gopburst_mirror configuration loads its loop the same way. ``make mirror-start`` starts the mirror from bias lines at zero: it settles within 1 % in 127, 134 and 121 ns at the cusp into the dump and into every bank, and in 108, 118 and 99 ns at 110 uA (record on the netlists of commit 4889215).
      - ``mirror_pm`` and ``mirror_bw_peak`` at every corner; ``make mirror-start``, recorded in ``doc/records.rst``.
    * - DR-35
      - The noise figure counted flicker noise that cancels in the servo's position error, and ran at tt only.
