@@ -329,7 +329,7 @@ Steps for the longer decks
    The accuracy deck at 0.4 ns moved each of its eight points by 0.03 mV at most against 0.2 ns and the accuracy from 0.0373 to 0.0381 %, in half the time, so it now runs at 0.4 ns. ota_accuracy at 0.2 ns moved the accuracy by 0.0014 % against 0.1 ns and runs at 0.2 ns. peak_accuracy at 0.4 ns raised every held crest by 1.1 to 1.3 mV, and model_check's two transistor runs at 0.2 ns moved the full scale by 0.21 % and the peak full scale by 0.13 % (they run at the default reltol), so those stay at 0.2 and 0.1 ns. b2b and mode_memory with the step capped at 2 ns instead of 1 ns were no faster. sim at tt with ``trtol=10`` took 254 s against 269 s and moved the full scale by 0.006 %, and with ``reltol=2e-3`` took 271 s, so both were left out.
 
 CI time with eight drawn cells
-   The first CI run with the eight drawn cells took 48 min on a clean clone of commit 4889215, with 46.7 min in the macro's benches, against 32.5 min in the CI run of commit 12a4ea0. The extracted bias brings about 140 more devices, since each finger of its two 50-finger replicas is a device of its own, and b2b at tt took 447 s against 391 s with five drawn cells (three other runs beside each). In CI each macro run took 1.5 to 3.9 times as long as beside three others. The faults took 43 s against 9.5 min. The next CI run, on commit 71b0d1f, took 40 min with 38.9 min of benches and the same figures, so the spread between runs is several minutes. The first run failed gopburst_mirror, whose loop bench now instantiates the integrator and the peak detector, which that configuration did not list; it now lists the drawn integrator and includes the detector's schematic.
+   The first CI run with the eight drawn cells took 48 min on a clean clone of commit 4889215, with 46.7 min in the macro's benches, against 32.5 min in the CI run of commit 12a4ea0. The extracted bias brings about 140 more devices, since each finger of its two 50-finger replicas is a device of its own, and b2b at tt took 447 s against 391 s with five drawn cells (three other runs beside each). In CI each macro run took 1.5 to 3.9 times as long as beside three others. The faults took 43 s against 9.5 min. The next CI run, on commit 71b0d1f, took 40 min with 38.9 min of benches, and the one on commit 88da473 44 min with 42.9 min of benches, both with the same figures, so the time spreads by several minutes from run to run. The first run failed gopburst_mirror, whose loop bench now instantiates the integrator and the peak detector, which that configuration did not list; it now lists the drawn integrator and includes the detector's schematic.
 
 Resistor units drawn short
    The calibration loop's RV and RT units were first drawn 0.16 um short, after the Magic tech file's ``l=l+0.16``, and LVS found both too short, since Magic extracts the drawn length. The units are drawn at 14.44 um.

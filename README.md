@@ -308,4 +308,4 @@ Between two conversions the single IDLE period resets CINT with every bank and t
 
 The transconductor alone compresses 0.16 % at 2 Vpp over the rectified period and 0.18 % at the crest, which peak mode holds (ota bench at tt, schematic, run of commit 12b603c; see `doc/design_notes.rst`), against the 0.03 % and 0.27 % lines of the plan's budgets, which are not rows; both modes' accuracy rows are met with it.
 
-CI took 40 min on a clean clone of commit 71b0d1f, against the 30 min that CI aims at, so that aim is not met. The macro's benches took 39 min and its four planted faults 47 s, down from 9.5 min, since the bank fault is now caught by bank_match rather than by three runs of model_check. The extracted bias brings about 140 more devices, since each finger of its 50-finger replicas is a device of its own in the extraction, and b2b at tt took 447 s against 391 s with five drawn cells (runs on the netlists of commits 4889215 and 12a4ea0 with the window shifter, three other runs beside each). In CI each run took 1.2 to 3.1 times as long as the same run beside three others (b2b 558 against 447 s, model_check 492 against 238 s, accuracy 454 against 147 s), which points to the machine's memory rather than its cores as the limit; that was not measured further. The accuracy deck now runs at a 0.4 ns step and ota_accuracy at 0.2 ns, with the same figures; a shorter wait in the power-down cases, a 2 ns step in b2b and mode_memory, and looser solver tolerances on sim were tried and left out, since each either moved a figure or saved 6 % at most (see `doc/design_notes.rst`).
+CI took 40 min on a clean clone of commit 71b0d1f, and 44 min on commit 88da473 with the same figures, against the 30 min that CI aims at, so that aim is not met. The macro's benches took 39 min and its four planted faults 47 s, down from 9.5 min, since the bank fault is now caught by bank_match rather than by three runs of model_check. The extracted bias brings about 140 more devices, since each finger of its 50-finger replicas is a device of its own in the extraction, and b2b at tt took 447 s against 391 s with five drawn cells (runs on the netlists of commits 4889215 and 12a4ea0 with the window shifter, three other runs beside each). In CI each run took 1.2 to 3.1 times as long as the same run beside three others (b2b 558 against 447 s, model_check 492 against 238 s, accuracy 454 against 147 s), which points to the machine's memory rather than its cores as the limit; that was not measured further. The accuracy deck now runs at a 0.4 ns step and ota_accuracy at 0.2 ns, with the same figures; a shorter wait in the power-down cases, a 2 ns step in b2b and mode_memory, and looser solver tolerances on sim were tried and left out, since each either moved a figure or saved 6 % at most (see `doc/design_notes.rst`).
