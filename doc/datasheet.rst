@@ -226,7 +226,7 @@ Every figure below comes from the CI run of commit 71b0d1f (``.ci/run`` on a cle
      - ss
      - ff
      - Source
-   * - Accuracy, 0.25 to 2 Vpp, four periods, after calibration
+   * - Accuracy, 0.25 to 2 Vpp, four periods, each conversion after eight periods of CAL, controls from ideal sources
      - 0.4 % max (0.2 % stretch)
      - 0.036 %
      - 0.034 %
@@ -407,7 +407,7 @@ Every figure below comes from the CI run of commit 71b0d1f (``.ci/run`` on a cle
      - +0.96 %
      - model and drawn cells extracted (model_check)
 
-The last seven rows are the project's own. The power-down figure is the worst of four cases: after a first power-up with CLK running and stopped, after PD in HOLD at the end of a 2 Vpp conversion with CLK running, and after PD in HOLD at the end of a 2 Vpp peak conversion with CLK stopped, where PEAK still holds the peak detector's branches on. At 0 C it is 0.57, 0.43 and 0.76 µA at tt, ss and ff; the peak-mode case is the worst at every corner and temperature, by at most 6 nA. The back-to-back bench runs its conversions at eight periods, so it also gives the full scale at eight periods: 0.992 V at tt, 0.809 V at ss and 1.226 V at ff. VOUT starts each window 1.5 to 2.4 mV below VSS, which is the reset switch's charge injection. It is the same for every conversion and drops out of the line fit.
+The last seven rows are the project's own. The power-down figure is the worst of four cases: after a first power-up with CLK running and stopped, after PD in HOLD at the end of a 2 Vpp conversion with CLK running, and after PD in HOLD at the end of a 2 Vpp peak conversion with CLK stopped, where PEAK still holds the peak detector's branches on. At 0 C it is 0.57, 0.43 and 0.76 µA at tt, ss and ff; the peak-mode case is the worst at every corner and temperature, by at most 6 nA. The back-to-back bench runs its conversions at eight periods, so it also gives the full scale at eight periods: 0.992 V at tt, 0.809 V at ss and 1.226 V at ff. At PERIODS 8 VOUT starts each window 1.5 to 2.4 mV below VSS, which is the reset switch's charge injection. At four to seven periods the deselected banks' bottom-plate switches open with the reset, and VOUT starts lower, the more so the fewer the periods. At one PERIODS value the level is the same for every conversion and drops out of the line fit. The first conversion after a wake follows the 12-period CAL and later ones a single IDLE period, so at ss the first reads slightly low against a line through the later ones.
 
 The full scale moves with the resistor and capacitor corners, because the transconductance follows the degeneration resistor and the integrator follows the MIM capacitance. The servo loop uses only the ratio of amplitudes, so the whole range from 0.78 to 1.17 V is usable. The drawn integrator lowered the full scale by about 3.4 % at every corner against the schematic (0.986 V at tt in the CI run of commit 6cb5af9), because Magic extracts about 143 fF between each bank's bottom plate and VOUT, which adds to every bank alike, and the mirror opamp's redesign for the peak mode's bandwidth lowered it by a further 0.6 % at tt (0.953 V in the CI run of commit e246fcf), while the accuracy improved from 0.104 to 0.123 % to 0.074 to 0.102 %. The break-before-make close then took the accuracy to 0.034 to 0.049 % and the full scale at tt to 0.954 V. The accuracy at the crossings of the specification's ranges is 0.070 % at ss_hot and 0.078 % at ss_low_rc (``doc/records.rst``), and five fixed-seed mismatch samples of the accuracy bench at tt gave 0.037 to 0.041 % against 0.036 % without mismatch; both records were rerun on the eight drawn cells, on the netlists of commit 4889215.
 

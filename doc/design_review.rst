@@ -282,4 +282,8 @@ The drawn transconductor and integrator, their decks and records, and the CI run
      - Minor
      - gopburst_switch judges the change of the residual when a 2 Vpp, 12 MHz burst is at the open pins through 200 Ohm per side, against a quiet input: -0.014, -0.034 and -0.007 uA at tt, ss and ff against 0.15 uA. The two sides are mirror images about the centre line, and the crossed couplings (GP to INN, GN to INP) extract at 3 aF.
      - ``switch_isolation`` (gopburst_switch) at every corner.
-
+   * - DR-43
+     - The documents gave VOUT's level as the window opens and the accuracy without the period count and calibration history that they hold under.
+     - Minor
+     - Both statements now name their condition.
+     - Documents only.

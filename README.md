@@ -22,7 +22,7 @@ The macro's rows are judged by `signoff run signoff/gopburst.toml` on the eight 
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Accuracy, 0.25 to 2 Vpp, four periods | 0.4 % max (0.2 % stretch) | 0.036 % | 0.034 % | 0.049 % | accuracy |
+| Accuracy, 0.25 to 2 Vpp, four periods, each conversion after eight periods of CAL, controls from ideal sources | 0.4 % max (0.2 % stretch) | 0.036 % | 0.034 % | 0.049 % | accuracy |
 | Full scale, change of VOUT at 2 Vpp | 0.9 to 1.1 V at tt, 0.6 to 1.6 V | 0.954 V | 0.781 V | 1.172 V | sim |
 | Residual offset at rectifier input A, mean and 3 sigma of 30 samples | within 1 uA | -0.49 to 0.38 uA | | | offset |
 | Residual offset at rectifier input B, mean and 3 sigma of 30 samples | within 1 uA | -0.66 to 0.48 uA | | | offset |
@@ -44,7 +44,7 @@ The macro's rows are judged by `signoff run signoff/gopburst.toml` on the eight 
 | Mirror closed-loop bandwidth with MO on RPK and the peak detector on PR, lower of 23 and 115 uA | 100 MHz min | 120.0 MHz | 113.0 MHz | 112.9 MHz | mirror_loop |
 | Model's peak-mode full scale against the analog path, 2 Vpp, PERIODS 1 | within 2 % | +0.79 % | +1.24 % | +0.96 % | model_check |
 
-The window now closes break-before-make (see Window hand-over below), which took the accuracy from 0.081, 0.074 and 0.102 % in the CI run of commit 12b603c to 0.036, 0.034 and 0.049 %, and the full scale at tt from 0.947 to 0.954 V. The back-to-back bench runs its conversions at eight periods, so it also gives the full scale at eight periods at 2 Vpp: 0.992 V at tt, 0.809 V at ss and 1.226 V at ff. VOUT starts each window 1.5 to 2.4 mV below VSS, the reset switch's charge injection, which is the same for every conversion and drops out of the line fit.
+The window now closes break-before-make (see Window hand-over below), which took the accuracy from 0.081, 0.074 and 0.102 % in the CI run of commit 12b603c to 0.036, 0.034 and 0.049 %, and the full scale at tt from 0.947 to 0.954 V. The back-to-back bench runs its conversions at eight periods, so it also gives the full scale at eight periods at 2 Vpp: 0.992 V at tt, 0.809 V at ss and 1.226 V at ff. At PERIODS 8 VOUT starts each window 1.5 to 2.4 mV below VSS, the reset switch's charge injection. At four to seven periods the deselected banks' bottom-plate switches open with the reset, and VOUT starts lower, the more so the fewer the periods. At one PERIODS value the level is the same for every conversion and drops out of the line fit. The first conversion after a wake follows the 12-period CAL and later ones a single IDLE period, so at ss the first reads slightly low against a line through the later ones.
 
 The model reads 0.37 to 0.64 % above the transistors in integrate mode. Before the break-before-make close it read 0.49 to 0.72 % (CI run of commit 12b603c), and 0.00 to 0.14 % before the mirror opamp's redesign (CI run of commit e246fcf); the part that came with the redesign is not traced yet, and the model takes every block figure, the mirror's gain and pedestal included, from block runs at DC or at a single frequency. In peak mode the model reads 0.79 to 1.24 % high: it leaves out the step that VOUT takes as the window closes and the input pair's tail swings down, and the mirror's own bandwidth.
 
