@@ -46,7 +46,7 @@ Integrator
 ----------
 
 Reset too slow for one IDLE period
-   Back-to-back conversions leave one period of IDLE to clear CINT. With every bank and the ADC connected (49.8 pF) and a 10 um reset switch, 1.2 V took 89 ns to fall under 0.5 mV at tt (a plain ngspice deck of ``gb_integrator`` alone), longer than the period. The reset switch is now 40 um wide and the same deck gives 26 ns. The larger switch injects more charge as it opens, so at eight periods VOUT starts each window about 1.8 mV below VSS (b2b at tt). At one period count that pedestal is the same for every conversion and every amplitude, so it drops out of the line fit.
+   Back-to-back conversions leave one period of IDLE to clear CINT. With every bank and the ADC connected (49.8 pF) and a 10 um reset switch, 1.2 V took 89 ns to fall under 0.5 mV at tt (a plain ngspice deck of ``gb_integrator`` alone), longer than the period. The reset switch is now 40 um wide and the same deck gives 26 ns. The larger switch injects more charge as it opens, so at eight periods VOUT starts each window 1.91 mV below VSS (b2b at tt, drawn cells extracted, run on commit a96f6d7). At one period count that pedestal is the same for every conversion and every amplitude, so it drops out of the line fit.
 
 Level shifters
 --------------
